@@ -1,0 +1,49 @@
+# ============================================================================
+# Makefile   build, check and sign off the arctiler cells
+# ============================================================================
+
+PYTHON  ?= .venv/bin/python
+VENV    := .venv/.installed
+CELLS   := $(wildcard cells/*.py)
+NAMES   := $(notdir $(basename $(CELLS)))
+GDS     := $(NAMES:%=build/gds/%.gds)
+
+.PHONY: all setup cells test signoff extract clean
+
+all: setup cells
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+setup: $(VENV)
+
+$(VENV): requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+cells: $(GDS)
+
+build/gds/%.gds: cells/%.py $(wildcard arctiler/*.py arctiler/*/*.py) | $(VENV)
+	$(PYTHON) -m arctiler build $< --out build
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: | $(VENV)
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/primitives.toml
+
+extract: cells
+	signoff extract signoff/primitives.toml
+
+clean:
+	rm -rf build

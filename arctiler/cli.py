@@ -1,0 +1,77 @@
+# ============================================================================
+# cli.py   build cell files into GDS, SPICE and LEF
+# ============================================================================
+
+import argparse
+import importlib.util
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from . import lef, netlist
+from .cell import Cell, DesignError
+from .tech import TechError
+
+
+def load(path):
+    """Run a cell file and return the Cell that its build() gives."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"no cell file at {path}")
+    spec = importlib.util.spec_from_file_location(f"cells.{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    if not hasattr(module, "build"):
+        raise DesignError(f"{path} has no build() function")
+    cell = module.build()
+    if not isinstance(cell, Cell):
+        raise DesignError(f"{path}: build() returned {type(cell).__name__}, not a Cell")
+    if cell.name != path.stem:
+        raise DesignError(f"{path}: the cell is named {cell.name}, the file {path.stem}")
+    return cell
+
+
+def views(cell):
+    """Every view as bytes or text, made before anything is written."""
+    with tempfile.TemporaryDirectory() as folder:
+        gds = Path(folder) / "cell.gds"
+        cell.layout.write(str(gds))
+        data = gds.read_bytes()
+    return {"gds": data, "spice": netlist.write(cell), "lef": lef.write(cell)}
+
+
+def write(cell, out):
+    made = views(cell)
+    for kind, content in made.items():
+        folder = Path(out) / kind
+        folder.mkdir(parents=True, exist_ok=True)
+        target = folder / f"{cell.name}.{kind}"
+        partial = target.with_suffix(f".{kind}.partial")
+        if isinstance(content, bytes):
+            partial.write_bytes(content)
+        else:
+            partial.write_text(content)
+        os.replace(partial, target)
+    return made
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="arctiler")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("build", help="build cell files into the build tree")
+    build.add_argument("cells", nargs="+")
+    build.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+
+    # every cell is checked and drawn before any file is written
+    try:
+        cells = [load(path) for path in args.cells]
+        made = [(cell, views(cell)) for cell in cells]
+    except (DesignError, TechError) as error:
+        print(f"arctiler: {error}", file=sys.stderr)
+        return 2
+    for cell, _ in made:
+        write(cell, args.out)
+        print(f"built {cell.name}: {len(cell.devices)} devices, {len(cell.pins)} pins")
+    return 0

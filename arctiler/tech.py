@@ -1,0 +1,227 @@
+# ============================================================================
+# tech.py   SKY130 layers, drawing rules and model bins
+# ============================================================================
+
+from dataclasses import dataclass
+
+
+class TechError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Kit
+# ----------------------------------------------------------------------------
+# Only sky130 is drawn to. Rule names are those of the kit's KLayout deck
+# (libs.tech/klayout/drc/sky130A_mr.drc) and of the periphery rules page of
+# the kit's documentation, which Magic's tech file quotes in its messages.
+
+KITS     = ("sky130",)
+DBU      = 0.001        # um per database unit
+GRID     = 5            # dbu, manufacturing grid (x.1b)
+
+
+def kit(name):
+    if name not in KITS:
+        raise TechError(f"unknown kit '{name}': arctiler draws only for {', '.join(KITS)}")
+    return name
+
+
+# ----------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell":       (64, 20),
+    "diff":        (65, 20),
+    "tap":         (65, 44),
+    "poly":        (66, 20),
+    "licon":       (66, 44),
+    "li":          (67, 20),
+    "li.label":    (67, 5),
+    "mcon":        (67, 44),
+    "met1":        (68, 20),
+    "met1.label":  (68, 5),
+    "met1.pin":    (68, 16),
+    "via":         (68, 44),
+    "met2":        (69, 20),
+    "met2.label":  (69, 5),
+    "met2.pin":    (69, 16),
+    "nsdm":        (93, 44),
+    "psdm":        (94, 20),
+    "npc":         (95, 20),
+    "lvtn":        (125, 44),
+    "boundary":    (235, 4),
+}
+
+
+def layer(name):
+    try:
+        return LAYERS[name]
+    except KeyError:
+        raise TechError(f"no layer named '{name}' in the sky130 table") from None
+
+
+# ----------------------------------------------------------------------------
+# Drawing rules, um
+# ----------------------------------------------------------------------------
+# Each value is the kit's minimum unless its note says that the compiler
+# draws wider on purpose.
+
+@dataclass(frozen=True)
+class Rule:
+    value: float
+    source: str
+
+
+RULES = {
+    # diffusion and tap
+    "diff_width":            Rule(0.15,  "difftap.1"),
+    "diff_space":            Rule(0.27,  "difftap.3"),
+    "nwell_enclose_pdiff":   Rule(0.18,  "difftap.8"),
+    "nwell_space_ndiff":     Rule(0.34,  "difftap.9"),
+    "nwell_enclose_ntap":    Rule(0.18,  "difftap.10"),
+    "nwell_space_ptap":      Rule(0.13,  "difftap.11"),
+    "nwell_width":           Rule(0.84,  "nwell.1"),
+    "nwell_space":           Rule(1.27,  "nwell.2a"),
+
+    # poly
+    "poly_width":            Rule(0.15,  "poly.1a"),
+    "pfet_lvt_length":       Rule(0.35,  "poly.1b"),
+    "poly_space":            Rule(0.21,  "poly.2"),
+    "poly_space_diff":       Rule(0.075, "poly.4"),
+    "poly_space_tap":        Rule(0.055, "poly.5"),
+    "diff_extend_gate":      Rule(0.25,  "poly.7"),
+    "poly_extend_gate":      Rule(0.13,  "poly.8"),
+
+    # local interconnect contact
+    "licon_size":            Rule(0.17,  "licon.1"),
+    "licon_space":           Rule(0.17,  "licon.2"),
+    "diff_enclose_licon":    Rule(0.04,  "licon.5a"),
+    "diff_enclose_licon_one": Rule(0.06, "licon.5c"),
+    "tap_enclose_licon_one": Rule(0.12,  "licon.7"),
+    "poly_enclose_licon":    Rule(0.05,  "licon.8"),
+    "poly_enclose_licon_one": Rule(0.08, "licon.8a"),
+    "licon_space_gate":      Rule(0.055, "licon.11"),
+    "poly_licon_space_diff": Rule(0.19,  "licon.14"),
+    "npc_enclose_poly_licon": Rule(0.10, "table F3a, npc over poly_licon"),
+    "npc_width":             Rule(0.27,  "npc.1"),
+
+    # local interconnect
+    "li_width":              Rule(0.17,  "li.1"),
+    "li_space":              Rule(0.17,  "li.3"),
+    "li_enclose_licon_one":  Rule(0.08,  "li.5"),
+    "li_area":               Rule(0.0561, "li.6"),
+
+    # mcon and met1
+    "mcon_size":             Rule(0.17,  "ct.1"),
+    "mcon_space":            Rule(0.19,  "ct.2"),
+    "met1_width":            Rule(0.14,  "m1.1"),
+    "met1_space":            Rule(0.14,  "m1.2"),
+    "met1_enclose_mcon":     Rule(0.03,  "m1.4"),
+    "met1_enclose_mcon_one": Rule(0.06,  "m1.5"),
+    "met1_area":             Rule(0.083, "m1.6"),
+
+    # implants
+    "implant_width":         Rule(0.38,  "nsdm.2, psdm.2"),
+    "implant_space":         Rule(0.38,  "nsdm.1, psdm.1"),
+    "implant_enclose_diff":  Rule(0.125, "nsd.5a, psd.5a"),
+    "implant_enclose_tap":   Rule(0.125, "nsd.5b, psd.5b"),
+    "lvtn_width":            Rule(0.38,  "lvtn.1a"),
+    "lvtn_space":            Rule(0.38,  "lvtn.2"),
+    "lvtn_enclose_gate":     Rule(0.18,  "lvtn.4b"),
+}
+
+
+def rule(name):
+    try:
+        return RULES[name].value
+    except KeyError:
+        raise TechError(f"no rule named '{name}' in the sky130 table") from None
+
+
+# ----------------------------------------------------------------------------
+# Compiler pitches
+# ----------------------------------------------------------------------------
+# Values the tiles use that sit above the kit's minimum, each derived from
+# the rules above with a margin so that both KLayout's deck and Magic agree.
+
+PITCH = {
+    "gate_to_licon":   0.08,   # licon.11 plus 25 nm
+    "rail_width":      0.32,   # mcon plus m1.5 on both sides, rounded up
+    "rail_space":      0.24,   # m1.2 with room for a jog
+    "strap_to_rail":   0.30,   # diffusion edge to the first rail
+    "tap_height":      0.41,   # licon plus licon.7 on both sides
+    "tap_gap":         0.45,   # diffusion to tap edge, difftap.3 plus implant split
+}
+
+
+def pitch(name):
+    return PITCH[name]
+
+
+# ----------------------------------------------------------------------------
+# Devices and model bins
+# ----------------------------------------------------------------------------
+# Bins read from the kit's combined model library (models_fet.spice): the
+# union of lmin..lmax and of wmin..wmax over the bins of each model. Widths
+# are per finger.
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    polarity: str
+    w_min: float
+    w_max: float
+    l_min: float
+    l_max: float
+    source: str
+
+
+DEVICES = {
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "n",
+                            0.42, 1010.0, 0.15, 20.2, "nlowvt_model bins 0 to 39"),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "p",
+                            0.42, 1010.0, 0.35, 20.2, "plowvt_model bins, poly.1b for L"),
+    "nfet_03v3_nvt": Device("nfet_03v3_nvt", "sky130_fd_pr__nfet_03v3_nvt", "n",
+                            0.42, 101.0, 0.5, 0.908, "ntvnative_model bins"),
+}
+
+
+def device(name, kit_name="sky130"):
+    kit(kit_name)
+    try:
+        return DEVICES[name]
+    except KeyError:
+        raise TechError(f"unknown device '{name}' for {kit_name}; known: {', '.join(DEVICES)}") from None
+
+
+def check_size(name, w, l, kit_name="sky130"):
+    """Raise TechError unless finger width w and length l (um) have a model bin."""
+    spec = device(name, kit_name)
+    for label, value in (("W", w), ("L", l)):
+        if not isinstance(value, (int, float)) or value != value:
+            raise TechError(f"{name}: {label} must be a number, got {value!r}")
+    if w < spec.w_min - 1e-9:
+        raise TechError(f"{name}: W of {w} um is under the model's minimum of {spec.w_min} um")
+    if w > spec.w_max + 1e-9:
+        raise TechError(f"{name}: W of {w} um is over the model's maximum of {spec.w_max} um")
+    if not spec.l_min - 1e-9 <= l <= spec.l_max + 1e-9:
+        raise TechError(f"{name}: L of {l} um lies outside the model's bins, {spec.l_min} to {spec.l_max} um")
+    return spec
+
+
+# ----------------------------------------------------------------------------
+# Units
+# ----------------------------------------------------------------------------
+
+def dbu(um):
+    """um to database units, on the manufacturing grid."""
+    units = round(um / DBU)
+    return int(round(units / GRID) * GRID)
+
+
+def snap_up(um):
+    units = um / DBU
+    return int(-(-units // GRID) * GRID)
