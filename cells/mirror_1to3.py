@@ -5,12 +5,10 @@
 from arctiler.arrays.mirror import mirror
 
 # Unit of two 1 um fingers at L 2 um, W/L 2/2, the first cut of the first
-# stage's nfet loads in architecture section 4.4. At the 0.5 uA to 1.5 uA of
-# the 3:1 output mirrors it sits in weak to moderate inversion with a VGS
-# near 0.35 V, which leaves the output branches the headroom that section
-# asks for. L of 2 um keeps the output resistance high enough for the
-# first stage's share of ea_gain; the area is a first cut, and the offset
-# study of section 4.10 will enlarge it.
+# stage's nfet loads in architecture section 4.4. L of 2 um keeps the output
+# resistance high for the first stage's share of ea_gain. The offset and
+# matching study of section 4.10 sizes the regulator's mirrors, and
+# doc/primitives.rst gives the area that the three-sigma stretch row needs.
 PARAMS = {
     "device":       "nfet_01v8_lvt",
     "w":            2.0,

@@ -1,0 +1,161 @@
+.. ============================================================================
+.. design_review.rst   the project's table of review findings
+.. ============================================================================
+
+======================
+Design review findings
+======================
+
+1 Scope
+=======
+
+This is the project's record of the eleven findings of the design review of the plan, with the
+test or run that covers each finding and which findings are still open. Section 3 adds the four
+cases of a second review of the plan.
+
+2 Findings R1 to R11
+====================
+
+The table below gives each finding with its failing case, the severity that the review gave it,
+the fix, the test or run that will cover it, and its status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 22 22 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1 CI time on a flat pass array
+     - With 3000 separate pass fingers the regulator's runs need several core-hours against
+       60 min on 2 cores.
+     - high
+     - The merged netlist is the baseline, extracted with Magic and named ``extracted`` if
+       signoff keeps the fingers apart.
+     - The CI run time, already printed by ``.ci/run``. The device count and run time of the
+       extracted netlist, measured in the finger-array step.
+     - open
+   * - R2 Current limit and iq over the bias spread
+     - A clamp threshold copied from I0 leaves almost no nominal window inside 15 mA to 40 mA,
+       and iq nears 58 uA at high bias.
+     - high
+     - Clamp threshold from VREF across a res_xhigh_po. Budget stated at the high-bias corner.
+     - ilim, ilim_mc and iq rows of ``signoff/ldo.toml`` at six corners, and sizing-script tests
+       just outside 15 mA and 40 mA.
+     - open
+   * - R3 Corners missed the bias extremes
+     - Pairing high resistance with hot and low with cold never ran the lowest or highest I0.
+     - high
+     - Six corners with the passives both ways. The sizing script adds the resistor's
+       temperature coefficient, which simulation leaves out.
+     - Corner lists of the three limits files, and a sizing-script test of the spread.
+     - open
+   * - R4 Second stage out of headroom at ff, 125 C
+     - At 1.8 V and 0.1 mA pass leakage leaves DRIVER too close to VIN, so ea_gain collapses
+       while iq reads normal.
+     - high
+     - ff_hot at 1.8 V and 125 C, a binding regulates row, DRIVER headroom reported, first stage
+       at 54 dB or more.
+     - ea_gain, regulates and iq rows of ``signoff/ldo.toml`` at ff_hot.
+     - open
+   * - R5 One sense finger
+     - A single sense finger gives a sense-ratio sigma of 9.4% at 10 mA against a 10% window.
+     - medium-high
+     - Sense device of k by k units. Rows with 30 mismatch samples.
+     - pm_mc, ilim_mc and sense_ratio_mc rows of ``signoff/ldo.toml``, and the mirror and
+       divider three-sigma rows of ``signoff/primitives.toml``.
+     - open
+   * - R6 Ideal load sink in start-up and limit benches
+     - An ideal sink drags an unpowered OUT below ground, so a working regulator fails
+       startup_regulates.
+     - high
+     - Sinks scaled by a smooth step of V(OUT) from 0 V to 0.1 V, start-up from a zero state,
+       limit read with OUT held by a source.
+     - startup bench at tt on the schematic, regulated = 1 as drawn and 0 without the start-up
+       device, and the ilim bench.
+     - open
+   * - R7 PSRR fails at tt
+     - Near the triode edge at 1.6 V and 10 mA the pass device cannot give 40 dB at 10 kHz, and
+       1.4 V is worse.
+     - high
+     - PSRR study from tt and 1.6 V. A corner out of reach after three recorded attempts stays
+       unmet with its best figure.
+     - psrr row of ``signoff/ldo.toml`` and the study's report of its attempts.
+     - open
+   * - R8 Compensation model and budget disagree
+     - The margin table assumed Gm1 of 10 uS while the budgeted pair gives 27 to 45 uS.
+     - high
+     - One operating point for the pair with C1 scaled to it. C2 as MOS capacitance.
+     - pm rows of ``signoff/ldo.toml``, and the sizing script against the operating-point run.
+     - open
+   * - R9 Attenuator alone under the minimum load
+     - The attenuator draws no DC current, so pass leakage at ff, 125 C lifts OUT towards VIN.
+     - medium
+     - A rail bleed of at least 0.12 mA in the joining tile, outside the ldo cell.
+     - The attenuator's shortest bench once on the regulator at ff, 125 C, 1.8 V, in the
+       attenuator step.
+     - open
+   * - R10 Switch resistance at the corners
+     - 20 ohm switches compensated at tt drift with the corner and put code 31 at -0.65 dB
+       against code 0.
+     - medium
+     - Switches under 0.5% of R0 at their worst corner, or a higher R0.
+     - attenuation_error row of ``signoff/atten.toml`` at six corners.
+     - open
+   * - R11 Planted faults passing for the wrong reason
+     - A check that reads the cell's own description misses a removed ring, and an opened Miller
+       capacitor may stop at LVS.
+     - medium
+     - Layout check rules keyed by array kind, naming the rule that fired. The Miller fault's
+       report.json read once.
+     - The ``[[fault]]`` entries, and the closing note of the regulator layout step.
+     - open
+
+3 Cases from the second review
+==============================
+
+A second review of the plan filed four cases, found by reading the plan with nothing simulated.
+Each concerns a part of the regulator that is not built yet, so its rule goes into the
+regulator's rules document, *Regulator rules carried into its build*, and the case stays on the
+pending list ``signoff/pending`` under the key given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 18 30 16 10
+
+   * - Case
+     - Title
+     - Part
+     - What the project will do
+     - Pending key
+     - Status
+   * - 1
+     - Overshoot after an overload clears
+     - start-up and current limit, node X and C2
+     - Hold X and C2 near their regulating voltage during clamp or start-up, and add an
+       overload-and-release transient at every corner.
+     - ``case:ldo:overload_recovery``
+     - not built yet
+   * - 2
+     - Resistor temperature coefficient not simulated
+     - bias and current budget
+     - Size iq and ilim with res_xhigh_po scaled for temperature, and run their benches on
+       scaled netlist copies.
+     - ``case:ldo:resistor_tempco``
+     - not built yet
+   * - 3
+     - Clamp loop outside the Tian probe
+     - over-current clamp, M31 to M34 and C3
+     - Add an overload-and-short transient at every corner, and size C3 from a loop probe at
+       M34's output.
+     - ``case:ldo:clamp_loop``
+     - not built yet
+   * - 4
+     - Rail metal resistance left out
+     - pass and sense array, VIN and OUT rails
+     - Budget the rail resistance from the drawn metal and run dropout, sense and ilim with it.
+     - ``case:ldo:rail_resistance``
+     - not built yet

@@ -1,0 +1,56 @@
+<!-- ========================================================================
+     README.md   arctiler, set-up and sign-off
+     ======================================================================== -->
+
+# arctiler
+
+arctiler is a layout-primitive compiler for SKY130, written in Python on klayout.db. It draws
+unit devices and matched arrays, writes their netlists and LEF views, and is the base of two
+blocks, a 1.2 V LDO regulator fed from 1.4 V to 1.8 V and a 0 dB to 31 dB step attenuator on
+that rail. This step holds the technology table, the nfet_01v8_lvt and pfet_01v8_lvt unit
+tiles and the 1:3 nfet_01v8_lvt mirror.
+
+## 1 Set-up
+
+Two commands do all the set-up on a fresh machine, from the repository's root. The first
+installs the Python packages that are missing into `.venv` and builds every cell (the main
+job). The second runs the tests.
+
+```
+make all
+make test
+```
+
+Each cell in `cells/` becomes `build/gds/NAME.gds`, `build/spice/NAME.spice` and
+`build/lef/NAME.lef`. `make cells` rebuilds only what changed.
+
+## 2 What the project needs
+
+The machine provides Python 3.11, make, ngspice, Magic, Netgen, KLayout and the sky130A kit
+under `$PDK_ROOT`. The Python packages are pinned in `requirements.txt`, and the registry serves each at
+the pinned version. scipy is not asked for by name, because nothing here imports it yet. It
+arrives as a dependency of spicelib.
+
+The project also needs the sign-off command `signoff`, which the machine provides. It judges
+DRC, LVS, extraction, the LEF views and the specification's rows over corners and mismatch.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is listed in `signoff/pending`.
+
+```
+make signoff          # signoff run signoff/primitives.toml
+make extract          # Magic's extracted netlists into build/extracted/
+```
+
+## 3 Layout of the repository
+
+The folders follow the plan. `arctiler/` is the compiler, `cells/` holds one cell a file,
+`benches/` the ngspice decks, `signoff/` the configurations, the locked limits files and the
+pending list, `doc/` the datasheets and the review table, and `tests/` the pytest tests with
+their own inputs in `tests/cases/`. The limits files in `signoff/` are exact copies of the
+locked specification and are never edited here.
+
+## 4 Continuous integration
+
+`.ci/run` installs what it uses, builds every cell from source, runs `make test`, runs
+`signoff run signoff/primitives.toml` and fails when it fails, then prints `signoff/pending`
+and its own run time.
