@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from .. import tech
 from ..cell import Cell, DesignError, need
 from ..tech import dbu, rule, pitch
+from .tap import tap_strip
 
 
 # ----------------------------------------------------------------------------
@@ -169,7 +170,7 @@ def draw_row(cell, row):
 
     # body tap below the low rail
     low_box = boxes[row.low] if row.body == row.low else None
-    boxes[row.body] = _body_tap(cell, polarity, -edge, right + edge, low_y0 - dbu(0.35), low_box)
+    boxes[row.body] = tap_strip(cell, "psdm" if polarity == "n" else "nsdm", -edge, right + edge, low_y0 - dbu(0.35), low_box)
 
     # n-well over a p-type row and its tap
     if polarity == "p":
@@ -177,34 +178,6 @@ def draw_row(cell, row):
         tap_y0 = low_y0 - dbu(0.35) - dbu(pitch("tap_height"))
         cell.box("nwell", -well - edge, tap_y0 - well, right + well + edge, width + well)
     return boxes
-
-
-def _body_tap(cell, polarity, x0, x1, y1, low_box):
-    """Tap strip with its met1 rail, top edge at y1, joined up to low_box when given."""
-    height  = dbu(pitch("tap_height"))
-    contact = dbu(rule("licon_size"))
-    enclose = dbu(rule("tap_enclose_licon_one"))
-    li_over = dbu(rule("li_enclose_licon_one"))
-    implant = dbu(rule("implant_enclose_tap"))
-    mcon    = dbu(rule("mcon_size"))
-    rail    = dbu(pitch("rail_width"))
-    y0 = y1 - height
-    mid = (y0 + y1) // 2
-    cell.box("tap", x0, y0, x1, y1)
-    cell.box("psdm" if polarity == "n" else "nsdm", x0 - implant, y0 - implant, x1 + implant, y1 + implant)
-    cell.box("li", x0 + enclose - li_over, mid - contact // 2 - li_over, x1 - enclose + li_over, mid + contact // 2 + li_over)
-    step = contact + dbu(0.19)
-    count = max(1, (x1 - x0 - 2 * enclose - contact) // step + 1)
-    start = x0 + (x1 - x0 - (count - 1) * step - contact) // 2 // tech.GRID * tech.GRID
-    for k in range(count):
-        x = start + k * step
-        cell.box("licon", x, mid - contact // 2, x + contact, mid + contact // 2)
-        if k % 2 == 0:
-            cell.box("mcon", x, mid - mcon // 2, x + mcon, mid + mcon // 2)
-    rail_box = cell.box("met1", x0, mid - rail // 2, x1, mid + rail // 2)
-    if low_box is not None:
-        return cell.box("met1", x0, rail_box.bottom, x1, low_box.top)
-    return rail_box
 
 
 # ----------------------------------------------------------------------------
