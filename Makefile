@@ -36,14 +36,14 @@ build/gds/%.gds: cells/%.py $(wildcard arctiler/*.py arctiler/*/*.py) | $(VENV)
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: | $(VENV)
+test: extract | $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells
 	signoff run signoff/primitives.toml
 
 extract: cells
-	signoff extract signoff/primitives.toml
+	signoff extract signoff/primitives.toml >/dev/null
 
 clean:
 	rm -rf build

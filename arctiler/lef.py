@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from . import tech
 
-LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2"}
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
 USES = {"VSS": "GROUND", "VDD": "POWER", "VIN": "POWER"}
 
 

@@ -47,6 +47,17 @@ LAYERS = {
     "met2":        (69, 20),
     "met2.label":  (69, 5),
     "met2.pin":    (69, 16),
+    "via2":        (69, 44),
+    "met3":        (70, 20),
+    "met3.label":  (70, 5),
+    "met3.pin":    (70, 16),
+    "via3":        (70, 44),
+    "met4":        (71, 20),
+    "met4.label":  (71, 5),
+    "met4.pin":    (71, 16),
+    "capm":        (89, 44),
+    "polyres":     (66, 13),
+    "urpm":        (79, 20),
     "nsdm":        (93, 44),
     "psdm":        (94, 20),
     "npc":         (95, 20),
@@ -130,6 +141,39 @@ RULES = {
     "lvtn_width":            Rule(0.38,  "lvtn.1a"),
     "lvtn_space":            Rule(0.38,  "lvtn.2"),
     "lvtn_enclose_gate":     Rule(0.18,  "lvtn.4b"),
+
+    # res_xhigh_po, names as Magic's tech file quotes them
+    "res_slot_width":        Rule(0.19,  "licon.1b"),
+    "res_slot_length":       Rule(2.0,   "licon.1c"),
+    "res_slot_space":        Rule(0.51,  "slot spacing of the kit's Magic resistor generator"),
+    "res_head_extend":       Rule(2.16,  "licon.1c + li.5, head beyond the body"),
+    "res_poly_enclose_slot": Rule(0.08,  "li.5 over the slot"),
+    "res_space":             Rule(0.48,  "poly.9"),
+    "res_npc_enclose":       Rule(0.095, "npc around a precision resistor, Magic's tech file"),
+    "urpm_width":            Rule(1.27,  "urpm.1a"),
+    "urpm_enclose_poly":     Rule(0.20,  "urpm enclosure of the kit's Magic resistor generator"),
+    "res_psdm_enclose":      Rule(0.11,  "psdm enclosure of the kit's Magic resistor generator"),
+
+    # met2 to met4 and the MIM capacitor
+    "via2_size":             Rule(0.20,  "via2.1a"),
+    "via2_space":            Rule(0.20,  "via2.2"),
+    "met3_width":            Rule(0.30,  "m3.1"),
+    "met3_space":            Rule(0.30,  "m3.2"),
+    "met3_enclose_via2":     Rule(0.065, "m3.4"),
+    "via3_size":             Rule(0.20,  "via3.1_a"),
+    "via3_space":            Rule(0.20,  "via3.2"),
+    "met3_enclose_via3":     Rule(0.06,  "via3.4"),
+    "met3_enclose_via3_one": Rule(0.09,  "via3.5"),
+    "met4_width":            Rule(0.30,  "m4.1"),
+    "met4_space":            Rule(0.30,  "m4.2"),
+    "met4_enclose_via3":     Rule(0.065, "m4.3"),
+    "capm_width":            Rule(1.0,   "capm.1"),
+    "capm_space":            Rule(0.84,  "capm.2a"),
+    "bottom_plate_space":    Rule(1.2,   "capm.2b"),
+    "met3_enclose_capm":     Rule(0.14,  "capm.3"),
+    "capm_enclose_via3":     Rule(0.14,  "capm.4"),
+    "capm_space_via3":       Rule(0.14,  "capm.5"),
+    "capm_space_met3":       Rule(0.50,  "capm.11"),
 }
 
 
@@ -210,6 +254,57 @@ def check_size(name, w, l, kit_name="sky130"):
     if not spec.l_min - 1e-9 <= l <= spec.l_max + 1e-9:
         raise TechError(f"{name}: L of {l} um lies outside the model's bins, {spec.l_min} to {spec.l_max} um")
     return spec
+
+
+# ----------------------------------------------------------------------------
+# Passive device models
+# ----------------------------------------------------------------------------
+# Figures of the kit's models at the nominal corner (models_resistors.spice,
+# models_capacitors.spice, parameters_*_nom.spice). The compiler's own
+# resistance and capacitance figures are made from these.
+
+RES_XHIGH = {
+    "model":      "sky130_fd_pr__res_xhigh_po",
+    "widths":     (0.35, 0.69, 1.41, 2.85, 5.73),
+    "sheet":      2000.0,     # ohm/sq, sw_sky130_fd_pr__res_xhigh_po_rs
+    "dl":         0.0592,     # um, leff = l - dl
+    "dw":         0.056,      # um, weff = w - dw
+    "crowding":   0.0672,     # um per um of width under 0.69 um
+    "head":       188.2,      # ohm um, rhead = head / (weff + 1.41)
+    "head_width": 1.41,       # um
+    "l_min":      0.66,       # um, body drawn at least 0.5 um
+}
+
+CAP_MIM = {
+    "model":      "sky130_fd_pr__cap_mim_m3_1",
+    "area":       2.0e-15,    # F/um2, sw_cap_mim_ca
+    "dw":         0.15,       # um, sw_cap_mim_dw
+    "side_min":   2.0,        # um, a unit the compiler draws
+    "side_max":   30.0,       # um
+}
+
+
+def check_resistor(w, l):
+    """Raise TechError unless w is one of the kit's widths and l is long enough."""
+    for label, value in (("W", w), ("L", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+            raise TechError(f"res_xhigh_po: {label} must be a number, got {value!r}")
+    if not any(abs(w - width) < 1e-6 for width in RES_XHIGH["widths"]):
+        widths = ", ".join(f"{width}" for width in RES_XHIGH["widths"])
+        raise TechError(f"res_xhigh_po: W of {w} um is not one of the kit's widths ({widths} um)")
+    if l < RES_XHIGH["l_min"] - 1e-9:
+        raise TechError(f"res_xhigh_po: L of {l} um is under the compiler's {RES_XHIGH['l_min']} um")
+
+
+def check_capacitor(w, l):
+    """Raise TechError unless a cap_mim_m3_1 unit of w by l um can be drawn."""
+    for label, value in (("W", w), ("L", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+            raise TechError(f"cap_mim_m3_1: {label} must be a number, got {value!r}")
+        if value < CAP_MIM["side_min"] - 1e-9:
+            raise TechError(f"cap_mim_m3_1: {label} of {value} um is under the minimum of {CAP_MIM['side_min']} um")
+        if value > CAP_MIM["side_max"] + 1e-9:
+            raise TechError(f"cap_mim_m3_1: {label} of {value} um is over the maximum of {CAP_MIM['side_max']} um")
 
 
 # ----------------------------------------------------------------------------

@@ -66,7 +66,9 @@ the fix, the test or run that will cover it, and its status.
      - medium-high
      - Sense device of k by k units. Rows with 30 mismatch samples.
      - pm_mc, ilim_mc and sense_ratio_mc rows of ``signoff/ldo.toml``, and the mirror and
-       divider three-sigma rows of ``signoff/primitives.toml``.
+       divider three-sigma rows of ``signoff/primitives.toml``. The last two are built and
+       printed by every sign-off run. The divider meets its row and the mirror, at its first-cut
+       size, does not.
      - open
    * - R6 Ideal load sink in start-up and limit benches
      - An ideal sink drags an unpowered OUT below ground, so a working regulator fails

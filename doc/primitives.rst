@@ -2,15 +2,15 @@
 .. primitives.rst   datasheet of the primitive library's first cells
 .. ============================================================================
 
-==============================
-Primitive library, first cells
-==============================
+=========================
+Primitive library, cells
+=========================
 
 1 Cells
 =======
 
-The compiler draws three cells in this step, each from one file in ``cells/``. The table below
-gives their devices and the areas that ``signoff run signoff/primitives.toml`` reported.
+The compiler draws seven cells, each from one file in ``cells/``. The table below gives their
+devices and the areas that ``signoff run signoff/primitives.toml`` reported.
 
 .. list-table::
    :header-rows: 1
@@ -35,11 +35,31 @@ gives their devices and the areas that ``signoff run signoff/primitives.toml`` r
      - 2 um / 2 um / 2, one input and three output units
      - IN OUT VSS
      - 94.1 um2
+   * - res_xhigh_unit
+     - res_xhigh_po
+     - 2.85 um / 69.785 um
+     - R0 R1 B
+     - 294 um2
+   * - divider_1to2
+     - res_xhigh_po
+     - 2.85 um / 69.785 um, four units under the tap and eight over it
+     - TOP TAP VSS
+     - 3553 um2
+   * - mim_unit
+     - cap_mim_m3_1
+     - 19.25 um / 19.25 um
+     - TOP BOT
+     - 405 um2
+   * - mim_c1
+     - cap_mim_m3_1
+     - 19.25 um / 19.25 um, four by four units
+     - TOP BOT
+     - 7035 um2
 
 A tile is one diffusion row. Sources strap down on li to a met1 rail, drains strap up to a
 met1 rail of their own, and the gates join in a poly strap under the gate rail. The body tap
-lies under the source rail, inside its own n-well for the pfet. Every port is a met1 rail
-labelled in the top cell.
+lies under the source rail, inside its own n-well for the pfet. Every port of the MOS and
+resistor cells is labelled on met1 in the top cell, and every port of the MIM cells on met4.
 
 2 Ratioed mirror
 ================
@@ -89,3 +109,86 @@ study sizes the first stage, and the stretch row stays on the pending list.
 ``benches/mirror.sp`` feeds 1 uA into IN, holds OUT at the voltage of IN and prints
 ratio_error_pct. The tests run it on controlled-source mirrors of gain 3, 3.066, 2.934 and 1.5,
 which print 0 %, 2.2 %, -2.2 % and -50 %, so the sign and scale of the figure are fixed.
+
+5 Resistor tile and divider
+===========================
+
+A res_xhigh_po strip has a head of 2.08 um at each end with 0.19 um by 2.0 um contact slots, li
+that runs 80 nm onto the body, and a met1 pad. The drawn body is the model's l, which is also
+what Magic extracts. The compiler's resistance figure takes the kit model's body and head terms
+at the nominal corner and low bias. The table below compares it at one point, the unit tile,
+with a hand calculation of 2000 ohm/sq over the drawn body plus 188.2 ohm um over W + 1.41 um
+for each head, and with ``signoff sim signoff/primitives.toml resistor --corner tt`` on the
+extracted tile. The tests repeat both comparisons within 5 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Unit resistance
+     - Against the compiler
+   * - compiler figure
+     - 50.00 kohm
+     -
+   * - hand calculation
+     - 49.06 kohm
+     - -1.9 %
+   * - ngspice on the extracted tile, tt
+     - 50.00 kohm
+     - 0.0 %
+
+The divider strings twelve units in series by met1 links, with a dummy strip at each side
+whose heads are tied to VSS and a substrate tap under the string. It carries 600 kohm, so 2 uA
+at 1.2 V. The sign-off run gave these figures for benches/divider.sp, which holds TOP at the
+corner's supply and prints the tap against one third of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - divider_ratio, six corners
+     - 0.025 % to 0.032 %
+     - -0.5 % to 0.5 %
+   * - divider_ratio_3sigma, 30 samples at tt
+     - 0.394 %
+     - 0.5 % (stretch)
+
+The kit gives the body a mismatch of 4.64 % over the square root of W L. A unit of 2.85 um by
+69.785 um has 0.33 %, the four units under the tap 0.165 % and the eight over it 0.117 %. The
+tap ratio then has a sigma of two thirds of their root sum square, 0.135 %, and a three sigma of
+0.40 %, against the 0.394 % that the samples gave. The width of 2.85 um is the narrowest that
+brings the three sigma under 0.5 % at 600 kohm, and W of 1.41 um would give about 0.8 %.
+
+6 MIM tile and C1
+=================
+
+A cap_mim_m3_1 unit has its bottom plate on met3 and its top plate, capm, reached from met4
+through a grid of via3. The bottom plate is brought up to a met4 strip through a via3 column
+beside the unit. The netlist lists the top plate first. The compiler's capacitance figure is
+the kit model's area term with the edge growth dw of 0.15 um on each side. The table below
+compares it at the unit tile with 2 fF/um2 over the drawn plate and with
+``signoff sim signoff/primitives.toml mim --corner tt`` on the extracted tile.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Unit capacitance
+     - Against the compiler
+   * - compiler figure
+     - 752.7 fF
+     -
+   * - hand calculation
+     - 741.1 fF
+     - -1.5 %
+   * - ngspice on the extracted tile, tt
+     - 787.9 fF
+     - +4.7 %
+
+Magic's extraction adds 33 fF of met4 to met3 wiring capacitance between the unit's own plates,
+across the capm that lies between them, and that is most of the 4.7 %. The sign-off figures of
+every MIM cell carry it. C1 is four by four units on one bottom plate with the top plates
+joined on met4, 12.04 pF by the compiler's figure, with 668 fF of wiring capacitance in its
+extraction.

@@ -12,6 +12,8 @@ GARBLED = {
     "garbled_zero_ratio":    "parameter 'output_units' must be above zero",
     "garbled_missing_field": "parameter 'l' is missing",
     "garbled_odd_fingers":   "needs an even nf",
+    "garbled_resistor_width": "W of 1.0 um is not one of the kit's widths",
+    "garbled_small_capacitor": "W of 1.5 um is under the minimum of 2.0 um",
 }
 
 
