@@ -8,7 +8,7 @@ CELLS   := $(wildcard cells/*.py)
 NAMES   := $(notdir $(basename $(CELLS)))
 GDS     := $(NAMES:%=build/gds/%.gds)
 
-.PHONY: all setup cells test signoff extract clean
+.PHONY: all setup cells test check-layout signoff extract clean
 
 all: setup cells
 
@@ -38,6 +38,9 @@ build/gds/%.gds: cells/%.py $(wildcard arctiler/*.py arctiler/*/*.py) | $(VENV)
 
 test: extract | $(VENV)
 	$(PYTHON) -m pytest -q tests
+
+check-layout: cells
+	$(PYTHON) -m arctiler check $(NAMES)
 
 signoff: cells
 	signoff run signoff/primitives.toml

@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import lef, netlist
+from . import check, lef, netlist
 from .cell import Cell, DesignError
 from .tech import TechError
 
@@ -62,7 +62,12 @@ def main(argv=None):
     build = commands.add_parser("build", help="build cell files into the build tree")
     build.add_argument("cells", nargs="+")
     build.add_argument("--out", default="build")
+    layout_check = commands.add_parser("check", help="run the layout check on built cells")
+    layout_check.add_argument("cells", nargs="+")
+    layout_check.add_argument("--build", default="build")
     args = parser.parse_args(argv)
+    if args.command == "check":
+        return check.run(args.cells, args.build)
 
     # every cell is checked and drawn before any file is written
     try:

@@ -62,6 +62,8 @@ LAYERS = {
     "psdm":        (94, 20),
     "npc":         (95, 20),
     "lvtn":        (125, 44),
+    "hvi":         (75, 20),
+    "lvnative":    (81, 60),
     "boundary":    (235, 4),
 }
 
@@ -141,6 +143,8 @@ RULES = {
     "lvtn_width":            Rule(0.38,  "lvtn.1a"),
     "lvtn_space":            Rule(0.38,  "lvtn.2"),
     "lvtn_enclose_gate":     Rule(0.18,  "lvtn.4b"),
+    "thick_width":           Rule(0.60,  "hvi.1"),
+    "thick_enclose":         Rule(0.30,  "hvi over the whole device; a marker edge across a device fails in Magic"),
 
     # res_xhigh_po, names as Magic's tech file quotes them
     "res_slot_width":        Rule(0.19,  "licon.1b"),
@@ -153,6 +157,16 @@ RULES = {
     "urpm_width":            Rule(1.27,  "urpm.1a"),
     "urpm_enclose_poly":     Rule(0.20,  "urpm enclosure of the kit's Magic resistor generator"),
     "res_psdm_enclose":      Rule(0.11,  "psdm enclosure of the kit's Magic resistor generator"),
+
+    # via1 and met2
+    "via_size":              Rule(0.15,  "via.1a"),
+    "via_space":             Rule(0.17,  "via.2"),
+    "met1_enclose_via":      Rule(0.055, "via.4a"),
+    "met1_enclose_via_one":  Rule(0.085, "via.5a"),
+    "met2_width":            Rule(0.14,  "m2.1"),
+    "met2_space":            Rule(0.14,  "m2.2"),
+    "met2_enclose_via":      Rule(0.055, "m2.4"),
+    "met2_enclose_via_one":  Rule(0.085, "m2.5"),
 
     # met2 to met4 and the MIM capacitor
     "via2_size":             Rule(0.20,  "via2.1a"),
@@ -209,7 +223,9 @@ def pitch(name):
 # ----------------------------------------------------------------------------
 # Bins read from the kit's combined model library (models_fet.spice): the
 # union of lmin..lmax and of wmin..wmax over the bins of each model. Widths
-# are per finger.
+# are per finger. A thick device is drawn inside the thick-oxide marker (hvi)
+# and the native area marker, which with lvtn make Magic read a native
+# nfet_03v3_nvt.
 
 @dataclass(frozen=True)
 class Device:
@@ -221,6 +237,7 @@ class Device:
     l_min: float
     l_max: float
     source: str
+    thick: bool = False
 
 
 DEVICES = {
@@ -229,7 +246,7 @@ DEVICES = {
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "p",
                             0.42, 1010.0, 0.35, 20.2, "plowvt_model bins, poly.1b for L"),
     "nfet_03v3_nvt": Device("nfet_03v3_nvt", "sky130_fd_pr__nfet_03v3_nvt", "n",
-                            0.42, 101.0, 0.5, 0.908, "ntvnative_model bins"),
+                            0.42, 101.0, 0.5, 0.908, "ntvnative_model bins", thick=True),
 }
 
 

@@ -113,8 +113,11 @@ the fix, the test or run that will cover it, and its status.
      - medium
      - Layout check rules keyed by array kind, naming the rule that fired. The Miller fault's
        report.json read once.
-     - The ``[[fault]]`` entries, and the closing note of the regulator layout step.
-     - open
+     - The ``[[fault]]`` entries pair_dummies_deleted and pair_guard_ring_deleted of
+       ``signoff/primitives.toml``, which run ``make check-layout`` on a patched copy and expect
+       the names end_dummies and guard_ring. ``arctiler/check.py`` takes its rules from its
+       own table of cells and array kinds. The Miller fault belongs to the regulator layout step.
+     - closed for the layout faults, open for the Miller fault
 
 3 Cases from the second review
 ==============================

@@ -9,7 +9,7 @@ Primitive library, cells
 1 Cells
 =======
 
-The compiler draws seven cells, each from one file in ``cells/``. The table below gives their
+The compiler draws eleven cells, each from one file in ``cells/``. The table below gives their
 devices and the areas that ``signoff run signoff/primitives.toml`` reported.
 
 .. list-table::
@@ -55,6 +55,26 @@ devices and the areas that ``signoff run signoff/primitives.toml`` reported.
      - 19.25 um / 19.25 um, four by four units
      - TOP BOT
      - 7035 um2
+   * - nvt_unit
+     - nfet_03v3_nvt
+     - 4 um / 0.9 um / 2
+     - D G S B
+     - 20.2 um2
+   * - ring_p
+     - nfet_01v8_lvt in a p+ ring
+     - 2 um / 2 um / 2
+     - D G S B
+     - 40.3 um2
+   * - ring_n
+     - pfet_01v8_lvt in an n+ ring
+     - 12 um / 7 um / 2
+     - D G S B
+     - 184 um2
+   * - pair_input
+     - pfet_01v8_lvt
+     - 12 um / 7 um / 2, four units a side, ABBA over BAAB
+     - GA GB DA DB S B
+     - 1824 um2
 
 A tile is one diffusion row. Sources strap down on li to a met1 rail, drains strap up to a
 met1 rail of their own, and the gates join in a poly strap under the gate rail. The body tap
@@ -192,3 +212,87 @@ across the capm that lies between them, and that is most of the 4.7 %. The sign-
 every MIM cell carry it. C1 is four by four units on one bottom plate with the top plates
 joined on met4, 12.04 pF by the compiler's figure, with 668 fF of wiring capacitance in its
 extraction.
+
+7 Native tile
+=============
+
+The nfet_03v3_nvt tile is the finger row of the other MOS tiles inside two markers, the thick
+oxide (hvi) and the native area marker, with lvtn over the gates. Magic reads that combination
+as nfet_03v3_nvt, and reads a device that lies wholly outside the thick oxide as a thin one, so
+both markers cover the row, its rails and its tap with 0.3 um to spare. The compiler accepts
+only L of 0.5 um to 0.908 um, the span of the model's two bins.
+
+8 Guard rings and the input pair
+================================
+
+A guard ring is a closed tap ring 0.41 um wide, p+ in the substrate or n+ for an n-well, with a
+contact every 0.36 um along its centre line, li and met1 all round, and an mcon on every other
+contact. ring_p and ring_n each hold one device with no tap of its own, so the ring is its only
+body contact.
+
+The input pair has two rows, ABBA over BAAB, with a dummy finger at each end of each row whose
+gate, source and drain sit on S. Each unit has its own drain between two sources, and each
+finger its own gate contact and li strap up to the rail of its gate net. Vertical met2 straps
+join each net's rails in the two rows, and the n+ ring around everything is the well contact B.
+benches/pair.sp feeds 1 uA into S, holds GA and GB at 0.4 V and both drains at 0.1 V, and
+prints the offset as the current imbalance over the differential transconductance. The figures
+below come from the sign-off run and from
+``signoff sim signoff/primitives.toml pair --corner tt --samples 300``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - pair_offset, sigma of 30 samples at tt
+     - 0.716 mV
+     - 1.0 mV (stretch)
+   * - pair offset, sigma of 300 samples at tt
+     - 0.740 mV
+     -
+
+The kit gives pfet_01v8_lvt a threshold sigma of 10.89 mV um over the square root of W L. A
+device of 8 fingers of 6 um by 7 um has 0.59 mV, and the pair's offset 0.84 mV, which the
+samples meet to within 12 %.
+
+9 Layout check
+==============
+
+``make check-layout`` runs ``arctiler/check.py`` on every built cell. It reads the GDS alone for
+the drawing and the cell's netlist for the units, and takes the rules from its own table of
+cells and array kinds, given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Cells
+     - Rules
+   * - tile
+     - nfet_lvt_unit, pfet_lvt_unit, nvt_unit
+     - unit_count
+   * - ring
+     - ring_p, ring_n
+     - guard_ring, unit_count
+   * - mirror
+     - mirror_1to3
+     - end_dummies, unit_count
+   * - pair
+     - pair_input
+     - end_dummies, guard_ring, unit_count, centroid
+   * - resistor, divider
+     - res_xhigh_unit, divider_1to2
+     - unit_count, and end_dummies for the divider
+   * - mim
+     - mim_unit, mim_c1
+     - unit_count
+
+end_dummies asks for a finger whose gate, source and drain share one net at both ends of every
+row, and a strip whose heads share one net at both sides of a string. guard_ring asks for a tap
+ring whose hole holds all the diffusion, on a labelled net, with no stretch of more than 1 um
+without a contact on any side. unit_count compares the fingers, strips and MIM plates drawn
+between each set of nets with those the netlist asks for. centroid holds the gate centroids of
+the pair's two halves within one grid step of 5 nm. A missing or unreadable GDS or netlist, a
+cell with no kind in the table, or a crash of the check is a failure. Each failure line names
+its rule.

@@ -40,7 +40,7 @@ def test_every_device_has_a_kit_name(built):
     for path in (out / "spice").glob("*.spice"):
         for line in path.read_text().splitlines():
             if line.startswith("X"):
-                assert re.search(r" sky130_fd_pr__([np]fet_01v8_lvt|res_xhigh_po|cap_mim_m3_1) ", line), line
+                assert re.search(r" sky130_fd_pr__([np]fet_01v8_lvt|nfet_03v3_nvt|res_xhigh_po|cap_mim_m3_1) ", line), line
 
 
 def test_no_multiplier_on_any_line(built):

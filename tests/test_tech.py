@@ -2,9 +2,11 @@
 # test_tech.py   kit, device and model-bin refusals
 # ============================================================================
 
+import klayout.db as kdb
 import pytest
 
 from arctiler import tech
+from arctiler.devices.mos import tile
 
 
 def test_unknown_kit_is_refused():
@@ -47,3 +49,22 @@ def test_size_that_is_not_a_number():
 def test_coordinates_land_on_the_grid():
     assert tech.dbu(0.1234) % tech.GRID == 0
     assert tech.dbu(0.17) == 170
+
+
+@pytest.mark.parametrize("length", [0.45, 1.0])
+def test_native_tile_refuses_lengths_outside_its_bins(length):
+    with pytest.raises(tech.TechError, match="outside the model's bins"):
+        tile("native", {"device": "nfet_03v3_nvt", "w": 2.0, "l": length, "nf": 2})
+
+
+def test_native_tile_lies_wholly_inside_its_markers():
+    cell = tile("native", {"device": "nfet_03v3_nvt", "w": 2.0, "l": 0.5, "nf": 2})
+    grow = tech.dbu(tech.rule("thick_enclose"))
+
+    def region(name):
+        return kdb.Region(cell.top.shapes(cell.layout.layer(*tech.layer(name)))).merged()
+
+    device = region("diff") + region("tap") + region("poly")
+    for marker in ("hvi", "lvnative"):
+        assert (device - region(marker)).is_empty()
+        assert (device.sized(grow) - region(marker)).is_empty()

@@ -17,8 +17,11 @@ from .tap import tap_strip
 # net of the source or drain strip left of gates[i]; there is one more
 # region than gates. Every region on the low net straps down to the low
 # rail, every other region straps up to the rail of its net. A gate on the
-# low net is a dummy and is tied down; all other gates share one net and
-# one poly strap above the rails.
+# low net is a dummy and is tied down. When all other gates share one net
+# they join in one poly strap above the rails; when they are on several
+# nets each finger has its own poly contact and li strap up to its net's
+# rail. tap draws the body tap and, for a p row, its n-well; thick draws
+# the thick-oxide and native markers over the whole row.
 
 @dataclass
 class Row:
@@ -30,6 +33,8 @@ class Row:
     low: str
     body: str
     rails_up: list = None
+    tap: bool = True
+    thick: bool = False
 
 
 def _checked(row, cell_name):
@@ -39,12 +44,20 @@ def _checked(row, cell_name):
     active = [i for i, net in enumerate(row.gates) if net != row.low]
     if not active:
         raise DesignError(f"{cell_name}: the row has no gate off the low net")
-    gate_nets = {row.gates[i] for i in active}
-    if len(gate_nets) != 1:
-        raise DesignError(f"{cell_name}: one row takes one gate net, got {sorted(gate_nets)}")
+    gate_nets = list(dict.fromkeys(row.gates[i] for i in active))
     if any(row.gates[i] == row.low for i in range(active[0], active[-1] + 1)):
         raise DesignError(f"{cell_name}: dummies may stand only at the ends of a row")
-    return spec, active, gate_nets.pop()
+    return spec, active, gate_nets
+
+
+class Offset:
+    """A cell seen through a shift, so that a row can be drawn anywhere."""
+
+    def __init__(self, cell, dx, dy):
+        self.cell, self.dx, self.dy, self.name = cell, dx, dy, cell.name
+
+    def box(self, layer_name, x0, y0, x1, y1):
+        return self.cell.box(layer_name, x0 + self.dx, y0 + self.dy, x1 + self.dx, y1 + self.dy)
 
 
 # ----------------------------------------------------------------------------
@@ -64,8 +77,9 @@ def _contact_column(cell, layer, x_center, y0, y1, size, space, enclose):
 
 def draw_row(cell, row):
     """Draw a finger row into cell and return the met1 rail box of each net."""
-    spec, active, gate_net = _checked(row, cell.name)
+    spec, active, gate_nets = _checked(row, cell.name)
     polarity = spec.polarity
+    strapped = len(gate_nets) == 1
 
     # dimensions in dbu
     width    = dbu(row.finger_w)
@@ -88,6 +102,7 @@ def draw_row(cell, row):
     right    = (gates + 1) * region + gates * length
     centers  = [i * step + region // 2 for i in range(gates + 1)]
     gate_x   = [i * step + region for i in range(gates)]
+    pad_half = max(length // 2, half + dbu(rule("poly_enclose_licon")))
 
     # diffusion, implant and threshold marker
     cell.box("diff", 0, 0, right, width)
@@ -100,20 +115,32 @@ def draw_row(cell, row):
         contact_bottom, contact_top = _contact_column(
             cell, "licon", x, 0, width, contact, dbu(rule("licon_space")), dbu(rule("diff_enclose_licon_one")))
 
-    # rails above, nearest first; the gate net's rail sits over the poly strap
-    up_nets = row.rails_up or []
+    # drain rails above, nearest first
+    up_nets = list(row.rails_up or [])
     for net in row.regions:
-        if net not in (row.low, gate_net) and net not in up_nets:
+        if net != row.low and net not in up_nets:
             up_nets.append(net)
-    up_nets = [net for net in up_nets if net != gate_net]
+    if strapped:
+        up_nets = [net for net in up_nets if net != gate_nets[0]]
     rail_box = {}
     y = width + dbu(pitch("strap_to_rail"))
     for net in up_nets:
         rail_box[net] = (y, y + rail)
         y += rail + rail_gap
-    strap_y0 = y - rail_gap + dbu(0.25)
-    strap_y1 = strap_y0 + contact + 2 * poly_over
-    rail_box[gate_net] = (strap_y0, strap_y1)
+
+    # gate contacts: one strap under a shared rail, or one pad a finger
+    band_y0 = y - rail_gap + dbu(0.25)
+    band_y1 = band_y0 + contact + 2 * poly_over
+    band_mid = (band_y0 + band_y1) // 2
+    if strapped:
+        rail_box[gate_nets[0]] = (band_y0, band_y1)
+    else:
+        y = band_y1 + dbu(pitch("strap_to_rail"))
+        for net in gate_nets:
+            if net in rail_box:
+                raise DesignError(f"{cell.name}: {net} is both a gate and a drain net of a row with several gate nets")
+            rail_box[net] = (y, y + rail)
+            y += rail + rail_gap
 
     # low rail and dummy poly contacts beneath the row
     low_y1 = -dbu(0.45)
@@ -130,27 +157,36 @@ def draw_row(cell, row):
             top0, top1 = rail_box[net]
             mid = (top0 + top1) // 2
             cell.box("li", x - half, contact_bottom - li_over, x + half, max(mid + mcon // 2, contact_top + li_over))
-            if net != gate_net:
+            if not strapped or net != gate_nets[0]:
                 cell.box("mcon", x - mcon // 2, mid - mcon // 2, x + mcon // 2, mid + mcon // 2)
 
-    # active gates run up into the poly strap
-    first, last = gate_x[active[0]], gate_x[active[-1]] + length
-    strap_x0 = min(first, first + length // 2 - half - dbu(rule("poly_enclose_licon")))
-    strap_x1 = max(last, last - length // 2 + half + dbu(rule("poly_enclose_licon")))
+    # active gates run up to the contact band
     for i in active:
-        cell.box("poly", gate_x[i], -endcap, gate_x[i] + length, strap_y0)
-    cell.box("poly", strap_x0, strap_y0, strap_x1, strap_y1)
-    strap_mid = (strap_y0 + strap_y1) // 2
-    for i in active:
-        x = gate_x[i] + length // 2
-        cell.box("licon", x - half, strap_mid - half, x + half, strap_mid + half)
-        cell.box("mcon", x - mcon // 2, strap_mid - mcon // 2, x + mcon // 2, strap_mid + mcon // 2)
-    cell.box("li", strap_x0, strap_y0, strap_x1, strap_y1)
-    cell.box("npc", strap_x0 - npc_over, strap_mid - half - npc_over, strap_x1 + npc_over, strap_mid + half + npc_over)
+        cell.box("poly", gate_x[i], -endcap, gate_x[i] + length, band_y0)
+    if strapped:
+        first, last = gate_x[active[0]], gate_x[active[-1]] + length
+        strap_x0 = min(first, first + length // 2 - half - dbu(rule("poly_enclose_licon")))
+        strap_x1 = max(last, last - length // 2 + half + dbu(rule("poly_enclose_licon")))
+        cell.box("poly", strap_x0, band_y0, strap_x1, band_y1)
+        for i in active:
+            x = gate_x[i] + length // 2
+            cell.box("licon", x - half, band_mid - half, x + half, band_mid + half)
+            cell.box("mcon", x - mcon // 2, band_mid - mcon // 2, x + mcon // 2, band_mid + mcon // 2)
+        cell.box("li", strap_x0, band_y0, strap_x1, band_y1)
+    else:
+        strap_x0 = gate_x[active[0]] + length // 2 - pad_half
+        strap_x1 = gate_x[active[-1]] + length // 2 + pad_half
+        for i in active:
+            x = gate_x[i] + length // 2
+            mid = sum(rail_box[row.gates[i]]) // 2
+            cell.box("poly", x - pad_half, band_y0, x + pad_half, band_y1)
+            cell.box("licon", x - half, band_mid - half, x + half, band_mid + half)
+            cell.box("li", x - half, band_y0, x + half, mid + mcon // 2)
+            cell.box("mcon", x - mcon // 2, mid - mcon // 2, x + mcon // 2, mid + mcon // 2)
+    cell.box("npc", strap_x0 - npc_over, band_mid - half - npc_over, strap_x1 + npc_over, band_mid + half + npc_over)
 
     # dummy gates run down to a poly contact under the low rail
     dummies = [i for i, net in enumerate(row.gates) if net == row.low]
-    pad_half = max(length // 2, half + dbu(rule("poly_enclose_licon")))
     for i in dummies:
         x = gate_x[i] + length // 2
         cell.box("poly", gate_x[i], low_mid, gate_x[i] + length, width + endcap)
@@ -168,15 +204,23 @@ def draw_row(cell, row):
     for net, (y0, y1) in rail_box.items():
         boxes[net] = cell.box("met1", -edge, y0, right + edge, y1)
 
-    # body tap below the low rail
-    low_box = boxes[row.low] if row.body == row.low else None
-    boxes[row.body] = tap_strip(cell, "psdm" if polarity == "n" else "nsdm", -edge, right + edge, low_y0 - dbu(0.35), low_box)
+    # body tap below the low rail, and the n-well of a p row
+    tap_y1 = low_y0 - dbu(0.35)
+    tap_y0 = tap_y1 - dbu(pitch("tap_height"))
+    if row.tap:
+        low_box = boxes[row.low] if row.body == row.low else None
+        boxes[row.body] = tap_strip(cell, "psdm" if polarity == "n" else "nsdm", -edge, right + edge, tap_y1, low_box)
+        if polarity == "p":
+            well = dbu(rule("nwell_enclose_pdiff"))
+            cell.box("nwell", -well - edge, tap_y0 - well, right + well + edge, width + well)
 
-    # n-well over a p-type row and its tap
-    if polarity == "p":
-        well = dbu(rule("nwell_enclose_pdiff"))
-        tap_y0 = low_y0 - dbu(0.35) - dbu(pitch("tap_height"))
-        cell.box("nwell", -well - edge, tap_y0 - well, right + well + edge, width + well)
+    # thick oxide and native markers over everything the row drew
+    if row.thick:
+        grow = dbu(rule("thick_enclose"))
+        top = max(y1 for _, y1 in rail_box.values())
+        bottom = tap_y0 if row.tap else low_y0
+        for marker in ("hvi", "lvnative"):
+            cell.box(marker, -edge - grow, bottom - grow, right + edge + grow, top + grow)
     return boxes
 
 
@@ -196,7 +240,7 @@ def tile(name, params, source=""):
 
     cell = Cell(name, ["D", "G", "S", "B"], source, dict(params))
     regions = ["S" if i % 2 == 0 else "D" for i in range(nf + 1)]
-    boxes = draw_row(cell, Row(device, w / nf, l, regions, ["G"] * nf, "S", "B"))
+    boxes = draw_row(cell, Row(device, w / nf, l, regions, ["G"] * nf, "S", "B", thick=spec.thick))
     for port in cell.ports:
         cell.pin(port, "met1", boxes[port])
     cell.add_device("M1", spec.model, ("D", "G", "S", "B"), w=w, l=l, nf=nf)

@@ -1,0 +1,100 @@
+# ============================================================================
+# pair.py   common-centroid differential pair in a guard ring
+# ============================================================================
+
+import klayout.db as kdb
+
+from .. import tech
+from ..cell import Cell, DesignError, need
+from ..devices.guard_ring import guard_ring
+from ..devices.mos import Offset, Row, draw_row
+from ..tech import dbu, rule, pitch
+
+PATTERN = ("ABBA", "BAAB")
+STRAP_NETS = ("S", "DA", "DB", "GA", "GB")
+
+
+def _row(pattern, nf, dummies):
+    """Gates and regions of one row; each unit has its drain between two sources."""
+    gates, regions = [], ["S"]
+    for _ in range(dummies):
+        gates.append("S")
+        regions.append("S")
+    for unit in pattern:
+        for finger in range(nf):
+            gates.append(f"G{unit}")
+            regions.append(f"D{unit}" if finger % 2 == 0 else "S")
+    for _ in range(dummies):
+        gates.append("S")
+        regions.append("S")
+    return gates, regions
+
+
+def _via1(cell, x, y):
+    size = dbu(rule("via_size"))
+    cell.box("via", x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def pair(name, params, source=""):
+    """Two rows, ABBA over BAAB, dummies at both ends, in a guard ring."""
+    device = need(params, "device", str, name)
+    w = need(params, "w", float, name)
+    l = need(params, "l", float, name)
+    nf = need(params, "nf", int, name)
+    dummies = need(params, "dummies", int, name)
+    if nf % 2:
+        raise DesignError(f"{name}: a unit in a pair row needs an even nf, so that each unit has its own drain")
+    spec = tech.check_size(device, w / nf, l)
+    if spec.polarity != "p":
+        raise DesignError(f"{name}: the pair is drawn for a p-type device in an n-well, got {device}")
+
+    cell = Cell(name, ["GA", "GB", "DA", "DB", "S", "B"], source, dict(params, pattern=" / ".join(PATTERN)))
+
+    # rows, the second stacked over the first
+    rails, offset = [], 0
+    for pattern in PATTERN:
+        gates, regions = _row(pattern, nf, dummies)
+        row = Row(device, w / nf, l, regions, gates, "S", "B", rails_up=["DA", "DB"], tap=False)
+        boxes = draw_row(Offset(cell, 0, offset), row)
+        rails.append(boxes)
+        low = boxes["S"].bottom
+        offset = max(box.top for box in boxes.values()) + dbu(1.0) + (offset - low)
+
+    # vertical met2 straps join each net's rails in both rows
+    strap = dbu(rule("via_size")) + 2 * dbu(rule("met2_enclose_via"))
+    space = dbu(0.34)
+    start = max(box.right for box in rails[0].values()) + dbu(0.5)
+    end = start + len(STRAP_NETS) * (strap + space)
+    for row_rails in rails:
+        for box in row_rails.values():
+            cell.box("met1", box.right, box.bottom, end, box.top)
+    for index, net in enumerate(STRAP_NETS):
+        x0 = start + index * (strap + space)
+        lower, upper = rails[0][net], rails[1][net]
+        cell.box("met2", x0, lower.bottom, x0 + strap, upper.top)
+        for box in (lower, upper):
+            _via1(cell, x0 + strap // 2, (box.bottom + box.top) // 2)
+
+    # guard ring and the n-well under everything
+    drawn = cell.top.bbox()
+    inner = drawn.enlarged(dbu(0.6), dbu(0.6))
+    metal = guard_ring(cell, inner, "n")
+    well = dbu(rule("nwell_enclose_ntap")) + dbu(pitch("tap_height"))
+    cell.box("nwell", inner.left - well, inner.bottom - well, inner.right + well, inner.top + well)
+
+    # ports on the first row's rails and on the ring
+    for net in ("GA", "GB", "DA", "DB", "S"):
+        cell.pin(net, "met1", rails[0][net])
+    cell.pin("B", "met1", metal[0])
+
+    # netlist, units in drawing order
+    count = {"A": 0, "B": 0}
+    for pattern in PATTERN:
+        for unit in pattern:
+            count[unit] += 1
+            cell.add_device(f"M{unit}{count[unit]}", spec.model, (f"D{unit}", f"G{unit}", "S", "B"), unit,
+                            w=w, l=l, nf=nf)
+    for index in range(2 * dummies * len(PATTERN)):
+        cell.add_device(f"MDUM{index + 1}", spec.model, ("S", "S", "S", "B"), "dummy", w=w / nf, l=l, nf=1)
+    cell.normalise()
+    return cell

@@ -1,0 +1,391 @@
+# ============================================================================
+# check.py   the compiler's own layout check of built cells
+# ============================================================================
+
+import re
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import tech
+
+
+class CheckError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Rule table
+# ----------------------------------------------------------------------------
+# Rules come from the kind of array a cell is, never from the description
+# that built it, so a cell that lost its dummies or its ring in both the
+# drawing and the description is still held to them.
+
+KINDS = {
+    "tile":     ("unit_count",),
+    "ring":     ("guard_ring", "unit_count"),
+    "mirror":   ("end_dummies", "unit_count"),
+    "pair":     ("end_dummies", "guard_ring", "unit_count", "centroid"),
+    "resistor": ("unit_count",),
+    "divider":  ("end_dummies", "unit_count"),
+    "mim":      ("unit_count",),
+}
+
+CELLS = {
+    "nfet_lvt_unit":  "tile",
+    "pfet_lvt_unit":  "tile",
+    "nvt_unit":       "tile",
+    "ring_p":         "ring",
+    "ring_n":         "ring",
+    "mirror_1to3":    "mirror",
+    "pair_input":     "pair",
+    "res_xhigh_unit": "resistor",
+    "divider_1to2":   "divider",
+    "mim_unit":       "mim",
+    "mim_c1":         "mim",
+}
+
+RING_GAP = 1.0      # um, longest stretch of ring without a contact
+PROBE = 20          # dbu, how far beside a gate its source and drain are probed
+
+
+# ----------------------------------------------------------------------------
+# Reading the drawing
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Finger:
+    gate: str
+    left: str
+    right: str
+    center: kdb.Point
+    row: int
+
+    @property
+    def dummy(self):
+        return self.gate == self.left == self.right
+
+
+@dataclass
+class Element:
+    nets: tuple
+    center: kdb.Point
+
+    @property
+    def dummy(self):
+        return len(set(self.nets)) == 1
+
+
+class Drawing:
+    """Shapes and nets of one built cell, read from its GDS alone."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise CheckError(f"no GDS at {path}")
+        self.layout = kdb.Layout()
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as error:
+            raise CheckError(f"{path} is not a readable GDS ({error})") from None
+        self._take(self.layout, str(path))
+
+    @classmethod
+    def of_layout(cls, layout):
+        """A drawing of a layout already in memory."""
+        drawing = cls.__new__(cls)
+        drawing.layout = layout
+        drawing._take(layout, "the layout")
+        return drawing
+
+    def _take(self, layout, where):
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise CheckError(f"{where} has {len(tops)} top cells, not one")
+        self.top = tops[0]
+        self._connect()
+
+    def region(self, name):
+        layer, datatype = tech.layer(name)
+        index = self.layout.find_layer(layer, datatype)
+        if index is None:
+            return kdb.Region()
+        return kdb.Region(self.top.begin_shapes_rec(index)).merged()
+
+    def _connect(self):
+        l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.layout, self.top, []))
+        made = {}
+        for name in ("diff", "tap", "poly", "polyres", "licon", "li", "mcon", "met1", "via", "met2", "met3", "via3",
+                     "met4", "capm"):
+            layer, datatype = tech.layer(name)
+            made[name] = l2n.make_layer(self.layout.layer(layer, datatype), name)
+        texts = {}
+        for name in ("li", "met1", "met2", "met4"):
+            layer, datatype = tech.layer(f"{name}.label")
+            texts[name] = l2n.make_text_layer(self.layout.layer(layer, datatype), f"{name}_label")
+        self.source_drain = made["diff"] - made["poly"]
+        self.tap = made["tap"]
+        self.poly = made["poly"] - made["polyres"]
+        self.capm = made["capm"]
+        self.met3 = made["met3"]
+        via3_top = made["via3"] & made["capm"]
+        via3_bottom = made["via3"] - made["capm"]
+        for one in (self.source_drain, made["tap"], self.poly, made["li"]):
+            l2n.connect(one)
+            l2n.connect(one, made["licon"])
+        for lower, cut, upper in (("li", "mcon", "met1"), ("met1", "via", "met2")):
+            l2n.connect(made[lower], made[cut])
+            l2n.connect(made[cut], made[upper])
+        for name in ("licon", "mcon", "met1", "via", "met2", "met3", "met4", "capm"):
+            l2n.connect(made[name])
+        l2n.connect(via3_top)
+        l2n.connect(via3_bottom)
+        l2n.connect(made["capm"], via3_top)
+        l2n.connect(via3_top, made["met4"])
+        l2n.connect(made["met3"], via3_bottom)
+        l2n.connect(via3_bottom, made["met4"])
+        for name, text in texts.items():
+            l2n.connect(made[name], text)
+        l2n.extract_netlist()
+        self.l2n = l2n
+
+    def net(self, region, point):
+        """Name of the net of region at point, or a placeholder for an unlabelled net."""
+        found = self.l2n.probe_net(region, point)
+        if found is None:
+            return ""
+        return found.name or f"?{found.cluster_id}"
+
+    # MOS fingers, one gate each
+    def fingers(self):
+        diff = self.region("diff")
+        rows = list(diff.each())
+        found = []
+        for gate in (self.region("poly") & diff).each():
+            box = gate.bbox()
+            y = box.center().y
+            row = next(index for index, piece in enumerate(rows) if piece.inside(box.center()))
+            found.append(Finger(self.net(self.poly, box.center()),
+                                self.net(self.source_drain, kdb.Point(box.left - PROBE, y)),
+                                self.net(self.source_drain, kdb.Point(box.right + PROBE, y)),
+                                box.center(), row))
+        return found
+
+    # resistor strips, nets of their two heads
+    def strips(self):
+        found = []
+        for body in self.region("polyres").each():
+            box = body.bbox()
+            below = self.net(self.poly, kdb.Point(box.center().x, box.bottom - PROBE))
+            above = self.net(self.poly, kdb.Point(box.center().x, box.top + PROBE))
+            found.append(Element(tuple(sorted((below, above))), box.center()))
+        return found
+
+    # MIM units, top plate and bottom plate
+    def plates(self):
+        found = []
+        for plate in self.region("capm").each():
+            center = plate.bbox().center()
+            found.append(Element((self.net(self.capm, center), self.net(self.met3, center)), center))
+        return found
+
+
+# ----------------------------------------------------------------------------
+# Reading the netlist
+# ----------------------------------------------------------------------------
+
+def read_netlist(path):
+    """Ports and devices of the cell's subcircuit, devices as (model, nets, params)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no netlist at {path}")
+    devices, ports, inside = [], None, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside, ports = True, words[2:]
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx":
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) < 3:
+                raise CheckError(f"{path}:{number}: cannot read the device line '{line.strip()}'")
+            devices.append((plain[-1], tuple(plain[:-1]), params))
+        else:
+            raise CheckError(f"{path}:{number}: unexpected line '{line.strip()}'")
+    if not devices or ports is None:
+        raise CheckError(f"{path} lists no subcircuit with devices")
+    return ports, devices
+
+
+INTERNAL = "(inner net)"
+
+
+def _expected(ports, devices):
+    """Fingers, strips and plates that the netlist asks for, as counters.
+
+    Nets that are not ports are all called INTERNAL on both sides, since the
+    drawing names only what its labels name.
+    """
+    def name(net):
+        return net if net in ports else INTERNAL
+
+    fingers, strips, plates = Counter(), Counter(), Counter()
+    for model, nets, params in devices:
+        if re.search(r"[np]fet", model):
+            fingers[(name(nets[1]), frozenset((name(nets[0]), name(nets[2]))))] += int(params.get("nf", 1))
+        elif "res_" in model:
+            strips[tuple(sorted(map(name, nets[:2])))] += 1
+        elif "cap_mim" in model:
+            plates[tuple(map(name, nets[:2]))] += 1
+        else:
+            raise CheckError(f"the netlist holds {model}, which the layout check cannot count")
+    return fingers, strips, plates
+
+
+# ----------------------------------------------------------------------------
+# Rules
+# ----------------------------------------------------------------------------
+
+def _named(counter):
+    def words(key):
+        if isinstance(key[1], frozenset):
+            return f"gate {key[0]} between {' and '.join(sorted(key[1]))}"
+        return " to ".join(key)
+    return ", ".join(f"{words(key)}: {count}" for key, count in sorted(counter.items(), key=str)) or "none"
+
+
+def unit_count(drawing, netlist):
+    ports, devices = netlist
+    fingers, strips, plates = _expected(ports, devices)
+
+    def name(net):
+        return net if net in ports else INTERNAL
+
+    drawn_fingers = Counter((name(one.gate), frozenset((name(one.left), name(one.right)))) for one in drawing.fingers())
+    drawn_strips = Counter(tuple(sorted(map(name, one.nets))) for one in drawing.strips())
+    drawn_plates = Counter(tuple(map(name, one.nets)) for one in drawing.plates())
+    problems = []
+    for label, drawn, wanted in (("fingers", drawn_fingers, fingers), ("strips", drawn_strips, strips),
+                                 ("plates", drawn_plates, plates)):
+        if drawn != wanted:
+            problems.append(f"{label} drawn ({_named(drawn)}) differ from the netlist ({_named(wanted)})")
+    return problems
+
+
+def end_dummies(drawing, netlist):
+    problems = []
+    fingers = drawing.fingers()
+    if fingers:
+        for row in sorted({one.row for one in fingers}):
+            ordered = sorted((one for one in fingers if one.row == row), key=lambda one: one.center.x)
+            for end, one in (("left", ordered[0]), ("right", ordered[-1])):
+                if not one.dummy:
+                    problems.append(f"row {row + 1} has no dummy at its {end} end (gate {one.gate})")
+    strips = sorted(drawing.strips(), key=lambda one: one.center.x)
+    if strips:
+        for end, one in (("left", strips[0]), ("right", strips[-1])):
+            if not one.dummy:
+                problems.append(f"the string has no dummy strip at its {end} side")
+    if not fingers and not strips:
+        problems.append("the cell has no row or string to hold dummies")
+    return problems
+
+
+def guard_ring(drawing, netlist):
+    diff = drawing.region("diff")
+    taps = drawing.region("tap")
+    rings = [piece for piece in taps.each() if piece.holes() > 0]
+    around = [piece for piece in taps.each() if diff.bbox().inside(piece.bbox())]
+    if not rings:
+        return ["the ring is open" if around else "the ring is missing"]
+    closed = []
+    for piece in rings:
+        for index in range(piece.holes()):
+            hole = kdb.Polygon(list(piece.each_point_hole(index)))
+            if (diff - kdb.Region(hole)).is_empty():
+                closed.append((piece, hole))
+    if not closed:
+        return ["no closed ring encloses the devices"]
+
+    # contacts all round, on every side of the ring
+    ring, hole = closed[0]
+    outer, inner = ring.bbox(), hole.bbox()
+    contacts = drawing.region("licon") & kdb.Region(ring)
+    gap = tech.dbu(RING_GAP)
+    problems = []
+    sides = {"bottom": (kdb.Box(outer.left, outer.bottom, outer.right, inner.bottom), "x"),
+             "top":    (kdb.Box(outer.left, inner.top, outer.right, outer.top), "x"),
+             "left":   (kdb.Box(outer.left, outer.bottom, inner.left, outer.top), "y"),
+             "right":  (kdb.Box(inner.right, outer.bottom, outer.right, outer.top), "y")}
+    for side, (band, axis) in sides.items():
+        along = sorted(getattr(piece.bbox().center(), axis) for piece in (contacts & kdb.Region(band)).each())
+        start, stop = (band.left, band.right) if axis == "x" else (band.bottom, band.top)
+        steps = [b - a for a, b in zip([start] + along, along + [stop])]
+        if not along or max(steps) > gap:
+            problems.append(f"the ring is not contacted all along its {side} side")
+    corner = kdb.Point((outer.left + inner.left) // 2, (outer.bottom + inner.bottom) // 2)
+    if drawing.net(drawing.tap, corner).startswith("?"):
+        problems.append("the ring is on no labelled net")
+    return problems
+
+
+def centroid(drawing, netlist):
+    active = [one for one in drawing.fingers() if not one.dummy]
+    gates = sorted({one.gate for one in active})
+    if len(gates) != 2:
+        return [f"a pair needs two gate nets, the drawing has {len(gates)}: {', '.join(gates)}"]
+    centers = {}
+    for gate in gates:
+        chosen = [one.center for one in active if one.gate == gate]
+        centers[gate] = (sum(p.x for p in chosen) / len(chosen), sum(p.y for p in chosen) / len(chosen))
+    (ax, ay), (bx, by) = centers[gates[0]], centers[gates[1]]
+    if abs(ax - bx) > tech.GRID or abs(ay - by) > tech.GRID:
+        return [f"the centroids of {gates[0]} and {gates[1]} differ by ({ax - bx:.1f}, {ay - by:.1f}) nm, "
+                f"more than one grid step of {tech.GRID} nm"]
+    return []
+
+
+RULES = {"unit_count": unit_count, "end_dummies": end_dummies, "guard_ring": guard_ring, "centroid": centroid}
+
+
+# ----------------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------------
+
+def check(name, gds, spice, kind=None):
+    """Lines that say which rule fired and why; no line means the cell passes."""
+    kind = kind or CELLS.get(name)
+    if kind not in KINDS:
+        raise CheckError(f"{name} has no array kind in the rule table")
+    drawing = Drawing(gds)
+    netlist = read_netlist(spice)
+    lines = []
+    for rule_name in KINDS[kind]:
+        lines += [f"rule {rule_name}: {problem}" for problem in RULES[rule_name](drawing, netlist)]
+    return lines
+
+
+def run(names, build="build"):
+    """Check each named cell; print one verdict a cell and return 0 only when all pass."""
+    failed = 0
+    for name in names:
+        try:
+            lines = check(name, Path(build) / "gds" / f"{name}.gds", Path(build) / "spice" / f"{name}.spice")
+        except CheckError as error:
+            lines = [f"cannot run: {error}"]
+        except Exception as error:  # a crash is a failure, never a pass
+            lines = [f"cannot run: the check crashed ({error!r})"]
+        if lines:
+            failed += 1
+            for line in lines:
+                print(f"FAIL {name}: {line}")
+        else:
+            print(f"pass {name}: {', '.join(KINDS[CELLS[name]])}")
+    print(f"layout check: {len(names) - failed} passed, {failed} failed")
+    return 1 if failed or not names else 0
