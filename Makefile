@@ -7,6 +7,7 @@ VENV    := .venv/.installed
 CELLS   := $(wildcard cells/*.py)
 NAMES   := $(notdir $(basename $(CELLS)))
 GDS     := $(NAMES:%=build/gds/%.gds)
+MERGED  := build/merged/pass_array.spice
 
 .PHONY: all setup cells test check-layout signoff extract clean
 
@@ -27,10 +28,14 @@ $(VENV): requirements.txt
 # Cells
 # ----------------------------------------------------------------------------
 
-cells: $(GDS)
+cells: $(GDS) $(MERGED)
 
 build/gds/%.gds: cells/%.py $(wildcard arctiler/*.py arctiler/*/*.py) | $(VENV)
 	$(PYTHON) -m arctiler build $< --out build
+
+# Magic's merged extraction, the netlist that the array is signed off on
+build/merged/%.spice: build/gds/%.gds arctiler/extract.py | $(VENV)
+	$(PYTHON) -m arctiler extract $* --build build
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

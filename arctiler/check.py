@@ -28,6 +28,7 @@ KINDS = {
     "ring":     ("guard_ring", "unit_count"),
     "mirror":   ("end_dummies", "unit_count"),
     "pair":     ("end_dummies", "guard_ring", "unit_count", "centroid"),
+    "fingers":  ("end_dummies", "guard_ring", "unit_count"),
     "resistor": ("unit_count",),
     "divider":  ("end_dummies", "unit_count"),
     "mim":      ("unit_count",),
@@ -41,6 +42,7 @@ CELLS = {
     "ring_n":         "ring",
     "mirror_1to3":    "mirror",
     "pair_input":     "pair",
+    "pass_array":     "fingers",
     "res_xhigh_unit": "resistor",
     "divider_1to2":   "divider",
     "mim_unit":       "mim",
@@ -117,12 +119,12 @@ class Drawing:
     def _connect(self):
         l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.layout, self.top, []))
         made = {}
-        for name in ("diff", "tap", "poly", "polyres", "licon", "li", "mcon", "met1", "via", "met2", "met3", "via3",
-                     "met4", "capm"):
+        for name in ("diff", "tap", "poly", "polyres", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3",
+                     "via3", "met4", "capm"):
             layer, datatype = tech.layer(name)
             made[name] = l2n.make_layer(self.layout.layer(layer, datatype), name)
         texts = {}
-        for name in ("li", "met1", "met2", "met4"):
+        for name in ("li", "met1", "met2", "met3", "met4"):
             layer, datatype = tech.layer(f"{name}.label")
             texts[name] = l2n.make_text_layer(self.layout.layer(layer, datatype), f"{name}_label")
         self.source_drain = made["diff"] - made["poly"]
@@ -135,10 +137,10 @@ class Drawing:
         for one in (self.source_drain, made["tap"], self.poly, made["li"]):
             l2n.connect(one)
             l2n.connect(one, made["licon"])
-        for lower, cut, upper in (("li", "mcon", "met1"), ("met1", "via", "met2")):
+        for lower, cut, upper in (("li", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3")):
             l2n.connect(made[lower], made[cut])
             l2n.connect(made[cut], made[upper])
-        for name in ("licon", "mcon", "met1", "via", "met2", "met3", "met4", "capm"):
+        for name in ("licon", "mcon", "met1", "via", "met2", "via2", "met3", "met4", "capm"):
             l2n.connect(made[name])
         l2n.connect(via3_top)
         l2n.connect(via3_bottom)

@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import check, lef, netlist
+from . import check, extract, lef, netlist
 from .cell import Cell, DesignError
 from .tech import TechError
 
@@ -65,9 +65,20 @@ def main(argv=None):
     layout_check = commands.add_parser("check", help="run the layout check on built cells")
     layout_check.add_argument("cells", nargs="+")
     layout_check.add_argument("--build", default="build")
+    merge = commands.add_parser("extract", help="write Magic's merged extraction of built cells")
+    merge.add_argument("cells", nargs="+")
+    merge.add_argument("--build", default="build")
     args = parser.parse_args(argv)
     if args.command == "check":
         return check.run(args.cells, args.build)
+    if args.command == "extract":
+        try:
+            for name in args.cells:
+                print(f"wrote {extract.merged(name, args.build)}")
+        except extract.ExtractError as error:
+            print(f"arctiler: {error}", file=sys.stderr)
+            return 2
+        return 0
 
     # every cell is checked and drawn before any file is written
     try:

@@ -168,8 +168,12 @@ RULES = {
     "met2_enclose_via":      Rule(0.055, "m2.4"),
     "met2_enclose_via_one":  Rule(0.085, "m2.5"),
 
-    # met2 to met4 and the MIM capacitor
+    # via2 and met3 buses
     "via2_size":             Rule(0.20,  "via2.1a"),
+    "met2_enclose_via2":     Rule(0.04,  "via2.4"),
+    "met2_enclose_via2_one": Rule(0.085, "via2.4a"),
+
+    # met3, met4 and the MIM capacitor
     "via2_space":            Rule(0.20,  "via2.2"),
     "met3_width":            Rule(0.30,  "m3.1"),
     "met3_space":            Rule(0.30,  "m3.2"),
