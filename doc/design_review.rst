@@ -35,9 +35,11 @@ the fix, the test or run that will cover it, and its status.
      - high
      - The merged netlist is the baseline, extracted with Magic and named ``extracted`` if
        signoff keeps the fingers apart.
-     - The CI run time, already printed by ``.ci/run``. The device count and run time of the
-       extracted netlist, measured in the finger-array step.
-     - open
+     - signoff's extraction of the array holds 3074 devices and Magic's merged one 18. One AC
+       run took 187.5 s on the flat netlist and 4.6 s on the merged one, a 50 us transient
+       298.2 s and 6.2 s (doc/pass_array.rst). The array is signed off on the merged netlist,
+       and ``.ci/run`` prints its own run time.
+     - closed for the array, the regulator's CI time is measured when it is built
    * - R2 Current limit and iq over the bias spread
      - A clamp threshold copied from I0 leaves almost no nominal window inside 15 mA to 40 mA,
        and iq nears 58 uA at high bias.
@@ -68,7 +70,9 @@ the fix, the test or run that will cover it, and its status.
      - pm_mc, ilim_mc and sense_ratio_mc rows of ``signoff/ldo.toml``, and the mirror and
        divider three-sigma rows of ``signoff/primitives.toml``. The last two are built and
        printed by every sign-off run. The divider meets its row and the mirror, at its first-cut
-       size, does not.
+       size, does not. The 4 by 4 sense device of the array gives a mismatch sigma of 1.5 % at
+       10 mA, but its ratio lies at 3082 to 4204 over the corners, outside the window
+       (doc/pass_array.rst, ``miss:pass_array:sense_ratio``).
      - open
    * - R6 Ideal load sink in start-up and limit benches
      - An ideal sink drags an unpowered OUT below ground, so a working regulator fails
