@@ -9,7 +9,7 @@ Primitive library, cells
 1 Cells
 =======
 
-The compiler draws eleven cells, each from one file in ``cells/``. The table below gives their
+The compiler draws twelve cells, each from one file in ``cells/``. The table below gives their
 devices and the areas that ``signoff run signoff/primitives.toml`` reported.
 
 .. list-table::
@@ -75,10 +75,16 @@ devices and the areas that ``signoff run signoff/primitives.toml`` reported.
      - 12 um / 7 um / 2, four units a side, ABBA over BAAB
      - GA GB DA DB S B
      - 1824 um2
+   * - pass_array
+     - pfet_01v8_lvt
+     - 0.42 um / 0.7 um, 3000 pass and 16 sense fingers
+     - D DS G VIN
+     - 6798 um2
 
 A tile is one diffusion row. Sources strap down on li to a met1 rail, drains strap up to a
 met1 rail of their own, and the gates join in a poly strap under the gate rail. The body tap
-lies under the source rail, inside its own n-well for the pfet. Every port of the MOS and
+lies under the source rail, inside its own n-well for the pfet. The pass and sense array has
+a datasheet of its own, the pass and sense finger array. Every port of the MOS and
 resistor cells is labelled on met1 in the top cell, and every port of the MIM cells on met4.
 
 2 Ratioed mirror
@@ -281,6 +287,9 @@ cells and array kinds, given below.
    * - pair
      - pair_input
      - end_dummies, guard_ring, unit_count, centroid
+   * - fingers
+     - pass_array
+     - end_dummies, guard_ring, unit_count
    * - resistor, divider
      - res_xhigh_unit, divider_1to2
      - unit_count, and end_dummies for the divider

@@ -7,8 +7,9 @@
 arctiler is a layout-primitive compiler for SKY130, written in Python on klayout.db. It draws
 unit devices and matched arrays, writes their netlists and LEF views, and is the base of two
 blocks, a 1.2 V LDO regulator fed from 1.4 V to 1.8 V and a 0 dB to 31 dB step attenuator on
-that rail. This step holds the technology table, the nfet_01v8_lvt and pfet_01v8_lvt unit
-tiles and the 1:3 nfet_01v8_lvt mirror.
+that rail. The primitive library holds unit MOS, native, resistor and MIM tiles, guard rings,
+the 1:3 mirror, the 1:2 divider, the 12 pF C1 array, the common-centroid input pair and the
+pass and sense finger array, each signed off in `signoff/primitives.toml`.
 
 ## 1 Set-up
 
@@ -38,8 +39,12 @@ failing item is listed in `signoff/pending`.
 
 ```
 make signoff          # signoff run signoff/primitives.toml
-make extract          # Magic's extracted netlists into build/extracted/
+make extract          # signoff's extracted netlists into build/extracted/
+make check-layout     # the compiler's own layout check of every built cell
 ```
+
+`make cells` also writes Magic's merged extraction of the pass and sense array into
+`build/merged/`, and the array is signed off on that netlist.
 
 ## 3 Layout of the repository
 
