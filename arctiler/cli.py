@@ -68,13 +68,14 @@ def main(argv=None):
     merge = commands.add_parser("extract", help="write Magic's merged extraction of built cells")
     merge.add_argument("cells", nargs="+")
     merge.add_argument("--build", default="build")
+    merge.add_argument("--flat", action="store_true", help="keep the fingers apart, into build/flat/")
     args = parser.parse_args(argv)
     if args.command == "check":
         return check.run(args.cells, args.build)
     if args.command == "extract":
         try:
             for name in args.cells:
-                print(f"wrote {extract.merged(name, args.build)}")
+                print(f"wrote {extract.merged(name, args.build, merge=not args.flat)}")
         except extract.ExtractError as error:
             print(f"arctiler: {error}", file=sys.stderr)
             return 2

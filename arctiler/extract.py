@@ -22,7 +22,7 @@ extract path {folder}
 extract all
 ext2spice format ngspice
 ext2spice cthresh 0
-ext2spice merge aggressive
+ext2spice merge {merge}
 ext2spice subcircuit top on
 ext2spice -p {folder} -o {netlist} {cell}
 quit -noprompt
@@ -70,8 +70,12 @@ def rewrite(text, cell, ports):
     return "\n".join(lines) + "\n"
 
 
-def merged(cell, build="build", timeout=600):
-    """Write build/merged/CELL.spice from build/gds/CELL.gds; returns its path."""
+def merged(cell, build="build", timeout=600, merge=True):
+    """Write build/merged/CELL.spice from build/gds/CELL.gds; returns its path.
+
+    With merge False the fingers stay apart and the netlist goes to
+    build/flat/, for comparison with the merged one.
+    """
     build = Path(build)
     gds = build / "gds" / f"{cell}.gds"
     schematic = build / "spice" / f"{cell}.spice"
@@ -89,7 +93,8 @@ def merged(cell, build="build", timeout=600):
     with tempfile.TemporaryDirectory() as folder:
         netlist = Path(folder) / f"{cell}.spice"
         script = Path(folder) / "extract.tcl"
-        script.write_text(SCRIPT.format(gds=gds.resolve(), cell=cell, folder=folder, netlist=netlist))
+        script.write_text(SCRIPT.format(gds=gds.resolve(), cell=cell, folder=folder, netlist=netlist,
+                                        merge="aggressive" if merge else "none"))
         try:
             result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
                                     capture_output=True, text=True, timeout=timeout, cwd=folder)
@@ -99,7 +104,8 @@ def merged(cell, build="build", timeout=600):
             raise ExtractError(f"Magic failed on {cell} (exit {result.returncode}): {result.stderr.strip()[-300:]}")
         text = rewrite(netlist.read_text(), cell, ports)
 
-    target = build / "merged" / f"{cell}.spice"
+    kind = "merged" if merge else "flat"
+    target = build / kind / f"{cell}.spice"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(f"* {cell}: merged extraction by Magic, written by arctiler/extract.py\n" + text)
+    target.write_text(f"* {cell}: {kind} extraction by Magic, written by arctiler/extract.py\n" + text)
     return target

@@ -41,9 +41,12 @@ column between the poly lines, ties the well to a VIN rail.
 2 Extraction
 ============
 
-The table below counts the devices of the two extracted netlists of the array. The first comes
-from ``signoff extract signoff/primitives.toml pass_array``, the second from ``make cells``,
-which runs ``python -m arctiler extract pass_array`` (Magic with ``ext2spice merge aggressive``).
+The table below counts the devices of the two extracted netlists of the array. The first came
+from ``signoff extract signoff/primitives.toml pass_array`` before the array's ``[[cell]]``
+named ``extracted``. Since then that command writes the project's merged netlist, and
+``python -m arctiler extract --flat pass_array`` writes Magic's unmerged netlist into
+build/flat/ with the same 3074 devices. The second comes from ``make cells``, which runs
+``python -m arctiler extract pass_array`` (Magic with ``ext2spice merge aggressive``).
 
 .. list-table::
    :header-rows: 1

@@ -48,17 +48,20 @@ def _total_width(path):
     for line in path.read_text().splitlines():
         if line.startswith("X"):
             width = float(re.search(r"\bw=([\d.]+)", line).group(1))
-            times = re.search(r"\bM=(\d+)", line)
+            times = re.search(r"\b[Mm]=(\d+)", line)
             total += width * (int(times.group(1)) if times else 1)
     return total
 
 
-def test_merged_netlist_keeps_the_total_width():
-    flat = ROOT / "build" / "extracted" / "pass_array.spice"
-    merged = ROOT / "build" / "merged" / "pass_array.spice"
-    for path in (flat, merged):
-        if not path.is_file():
-            pytest.fail(f"{path} is missing; make extract and make cells write it")
+def test_merged_netlist_keeps_the_total_width(built, tmp_path):
+    out, _ = built
+    for kind in ("gds", "spice"):
+        (tmp_path / kind).mkdir()
+        shutil.copy(out / kind / f"pass_array.{kind}", tmp_path / kind)
+    flat = extract.merged("pass_array", tmp_path, merge=False)
+    merged = extract.merged("pass_array", tmp_path)
+    assert sum(1 for line in flat.read_text().splitlines() if line.startswith("X")) == 3000 + 16 + 58
+    assert sum(1 for line in merged.read_text().splitlines() if line.startswith("X")) == 18
     assert _total_width(merged) == pytest.approx(_total_width(flat), rel=1e-3)
     assert _total_width(flat) == pytest.approx(0.42 * (3000 + 16 + 58), rel=1e-6)
 
