@@ -2,8 +2,6 @@
 # pair.py   common-centroid differential pair in a guard ring
 # ============================================================================
 
-import klayout.db as kdb
-
 from .. import tech
 from ..cell import Cell, DesignError, need
 from ..devices.guard_ring import guard_ring

@@ -4,7 +4,7 @@
 
 from .. import tech
 from ..cell import Cell, DesignError, need
-from ..tech import RES_XHIGH, dbu, rule, pitch
+from ..tech import RES_XHIGH, dbu, rule
 from .tap import tap_strip
 
 
