@@ -93,6 +93,14 @@ class Cell:
 # Parameter checks
 # ----------------------------------------------------------------------------
 
+def checked(cell_name, check, *args):
+    """Run a tech check, giving its refusal the cell's name."""
+    try:
+        return check(*args)
+    except tech.TechError as error:
+        raise DesignError(f"{cell_name}: {error}") from None
+
+
 def need(params, name, kind, cell_name, positive=True):
     """Fetch one cell parameter, refusing a missing, mistyped or non-positive value."""
     if name not in params:

@@ -110,11 +110,7 @@ class Drawing:
         self._connect()
 
     def region(self, name):
-        layer, datatype = tech.layer(name)
-        index = self.layout.find_layer(layer, datatype)
-        if index is None:
-            return kdb.Region()
-        return kdb.Region(self.top.begin_shapes_rec(index)).merged()
+        return tech.region(self.layout, self.top, name)
 
     def _connect(self):
         l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(self.layout, self.top, []))

@@ -18,14 +18,6 @@ def _rect(box):
     return f"RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;"
 
 
-def _region(cell, name):
-    layer, datatype = tech.layer(name)
-    index = cell.layout.find_layer(layer, datatype)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.top.begin_shapes_rec(index)).merged()
-
-
 def write(cell):
     """MACRO with CLASS BLOCK, SIZE from the bounding box, a PIN per port and OBS."""
     box = cell.top.bbox()
@@ -50,7 +42,7 @@ def write(cell):
     # everything else on the routing layers
     lines.append("  OBS")
     for name, lef_name in LEF_LAYERS.items():
-        rest = _region(cell, name) - pinned[name]
+        rest = tech.region(cell.layout, cell.top, name) - pinned[name]
         rects = list(rest.decompose_trapezoids_to_region().each()) if not rest.is_empty() else []
         if rects:
             lines.append(f"    LAYER {lef_name} ;")

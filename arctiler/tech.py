@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass
 
+import klayout.db as kdb
+
 
 class TechError(ValueError):
     pass
@@ -75,6 +77,15 @@ def layer(name):
         raise TechError(f"no layer named '{name}' in the sky130 table") from None
 
 
+def region(layout, cell, name):
+    """Merged shapes of one layer under cell, empty when the layout lacks the layer."""
+    number, datatype = layer(name)
+    index = layout.find_layer(number, datatype)
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
 # ----------------------------------------------------------------------------
 # Drawing rules, um
 # ----------------------------------------------------------------------------
@@ -100,7 +111,6 @@ RULES = {
 
     # poly
     "poly_width":            Rule(0.15,  "poly.1a"),
-    "pfet_lvt_length":       Rule(0.35,  "poly.1b"),
     "poly_space":            Rule(0.21,  "poly.2"),
     "poly_space_diff":       Rule(0.075, "poly.4"),
     "poly_space_tap":        Rule(0.055, "poly.5"),

@@ -3,7 +3,7 @@
 # ============================================================================
 
 from .. import tech
-from ..cell import Cell, DesignError, need
+from ..cell import Cell, checked, need
 from ..devices.capacitor import bottom_contact, capacitance, draw_unit
 from ..tech import CAP_MIM, dbu, rule
 
@@ -14,10 +14,7 @@ def mim_array(name, params, source=""):
     l = need(params, "l", float, name)
     columns = need(params, "columns", int, name)
     rows = need(params, "rows", int, name)
-    try:
-        tech.check_capacitor(w, l)
-    except tech.TechError as error:
-        raise DesignError(f"{name}: {error}") from None
+    checked(name, tech.check_capacitor, w, l)
 
     units = columns * rows
     cell = Cell(name, ["TOP", "BOT"], source,

@@ -5,9 +5,8 @@
 import math
 from fractions import Fraction
 
-from .. import tech
-from ..cell import Cell, DesignError, need
-from ..devices.mos import Row, draw_row
+from ..cell import Cell, need
+from ..devices.mos import Row, draw_row, unit_params
 
 
 # ----------------------------------------------------------------------------
@@ -39,16 +38,10 @@ def sequence(input_units, output_units):
 
 def mirror(name, params, source=""):
     """N:M mirror by unit count; ports IN (diode), OUT and the rail."""
-    device = need(params, "device", str, name)
-    w = need(params, "w", float, name)
-    l = need(params, "l", float, name)
-    nf = need(params, "nf", int, name)
+    device, w, l, nf, spec = unit_params(name, params, even=True)
     input_units = need(params, "input_units", int, name)
     output_units = need(params, "output_units", int, name)
     dummies = need(params, "dummies", int, name)
-    if nf % 2:
-        raise DesignError(f"{name}: a unit in a mirror row needs an even nf, so that each unit has its own drain")
-    spec = tech.check_size(device, w / nf, l)
     rail = "VSS" if spec.polarity == "n" else "VDD"
 
     # row of gates and strips

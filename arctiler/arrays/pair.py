@@ -2,10 +2,9 @@
 # pair.py   common-centroid differential pair in a guard ring
 # ============================================================================
 
-from .. import tech
 from ..cell import Cell, DesignError, need
 from ..devices.guard_ring import guard_ring
-from ..devices.mos import Offset, Row, draw_row
+from ..devices.mos import Offset, Row, draw_row, unit_params
 from ..tech import dbu, rule, pitch
 
 PATTERN = ("ABBA", "BAAB")
@@ -35,14 +34,8 @@ def _via1(cell, x, y):
 
 def pair(name, params, source=""):
     """Two rows, ABBA over BAAB, dummies at both ends, in a guard ring."""
-    device = need(params, "device", str, name)
-    w = need(params, "w", float, name)
-    l = need(params, "l", float, name)
-    nf = need(params, "nf", int, name)
+    device, w, l, nf, spec = unit_params(name, params, even=True)
     dummies = need(params, "dummies", int, name)
-    if nf % 2:
-        raise DesignError(f"{name}: a unit in a pair row needs an even nf, so that each unit has its own drain")
-    spec = tech.check_size(device, w / nf, l)
     if spec.polarity != "p":
         raise DesignError(f"{name}: the pair is drawn for a p-type device in an n-well, got {device}")
 

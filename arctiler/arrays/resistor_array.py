@@ -3,7 +3,7 @@
 # ============================================================================
 
 from .. import tech
-from ..cell import Cell, DesignError, need
+from ..cell import Cell, checked, need
 from ..devices.resistor import draw_strips, resistance, substrate_tap
 from ..tech import RES_XHIGH, dbu
 
@@ -15,10 +15,7 @@ def divider(name, params, source=""):
     bottom_units = need(params, "bottom_units", int, name)
     top_units = need(params, "top_units", int, name)
     dummies = need(params, "dummies", int, name)
-    try:
-        tech.check_resistor(w, l)
-    except tech.TechError as error:
-        raise DesignError(f"{name}: {error}") from None
+    checked(name, tech.check_resistor, w, l)
     units = bottom_units + top_units
 
     # strips, dummies first and last

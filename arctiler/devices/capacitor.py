@@ -5,7 +5,7 @@
 import klayout.db as kdb
 
 from .. import tech
-from ..cell import Cell, DesignError, need
+from ..cell import Cell, checked, need
 from ..tech import CAP_MIM, dbu, rule
 
 
@@ -73,10 +73,7 @@ def tile(name, params, source=""):
     """One cap_mim_m3_1 unit with ports TOP (capm) and BOT (met3), both on met4."""
     w = need(params, "w", float, name)
     l = need(params, "l", float, name)
-    try:
-        tech.check_capacitor(w, l)
-    except tech.TechError as error:
-        raise DesignError(f"{name}: {error}") from None
+    checked(name, tech.check_capacitor, w, l)
 
     cell = Cell(name, ["TOP", "BOT"], source, dict(params, farads=capacitance(w, l)))
     top = draw_unit(cell, 0, 0, w, l)

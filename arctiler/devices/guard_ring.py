@@ -5,9 +5,9 @@
 import klayout.db as kdb
 
 from .. import tech
-from ..cell import Cell, DesignError, need
+from ..cell import Cell, DesignError
 from ..tech import dbu, rule, pitch
-from .mos import Row, draw_row
+from .mos import Row, draw_row, unit_params
 
 
 def _sides(inner, width):
@@ -70,11 +70,7 @@ def guard_ring(cell, inner, kind):
 
 def ring_cell(name, params, source=""):
     """One MOS device whose body contact is the ring alone: p ring for an nfet, n ring for a pfet."""
-    device = need(params, "device", str, name)
-    w = need(params, "w", float, name)
-    l = need(params, "l", float, name)
-    nf = need(params, "nf", int, name)
-    spec = tech.check_size(device, w / nf, l)
+    device, w, l, nf, spec = unit_params(name, params)
     kind = "p" if spec.polarity == "n" else "n"
 
     cell = Cell(name, ["D", "G", "S", "B"], source, dict(params, ring=kind))

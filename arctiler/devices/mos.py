@@ -228,15 +228,20 @@ def draw_row(cell, row):
 # Unit tile
 # ----------------------------------------------------------------------------
 
-def tile(name, params, source=""):
-    """A single MOS device of nf fingers with ports D G S B on met1."""
+def unit_params(name, params, even=False):
+    """device, w, l, nf and the device record of a MOS unit; even asks each unit its own drain."""
     device = need(params, "device", str, name)
     w = need(params, "w", float, name)
     l = need(params, "l", float, name)
     nf = need(params, "nf", int, name)
-    spec = tech.check_size(device, w / nf, l)
-    if spec.polarity == "p" and l < rule("pfet_lvt_length") - 1e-9:
-        raise DesignError(f"{name}: L of {l} um is under poly.1b's {rule('pfet_lvt_length')} um")
+    if even and nf % 2:
+        raise DesignError(f"{name}: a unit in a row of units needs an even nf, so that each unit has its own drain")
+    return device, w, l, nf, tech.check_size(device, w / nf, l)
+
+
+def tile(name, params, source=""):
+    """A single MOS device of nf fingers with ports D G S B on met1."""
+    device, w, l, nf, spec = unit_params(name, params)
 
     cell = Cell(name, ["D", "G", "S", "B"], source, dict(params))
     regions = ["S" if i % 2 == 0 else "D" for i in range(nf + 1)]

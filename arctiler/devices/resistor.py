@@ -3,7 +3,7 @@
 # ============================================================================
 
 from .. import tech
-from ..cell import Cell, DesignError, need
+from ..cell import Cell, checked, need
 from ..tech import RES_XHIGH, dbu, rule
 from .tap import tap_strip
 
@@ -103,10 +103,7 @@ def tile(name, params, source=""):
     """One res_xhigh_po strip with ports R0 (bottom head), R1 (top head) and B (tap)."""
     w = need(params, "w", float, name)
     l = need(params, "l", float, name)
-    try:
-        tech.check_resistor(w, l)
-    except tech.TechError as error:
-        raise DesignError(f"{name}: {error}") from None
+    checked(name, tech.check_resistor, w, l)
 
     cell = Cell(name, ["R0", "R1", "B"], source, dict(params, ohms=round(resistance(w, l), 1)))
     (bottom, top), = draw_strips(cell, w, l, 1)
