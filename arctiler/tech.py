@@ -225,6 +225,7 @@ PITCH = {
     "strap_to_rail":   0.30,   # diffusion edge to the first rail
     "tap_height":      0.41,   # licon plus licon.7 on both sides
     "tap_gap":         0.45,   # diffusion to tap edge, difftap.3 plus implant split
+    "strap_max":       2.75,   # met1 strap, under the 3 um at which met1.3a takes metal as large
 }
 
 
@@ -272,19 +273,34 @@ def device(name, kit_name="sky130"):
         raise TechError(f"unknown device '{name}' for {kit_name}; known: {', '.join(DEVICES)}") from None
 
 
-def check_size(name, w, l, kit_name="sky130"):
-    """Raise TechError unless finger width w and length l (um) have a model bin."""
+def check_size(name, w, l, fingers=1, kit_name="sky130"):
+    """Raise TechError unless a finger of width w and length l (um) has a model bin.
+
+    w is the width of one finger. Given fingers above one, a refusal also
+    gives the device's whole width, since that is the figure a cell asks for.
+    """
     spec = device(name, kit_name)
-    for label, value in (("W", w), ("L", l)):
-        if not isinstance(value, (int, float)) or value != value:
+    for label, value in (("finger width", w), ("L", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
             raise TechError(f"{name}: {label} must be a number, got {value!r}")
+    width = f"finger width of {w:.4g} um"
+    if fingers > 1:
+        width += f" (W of {w * fingers:.4g} um in {fingers} fingers)"
     if w < spec.w_min - 1e-9:
-        raise TechError(f"{name}: W of {w} um is under the model's minimum of {spec.w_min} um")
+        raise TechError(f"{name}: {width} is under the model's minimum of {spec.w_min} um")
     if w > spec.w_max + 1e-9:
-        raise TechError(f"{name}: W of {w} um is over the model's maximum of {spec.w_max} um")
+        raise TechError(f"{name}: {width} is over the model's maximum of {spec.w_max} um")
     if not spec.l_min - 1e-9 <= l <= spec.l_max + 1e-9:
         raise TechError(f"{name}: L of {l} um lies outside the model's bins, {spec.l_min} to {spec.l_max} um")
     return spec
+
+
+def check_grid(name, label, value, note=""):
+    """Raise TechError unless value (um) lies on the manufacturing grid, where it is drawn unchanged."""
+    steps = value / DBU / GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise TechError(f"{name}: {label} of {value:.6g} um{note} is off the {GRID} nm grid "
+                        f"and would be drawn as {dbu(value) * DBU:.6g} um")
 
 
 # ----------------------------------------------------------------------------
@@ -325,6 +341,7 @@ def check_resistor(w, l):
         raise TechError(f"res_xhigh_po: W of {w} um is not one of the kit's widths ({widths} um)")
     if l < RES_XHIGH["l_min"] - 1e-9:
         raise TechError(f"res_xhigh_po: L of {l} um is under the compiler's {RES_XHIGH['l_min']} um")
+    check_grid("res_xhigh_po", "L", l)
 
 
 def check_capacitor(w, l):
@@ -336,6 +353,7 @@ def check_capacitor(w, l):
             raise TechError(f"cap_mim_m3_1: {label} of {value} um is under the minimum of {CAP_MIM['side_min']} um")
         if value > CAP_MIM["side_max"] + 1e-9:
             raise TechError(f"cap_mim_m3_1: {label} of {value} um is over the maximum of {CAP_MIM['side_max']} um")
+        check_grid("cap_mim_m3_1", label, value)
 
 
 # ----------------------------------------------------------------------------

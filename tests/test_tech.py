@@ -6,6 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from arctiler import tech
+from arctiler.cell import DesignError
 from arctiler.devices.mos import tile
 
 
@@ -20,7 +21,7 @@ def test_unknown_device_is_refused():
 
 
 def test_lvt_width_under_the_model_minimum():
-    with pytest.raises(tech.TechError, match="W of 0.41 um is under"):
+    with pytest.raises(tech.TechError, match="finger width of 0.41 um is under"):
         tech.check_size("nfet_01v8_lvt", 0.41, 0.5)
     assert tech.check_size("nfet_01v8_lvt", 0.42, 0.5).model == "sky130_fd_pr__nfet_01v8_lvt"
 
@@ -53,7 +54,7 @@ def test_coordinates_land_on_the_grid():
 
 @pytest.mark.parametrize("length", [0.45, 1.0])
 def test_native_tile_refuses_lengths_outside_its_bins(length):
-    with pytest.raises(tech.TechError, match="outside the model's bins"):
+    with pytest.raises(DesignError, match="^native: nfet_03v3_nvt: L of .* outside the model's bins"):
         tile("native", {"device": "nfet_03v3_nvt", "w": 2.0, "l": length, "nf": 2})
 
 

@@ -5,7 +5,7 @@
 import klayout.db as kdb
 
 from .. import tech
-from ..cell import Cell, DesignError, need
+from ..cell import Cell, DesignError, checked, need
 from ..devices.guard_ring import guard_ring
 from ..tech import dbu, rule, pitch
 
@@ -19,7 +19,9 @@ from ..tech import dbu, rule, pitch
 # sources, over it a met2 rail takes the drains, so the rails alternate S,
 # D, S, D up the array. The sense device sits in the middle of the middle
 # row: k stacks of k fingers in series, whose inner strips have no contact
-# and whose drains go up to a piece of the drain rail cut out for DS.
+# and whose drains go up to a piece of the drain rail cut out for DS. Both
+# the column count and k must be even, so that each row ends on a source
+# strip beside its dummy and the sense stacks begin and end on sources.
 #
 # Magic holds every p diffusion within 15 um of an n-tap (LU.3), which the
 # ring alone cannot do for an array 50 um tall. Every TAP_EVERY rows a band
@@ -38,8 +40,17 @@ TAP_WIDTH = 0.20    # um, island width between two gate columns
 def plan(columns, rows, k):
     """Kind of every strip of every row: S, D, DS, inner; the sense row and its gates."""
     gates = columns + 2
+    if rows < 2:
+        raise DesignError("a single row leaves the pass drains right of the sense device apart from D, "
+                          "since its drain rail is cut around DS; give at least two rows")
+    if columns % 2:
+        raise DesignError(f"{columns} columns leave the right dummy between a drain strip and VIN; "
+                          f"give an even number of columns")
     if k < 1 or k * k > columns:
         raise DesignError(f"a sense device of {k} by {k} fingers does not fit in {columns} columns")
+    if k % 2:
+        raise DesignError(f"a sense device of {k} by {k} fingers ends on a drain strip beside a pass finger; "
+                          f"give an even k")
     sense_row = rows // 2
     first = 1 + (columns - k * k) // 2
     if first % 2 == 0:
@@ -118,10 +129,15 @@ def finger_array(name, params, source=""):
     columns = need(params, "columns", int, name)
     rows = need(params, "rows", int, name)
     k = need(params, "k", int, name)
-    spec = tech.check_size(device, w, l)
+    spec = checked(name, tech.check_size, device, w, l)
+    checked(name, tech.check_grid, device, "finger width", w)
+    checked(name, tech.check_grid, device, "L", l)
     if spec.polarity != "p":
         raise DesignError(f"{name}: the finger array is drawn for a p-type pass device, got {device}")
-    kinds, sense_row, sense_gates = plan(columns, rows, k)
+    try:
+        kinds, sense_row, sense_gates = plan(columns, rows, k)
+    except DesignError as error:
+        raise DesignError(f"{name}: {error}") from None
     passes = columns * rows - k * k
 
     cell = Cell(name, ["D", "DS", "G", "VIN"], source, dict(params, pass_fingers=passes, sense_fingers=k * k))
@@ -157,6 +173,7 @@ def finger_array(name, params, source=""):
     via1     = dbu(rule("via_size")) // 2
     reach    = via1 + dbu(rule("met2_enclose_via_one"))
     bus_half = dbu(BUS) // 2
+    via2_reach = dbu(rule("via2_size")) // 2 + dbu(rule("met2_enclose_via2_one"))
 
     # rows: diffusion, implants, contacts, straps and rails
     drain_rails, source_rails, sense_rail = [], [], None
@@ -195,7 +212,10 @@ def finger_array(name, params, source=""):
         high_cut = centers[sense_gates[-1] + 1] + region
         drain_rails.append(cell.box("met2", left, above - rail // 2, low_cut, above + rail // 2))
         drain_rails.append(cell.box("met2", high_cut, above - rail // 2, right_end, above + rail // 2))
-        sense_rail = cell.box("met2", ds[0] - rail // 2, above - rail // 2, ds[-1] + rail // 2, above + rail // 2)
+        middle = (ds[0] + ds[-1]) // 2
+        sense_x0 = min(ds[0] - rail // 2, middle - via2_reach)
+        sense_x1 = max(ds[-1] + rail // 2, middle + via2_reach)
+        sense_rail = cell.box("met2", sense_x0, above - rail // 2, sense_x1, above + rail // 2)
     top_rail = max(box.top for box in drain_rails)
     bottom_rail = min(box.bottom for box in source_rails)
 

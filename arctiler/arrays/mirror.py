@@ -61,7 +61,7 @@ def mirror(name, params, source=""):
 
     # layout
     cell = Cell(name, ["IN", "OUT", rail], source, dict(params, order=order))
-    boxes = draw_row(cell, Row(device, w / nf, l, regions, gates, rail, rail, rails_up=["OUT"]))
+    boxes = draw_row(cell, Row(device, w / nf, l, regions, gates, rail, rail, rails_up=["OUT"], thick=spec.thick))
     for port in cell.ports:
         cell.pin(port, "met1", boxes[port])
 

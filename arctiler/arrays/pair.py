@@ -2,7 +2,7 @@
 # pair.py   common-centroid differential pair in a guard ring
 # ============================================================================
 
-from ..cell import Cell, DesignError, need
+from ..cell import Cell, need
 from ..devices.guard_ring import guard_ring
 from ..devices.mos import Offset, Row, draw_row, unit_params
 from ..tech import dbu, rule, pitch
@@ -33,13 +33,13 @@ def _via1(cell, x, y):
 
 
 def pair(name, params, source=""):
-    """Two rows, ABBA over BAAB, dummies at both ends, in a guard ring."""
+    """Two rows, ABBA over BAAB, dummies at both ends, in an n+ ring for a pfet or a p+ ring for an nfet."""
     device, w, l, nf, spec = unit_params(name, params, even=True)
     dummies = need(params, "dummies", int, name)
-    if spec.polarity != "p":
-        raise DesignError(f"{name}: the pair is drawn for a p-type device in an n-well, got {device}")
+    ring = "n" if spec.polarity == "p" else "p"
 
-    cell = Cell(name, ["GA", "GB", "DA", "DB", "S", "B"], source, dict(params, pattern=" / ".join(PATTERN)))
+    cell = Cell(name, ["GA", "GB", "DA", "DB", "S", "B"], source,
+                dict(params, pattern=" / ".join(PATTERN), ring=ring))
 
     # rows, the second stacked over the first
     rails, offset = [], 0
@@ -66,12 +66,19 @@ def pair(name, params, source=""):
         for box in (lower, upper):
             _via1(cell, x0 + strap // 2, (box.bottom + box.top) // 2)
 
-    # guard ring and the n-well under everything
+    # thick-oxide and native markers over both rows as one box
+    if spec.thick:
+        drawn = cell.top.bbox().enlarged(dbu(rule("thick_enclose")), dbu(rule("thick_enclose")))
+        for marker in ("hvi", "lvnative"):
+            cell.box(marker, drawn.left, drawn.bottom, drawn.right, drawn.top)
+
+    # guard ring, and for a p pair the n-well under everything
     drawn = cell.top.bbox()
     inner = drawn.enlarged(dbu(0.6), dbu(0.6))
-    metal = guard_ring(cell, inner, "n")
-    well = dbu(rule("nwell_enclose_ntap")) + dbu(pitch("tap_height"))
-    cell.box("nwell", inner.left - well, inner.bottom - well, inner.right + well, inner.top + well)
+    metal = guard_ring(cell, inner, ring)
+    if ring == "n":
+        well = dbu(rule("nwell_enclose_ntap")) + dbu(pitch("tap_height"))
+        cell.box("nwell", inner.left - well, inner.bottom - well, inner.right + well, inner.top + well)
 
     # ports on the first row's rails and on the ring
     for net in ("GA", "GB", "DA", "DB", "S"):

@@ -5,7 +5,7 @@
 from .. import tech
 from ..cell import Cell, checked, need
 from ..devices.resistor import draw_strips, resistance, substrate_tap
-from ..tech import RES_XHIGH, dbu
+from ..tech import RES_XHIGH, dbu, pitch
 
 
 def divider(name, params, source=""):
@@ -36,11 +36,18 @@ def divider(name, params, source=""):
     # substrate tap and the VSS connections down to its rail
     last = heads[-1][0]
     rail = substrate_tap(cell, -dbu(0.4), last.right + dbu(0.4))
-    first_bottom = unit_heads[0][0]
-    cell.box("met1", first_bottom.left, rail.top, first_bottom.right, first_bottom.bottom)
+    strap = min(last.width(), dbu(pitch("strap_max")))
+
+    # Straps stay narrower than a wide head, since Magic's met1.3a holds
+    # metal near large met1 apart by 0.28 um even on one net.
+    def strap_box(head, y0, y1):
+        x0 = head.left + (head.width() - strap) // 2 // tech.GRID * tech.GRID
+        cell.box("met1", x0, y0, x0 + strap, y1)
+
+    strap_box(unit_heads[0][0], rail.top, unit_heads[0][0].bottom)
     for bottom, top in dummy_heads:
-        cell.box("met1", bottom.left, rail.top, bottom.right, bottom.bottom)
-        cell.box("met1", bottom.left, bottom.top, bottom.right, top.bottom)
+        strap_box(bottom, rail.top, bottom.bottom)
+        strap_box(bottom, bottom.top, top.bottom)
 
     # ports
     free = unit_heads[-1][0 if units % 2 == 0 else 1]

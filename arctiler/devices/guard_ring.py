@@ -75,7 +75,7 @@ def ring_cell(name, params, source=""):
 
     cell = Cell(name, ["D", "G", "S", "B"], source, dict(params, ring=kind))
     regions = ["S" if i % 2 == 0 else "D" for i in range(nf + 1)]
-    boxes = draw_row(cell, Row(device, w / nf, l, regions, ["G"] * nf, "S", "B", tap=False))
+    boxes = draw_row(cell, Row(device, w / nf, l, regions, ["G"] * nf, "S", "B", tap=False, thick=spec.thick))
     inner = cell.top.bbox().enlarged(dbu(0.6), dbu(0.6))
     metal = guard_ring(cell, inner, kind)
     if kind == "n":

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..cell import Cell, DesignError, need
+from ..cell import Cell, DesignError, checked, need
 from ..tech import dbu, rule, pitch
 from .tap import tap_strip
 
@@ -38,7 +38,9 @@ class Row:
 
 
 def _checked(row, cell_name):
-    spec = tech.check_size(row.device, row.finger_w, row.l)
+    spec = checked(cell_name, tech.check_size, row.device, row.finger_w, row.l)
+    checked(cell_name, tech.check_grid, row.device, "finger width", row.finger_w)
+    checked(cell_name, tech.check_grid, row.device, "L", row.l)
     if len(row.regions) != len(row.gates) + 1:
         raise DesignError(f"{cell_name}: a row of {len(row.gates)} gates needs {len(row.gates) + 1} regions")
     active = [i for i, net in enumerate(row.gates) if net != row.low]
@@ -236,7 +238,11 @@ def unit_params(name, params, even=False):
     nf = need(params, "nf", int, name)
     if even and nf % 2:
         raise DesignError(f"{name}: a unit in a row of units needs an even nf, so that each unit has its own drain")
-    return device, w, l, nf, tech.check_size(device, w / nf, l)
+    spec = checked(name, tech.check_size, device, w / nf, l, nf)
+    whole = f" (W of {w:.4g} um in {nf} fingers)" if nf > 1 else ""
+    checked(name, tech.check_grid, device, "finger width", w / nf, whole)
+    checked(name, tech.check_grid, device, "L", l)
+    return device, w, l, nf, spec
 
 
 def tile(name, params, source=""):
