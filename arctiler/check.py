@@ -2,6 +2,7 @@
 # check.py   the compiler's own layout check of built cells
 # ============================================================================
 
+import ast
 import re
 from collections import Counter
 from dataclasses import dataclass
@@ -21,7 +22,8 @@ class CheckError(Exception):
 # ----------------------------------------------------------------------------
 # Rules come from the kind of array a cell is, never from the description
 # that built it, so a cell that lost its dummies or its ring in both the
-# drawing and the description is still held to them.
+# drawing and the description is still held to them. Each cell file
+# declares its kind as KIND, apart from the PARAMS that draw it.
 
 KINDS = {
     "tile":     ("unit_count",),
@@ -32,21 +34,6 @@ KINDS = {
     "resistor": ("unit_count",),
     "divider":  ("end_dummies", "unit_count"),
     "mim":      ("unit_count",),
-}
-
-CELLS = {
-    "nfet_lvt_unit":  "tile",
-    "pfet_lvt_unit":  "tile",
-    "nvt_unit":       "tile",
-    "ring_p":         "ring",
-    "ring_n":         "ring",
-    "mirror_1to3":    "mirror",
-    "pair_input":     "pair",
-    "pass_array":     "fingers",
-    "res_xhigh_unit": "resistor",
-    "divider_1to2":   "divider",
-    "mim_unit":       "mim",
-    "mim_c1":         "mim",
 }
 
 RING_GAP = 1.0      # um, longest stretch of ring without a contact
@@ -67,7 +54,7 @@ class Finger:
 
     @property
     def dummy(self):
-        return self.gate == self.left == self.right
+        return self.gate is not None and self.gate == self.left == self.right
 
 
 @dataclass
@@ -77,7 +64,7 @@ class Element:
 
     @property
     def dummy(self):
-        return len(set(self.nets)) == 1
+        return None not in self.nets and len(set(self.nets)) == 1
 
 
 class Drawing:
@@ -150,10 +137,10 @@ class Drawing:
         self.l2n = l2n
 
     def net(self, region, point):
-        """Name of the net of region at point, or a placeholder for an unlabelled net."""
+        """Name of the net of region at point, ?ID for an unlabelled net, None where nothing lies."""
         found = self.l2n.probe_net(region, point)
         if found is None:
-            return ""
+            return None
         return found.name or f"?{found.cluster_id}"
 
     # MOS fingers, one gate each
@@ -222,13 +209,15 @@ def read_netlist(path):
 
 
 INTERNAL = "(inner net)"
+NOTHING = "(nothing)"
 
 
 def _expected(ports, devices):
     """Fingers, strips and plates that the netlist asks for, as counters.
 
     Nets that are not ports are all called INTERNAL on both sides, since the
-    drawing names only what its labels name.
+    drawing names only what its labels name. How the inner nets join the
+    devices is compared apart, by _joined.
     """
     def name(net):
         return net if net in ports else INTERNAL
@@ -244,6 +233,93 @@ def _expected(ports, devices):
         else:
             raise CheckError(f"the netlist holds {model}, which the layout check cannot count")
     return fingers, strips, plates
+
+
+# ----------------------------------------------------------------------------
+# Connections of the inner nets
+# ----------------------------------------------------------------------------
+# Each side becomes a graph of elements (one a finger, strip or MIM plate)
+# and nets, and the two graphs are refined together by colour: ports keep
+# their names, inner nets start alike and take the colours of what they
+# join, round after round, until no class splits. Equal graphs end with
+# equal colour counts. Refinement cannot tell some regular graphs apart,
+# such as two separate rings of inner nets from one ring twice as long,
+# which no generator here draws.
+
+def _netlist_elements(devices):
+    elements = []
+    for model, nets, params in devices:
+        if re.search(r"[np]fet", model):
+            finger = ("finger", (("gate", nets[1]), ("side", nets[0]), ("side", nets[2])))
+            elements += [finger] * int(params.get("nf", 1))
+        elif "res_" in model:
+            elements.append(("strip", (("end", nets[0]), ("end", nets[1]))))
+        else:
+            elements.append(("plate", (("top", nets[0]), ("bottom", nets[1]))))
+    return elements
+
+
+def _drawn_elements(fingers, strips, plates):
+    elements = [("finger", (("gate", one.gate), ("side", one.left), ("side", one.right))) for one in fingers]
+    elements += [("strip", tuple(("end", net) for net in one.nets)) for one in strips]
+    elements += [("plate", (("top", one.nets[0]), ("bottom", one.nets[1]))) for one in plates]
+    return elements
+
+
+def _pattern(terminals):
+    """Which terminals of one element share a net, by role, whatever their order."""
+    return tuple(sorted((terminals[i][0], terminals[j][0]) for i in range(len(terminals))
+                        for j in range(i + 1, len(terminals)) if terminals[i][1] == terminals[j][1]))
+
+
+def _colours(graphs, ports):
+    """Counter of final colours of each graph, refined over all graphs at once."""
+    palette = {}
+
+    def paint(key):
+        return palette.setdefault(key, len(palette))
+
+    nets = [{net: paint(("port", net) if net in ports else ("inner",))
+             for _, terminals in elements for _, net in terminals} for elements in graphs]
+    parts = [[paint((kind, _pattern(terminals))) for kind, terminals in elements] for elements in graphs]
+    distinct = None
+    while True:
+        for index, elements in enumerate(graphs):
+            parts[index] = [paint((colour, tuple(sorted((role, nets[index][net]) for role, net in terminals))))
+                            for colour, (_, terminals) in zip(parts[index], elements)]
+            incident = {net: [] for net in nets[index]}
+            for colour, (_, terminals) in zip(parts[index], elements):
+                for role, net in terminals:
+                    incident[net].append((role, colour))
+            nets[index] = {net: paint((nets[index][net], tuple(sorted(found)))) for net, found in incident.items()}
+        count = len({colour for index in range(len(graphs)) for colour in [*parts[index], *nets[index].values()]})
+        if count == distinct:
+            break
+        distinct = count
+    return [Counter(parts[index]) + Counter(nets[index].values()) for index in range(len(graphs))]
+
+
+def _profiles(elements, ports):
+    """Inner nets counted by what they join, as readable words."""
+    joined = {}
+    for kind, terminals in elements:
+        for role, net in terminals:
+            if net not in ports:
+                joined.setdefault(net, Counter())[f"{kind} {role}"] += 1
+    return Counter(", ".join(f"{count} {what}" + ("s" if count > 1 else "") for what, count in sorted(found.items()))
+                   for found in joined.values())
+
+
+def _joined(drawn, wanted, ports):
+    """Problems with how the inner nets join the elements; empty when the graphs agree."""
+    drawn_colours, wanted_colours = _colours([drawn, wanted], ports)
+    if drawn_colours == wanted_colours:
+        return []
+    drawn_profiles, wanted_profiles = _profiles(drawn, ports), _profiles(wanted, ports)
+    lines = [f"inner nets joining {profile}: drawn {drawn_profiles[profile]}, netlist {wanted_profiles[profile]}"
+             for profile in sorted(set(drawn_profiles) | set(wanted_profiles))
+             if drawn_profiles[profile] != wanted_profiles[profile]]
+    return lines or ["the inner nets join the same elements in another order than the netlist's"]
 
 
 # ----------------------------------------------------------------------------
@@ -263,17 +339,25 @@ def unit_count(drawing, netlist):
     fingers, strips, plates = _expected(ports, devices)
 
     def name(net):
+        if net is None:
+            return NOTHING
         return net if net in ports else INTERNAL
 
-    drawn_fingers = Counter((name(one.gate), frozenset((name(one.left), name(one.right)))) for one in drawing.fingers())
-    drawn_strips = Counter(tuple(sorted(map(name, one.nets))) for one in drawing.strips())
-    drawn_plates = Counter(tuple(map(name, one.nets)) for one in drawing.plates())
-    problems = []
-    for label, drawn, wanted in (("fingers", drawn_fingers, fingers), ("strips", drawn_strips, strips),
+    found_fingers, found_strips, found_plates = drawing.fingers(), drawing.strips(), drawing.plates()
+    drawn = _drawn_elements(found_fingers, found_strips, found_plates)
+    unprobed = Counter(f"{kind} {role}" for kind, terminals in drawn for role, net in terminals if net is None)
+    problems = [f"nothing lies beside {count} {where}" + ("s" if count > 1 else "")
+                for where, count in sorted(unprobed.items())]
+    drawn_fingers = Counter((name(one.gate), frozenset((name(one.left), name(one.right)))) for one in found_fingers)
+    drawn_strips = Counter(tuple(sorted(map(name, one.nets))) for one in found_strips)
+    drawn_plates = Counter(tuple(map(name, one.nets)) for one in found_plates)
+    for label, found, wanted in (("fingers", drawn_fingers, fingers), ("strips", drawn_strips, strips),
                                  ("plates", drawn_plates, plates)):
-        if drawn != wanted:
-            problems.append(f"{label} drawn ({_named(drawn)}) differ from the netlist ({_named(wanted)})")
-    return problems
+        if found != wanted:
+            problems.append(f"{label} drawn ({_named(found)}) differ from the netlist ({_named(wanted)})")
+    if problems:
+        return problems
+    return _joined(drawn, _netlist_elements(devices), set(ports))
 
 
 def end_dummies(drawing, netlist):
@@ -327,20 +411,24 @@ def guard_ring(drawing, netlist):
         steps = [b - a for a, b in zip([start] + along, along + [stop])]
         if not along or max(steps) > gap:
             problems.append(f"the ring is not contacted all along its {side} side")
+    # a probe that finds no tap is a failure, as is a ring with no label
     corner = kdb.Point((outer.left + inner.left) // 2, (outer.bottom + inner.bottom) // 2)
-    if drawing.net(drawing.tap, corner).startswith("?"):
+    net = drawing.net(drawing.tap, corner)
+    if net is None:
+        problems.append("the net probe finds no tap at the ring's lower left corner")
+    elif net.startswith("?"):
         problems.append("the ring is on no labelled net")
     return problems
 
 
 def centroid(drawing, netlist):
     active = [one for one in drawing.fingers() if not one.dummy]
-    gates = sorted({one.gate for one in active})
+    gates = sorted({str(one.gate) for one in active})
     if len(gates) != 2:
         return [f"a pair needs two gate nets, the drawing has {len(gates)}: {', '.join(gates)}"]
     centers = {}
     for gate in gates:
-        chosen = [one.center for one in active if one.gate == gate]
+        chosen = [one.center for one in active if str(one.gate) == gate]
         centers[gate] = (sum(p.x for p in chosen) / len(chosen), sum(p.y for p in chosen) / len(chosen))
     (ax, ay), (bx, by) = centers[gates[0]], centers[gates[1]]
     if abs(ax - bx) > tech.GRID or abs(ay - by) > tech.GRID:
@@ -356,11 +444,31 @@ RULES = {"unit_count": unit_count, "end_dummies": end_dummies, "guard_ring": gua
 # Running
 # ----------------------------------------------------------------------------
 
-def check(name, gds, spice, kind=None):
-    """Lines that say which rule fired and why; no line means the cell passes."""
-    kind = kind or CELLS.get(name)
+def declared_kind(path):
+    """The KIND that a cell file assigns at its top level, read without running the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no cell file at {path}")
+    try:
+        tree = ast.parse(path.read_text(), str(path))
+    except (SyntaxError, ValueError) as error:
+        raise CheckError(f"{path} cannot be read ({error})") from None
+    found = [node.value for node in tree.body if isinstance(node, ast.Assign)
+             and any(isinstance(target, ast.Name) and target.id == "KIND" for target in node.targets)]
+    if not found:
+        raise CheckError(f"{path} declares no array kind (KIND)")
+    if len(found) > 1 or not isinstance(found[0], ast.Constant) or not isinstance(found[0].value, str):
+        raise CheckError(f"{path} must declare KIND once, as a plain string")
+    kind = found[0].value
     if kind not in KINDS:
-        raise CheckError(f"{name} has no array kind in the rule table")
+        raise CheckError(f"{path} declares the kind '{kind}', which the rule table lacks ({', '.join(KINDS)})")
+    return kind
+
+
+def check(name, gds, spice, kind):
+    """Lines that say which rule fired and why; no line means the cell passes."""
+    if kind not in KINDS:
+        raise CheckError(f"{name}: the kind '{kind}' is not in the rule table ({', '.join(KINDS)})")
     drawing = Drawing(gds)
     netlist = read_netlist(spice)
     lines = []
@@ -369,12 +477,14 @@ def check(name, gds, spice, kind=None):
     return lines
 
 
-def run(names, build="build"):
-    """Check each named cell; print one verdict a cell and return 0 only when all pass."""
+def run(names, build="build", cells="cells"):
+    """Check each named cell by the kind its cell file declares; return 0 only when all pass."""
     failed = 0
     for name in names:
+        kind = None
         try:
-            lines = check(name, Path(build) / "gds" / f"{name}.gds", Path(build) / "spice" / f"{name}.spice")
+            kind = declared_kind(Path(cells) / f"{name}.py")
+            lines = check(name, Path(build) / "gds" / f"{name}.gds", Path(build) / "spice" / f"{name}.spice", kind)
         except CheckError as error:
             lines = [f"cannot run: {error}"]
         except Exception as error:  # a crash is a failure, never a pass
@@ -384,6 +494,6 @@ def run(names, build="build"):
             for line in lines:
                 print(f"FAIL {name}: {line}")
         else:
-            print(f"pass {name}: {', '.join(KINDS[CELLS[name]])}")
+            print(f"pass {name} ({kind}): {', '.join(KINDS[kind])}")
     print(f"layout check: {len(names) - failed} passed, {failed} failed")
     return 1 if failed or not names else 0

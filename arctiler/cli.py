@@ -65,13 +65,15 @@ def main(argv=None):
     layout_check = commands.add_parser("check", help="run the layout check on built cells")
     layout_check.add_argument("cells", nargs="+")
     layout_check.add_argument("--build", default="build")
+    layout_check.add_argument("--cells", dest="cells_folder", default="cells",
+                              help="folder of the cell files, each declaring its KIND")
     merge = commands.add_parser("extract", help="write Magic's merged extraction of built cells")
     merge.add_argument("cells", nargs="+")
     merge.add_argument("--build", default="build")
     merge.add_argument("--flat", action="store_true", help="keep the fingers apart, into build/flat/")
     args = parser.parse_args(argv)
     if args.command == "check":
-        return check.run(args.cells, args.build)
+        return check.run(args.cells, args.build, args.cells_folder)
     if args.command == "extract":
         try:
             for name in args.cells:

@@ -4,6 +4,8 @@
 
 from arctiler.arrays.resistor_array import divider
 
+KIND = "divider"
+
 # Twelve 50 kohm units, four from VSS to TAP and eight from TAP to TOP, so
 # that SENSE / 3 reaches the input pair with 2 uA through the string.
 PARAMS = {

@@ -4,6 +4,8 @@
 
 from arctiler.devices.capacitor import tile
 
+KIND = "mim"
+
 # The unit of the 12 pF array, 19.25 um square, 0.753 pF at the nominal corner.
 PARAMS = {
     "w": 19.25,

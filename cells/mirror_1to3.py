@@ -4,6 +4,8 @@
 
 from arctiler.arrays.mirror import mirror
 
+KIND = "mirror"
+
 # Unit of two 1 um fingers at L 2 um, W/L 2/2, the first cut of the first
 # stage's nfet loads in architecture section 4.4. L of 2 um keeps the output
 # resistance high for the first stage's share of ea_gain. The offset and

@@ -4,6 +4,8 @@
 
 from arctiler.devices.mos import tile
 
+KIND = "tile"
+
 # Two fingers of 1 um at L 2 um, the unit of the 1:3 mirror drawn alone so
 # that the tile is signed off at the size the blocks use.
 PARAMS = {

@@ -4,6 +4,8 @@
 
 from arctiler.arrays.pair import pair
 
+KIND = "pair"
+
 # Four units a device of W 12 um (two 6 um fingers) at L 7 um, 336 um2 a
 # device. The kit's pfet_01v8_lvt threshold sigma of 10.89 mV um over the
 # square root of W L gives an offset sigma near 0.84 mV, under the 1.0 mV

@@ -4,6 +4,8 @@
 
 from arctiler.devices.mos import tile
 
+KIND = "tile"
+
 # One finger of the pass array's unit, W 0.42 um at L 0.7 um (architecture
 # section 4.5), drawn as two fingers so that the shared drain is exercised.
 PARAMS = {

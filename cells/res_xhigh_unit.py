@@ -4,6 +4,8 @@
 
 from arctiler.devices.resistor import tile
 
+KIND = "resistor"
+
 # One strip of the divider's unit, 50 kohm at W 2.85 um. The width is the
 # one whose area brings the divider's three-sigma ratio error under 0.5 %
 # at 600 kohm in all (doc/primitives.rst, section 5).

@@ -4,6 +4,8 @@
 
 from arctiler.devices.guard_ring import ring_cell
 
+KIND = "ring"
+
 # One unit of the input pair with no tap of its own, so that the ring is
 # its only well contact.
 PARAMS = {

@@ -4,6 +4,8 @@
 
 from arctiler.devices.guard_ring import ring_cell
 
+KIND = "ring"
+
 # The mirror's unit nfet with no tap of its own, so that the ring is its
 # only body contact.
 PARAMS = {

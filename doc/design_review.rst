@@ -119,8 +119,11 @@ the fix, the test or run that will cover it, and its status.
        report.json read once.
      - The ``[[fault]]`` entries pair_dummies_deleted and pair_guard_ring_deleted of
        ``signoff/primitives.toml``, which run ``make check-layout`` on a patched copy and expect
-       the names end_dummies and guard_ring. ``arctiler/check.py`` takes its rules from its
-       own table of cells and array kinds. The Miller fault belongs to the regulator layout step.
+       the names end_dummies and guard_ring. The dummies patch removes the end dummies from the
+       pair's description, so that neither its layout nor its netlist holds them, and the ring
+       patch leaves only a met1 strip for B. ``arctiler/check.py`` takes its rules from the array
+       kind that each cell file declares as ``KIND``, apart from the parameters that draw it.
+       The Miller fault belongs to the regulator layout step.
      - closed for the layout faults, open for the Miller fault
 
 3 Cases from the second review

@@ -86,6 +86,10 @@ met1 rail of their own, and the gates join in a poly strap under the gate rail. 
 lies under the source rail, inside its own n-well for the pfet. The pass and sense array has
 a datasheet of its own, the pass and sense finger array. Every port of the MOS and
 resistor cells is labelled on met1 in the top cell, and every port of the MIM cells on met4.
+A generator refuses a size that has no model bin with the cell's name and the device's, and for
+a device of several fingers it gives both the finger width and the whole width W. It also
+refuses a finger width, length or side that lies off the 5 nm grid, which it could only draw
+rounded, away from the value in the netlist.
 
 2 Ratioed mirror
 ================
@@ -164,7 +168,9 @@ extracted tile. The tests repeat both comparisons within 5 %.
      - 0.0 %
 
 The divider strings twelve units in series by met1 links, with a dummy strip at each side
-whose heads are tied to VSS and a substrate tap under the string. It carries 600 kohm, so 2 uA
+whose heads are tied to VSS and a substrate tap under the string. Its met1 straps to VSS are at
+most 2.75 um wide. Straps as wide as a 5.73 um strip made met1 over 3 um wide, which Magic's
+met1.3a takes as large metal, and failed its spacing beside the tap rail. It carries 600 kohm, so 2 uA
 at 1.2 V. The sign-off run gave these figures for benches/divider.sp, which holds TOP at the
 corner's supply and prints the tap against one third of it.
 
@@ -226,7 +232,9 @@ The nfet_03v3_nvt tile is the finger row of the other MOS tiles inside two marke
 oxide (hvi) and the native area marker, with lvtn over the gates. Magic reads that combination
 as nfet_03v3_nvt, and reads a device that lies wholly outside the thick oxide as a thin one, so
 both markers cover the row, its rails and its tap with 0.3 um to spare. The compiler accepts
-only L of 0.5 um to 0.908 um, the span of the model's two bins.
+only L of 0.5 um to 0.908 um, the span of the model's two bins. The mirror and the ring cell
+draw the same markers over their row, and the pair draws them as one box over both rows, inside
+its ring. The finger array is drawn for the pfet pass device only and refuses any other device.
 
 8 Guard rings and the input pair
 ================================
@@ -236,7 +244,8 @@ contact every 0.36 um along its centre line, li and met1 all round, and an mcon 
 contact. ring_p and ring_n each hold one device with no tap of its own, so the ring is its only
 body contact.
 
-The input pair has two rows, ABBA over BAAB, with a dummy finger at each end of each row whose
+The pair generator draws a pfet pair in an n+ ring over its n-well, and an nfet pair, such as
+matched loads, in a p+ ring in the substrate. The input pair has two rows, ABBA over BAAB, with a dummy finger at each end of each row whose
 gate, source and drain sit on S. Each unit has its own drain between two sources, and each
 finger its own gate contact and li strap up to the rail of its gate net. Vertical met2 straps
 join each net's rails in the two rows, and the n+ ring around everything is the well contact B.
@@ -266,8 +275,11 @@ samples meet to within 12 %.
 ==============
 
 ``make check-layout`` runs ``arctiler/check.py`` on every built cell. It reads the GDS alone for
-the drawing and the cell's netlist for the units, and takes the rules from its own table of
-cells and array kinds, given below.
+the drawing and the cell's netlist for the units. Each cell file declares its array kind as
+``KIND``, apart from the ``PARAMS`` that draw it, and the check takes its rules from its own
+table of kinds, given below, never from the parameters. A cell that loses its dummies or its
+ring from both its drawing and its netlist is therefore still held to them, and a new cell is
+checked as soon as its file names a kind.
 
 .. list-table::
    :header-rows: 1
@@ -299,9 +311,23 @@ cells and array kinds, given below.
 
 end_dummies asks for a finger whose gate, source and drain share one net at both ends of every
 row, and a strip whose heads share one net at both sides of a string. guard_ring asks for a tap
-ring whose hole holds all the diffusion, on a labelled net, with no stretch of more than 1 um
-without a contact on any side. unit_count compares the fingers, strips and MIM plates drawn
-between each set of nets with those the netlist asks for. centroid holds the gate centroids of
-the pair's two halves within one grid step of 5 nm. A missing or unreadable GDS or netlist, a
-cell with no kind in the table, or a crash of the check is a failure. Each failure line names
-its rule.
+ring whose hole holds all the diffusion, with no stretch of more than 1 um without a contact on
+any side, and probes the ring's net at its lower left corner. The probe must find tap there on a
+labelled net. centroid holds the gate centroids of the pair's two halves within one grid step of
+5 nm.
+
+unit_count works in two steps. It first counts the fingers, strips and MIM plates drawn between
+each set of port nets, with every inner net under one name, against those the netlist asks for.
+It then compares how the inner nets join the elements. Each side becomes a graph of elements and
+nets, and the two graphs are refined together by colour, with ports keeping their names, until
+no class splits. A met1 short across unit 2, 3 or 6 of the divider leaves the first counts
+unchanged while the tap ratio becomes 3/11 or 4/11, and it fails here as an inner net that
+joins four strip ends.
+Colour refinement cannot tell some regular graphs apart, such as two separate rings of inner
+nets from one ring twice as long. No generator draws such a ring, and the test case of it stays
+on the pending list as ``miss:check:inner_net_rings``. A source or drain probe that finds no
+diffusion beside a gate also fails.
+
+A missing or unreadable GDS or netlist, a cell file that is missing, declares no kind, declares
+it twice or names a kind that the table lacks, and a crash of the check are failures. Each
+failure line names its rule.

@@ -7,7 +7,8 @@ import shutil
 import klayout.db as kdb
 import pytest
 
-from arctiler import check, tech
+from arctiler import check, cli, tech
+from conftest import CASES, ROOT
 
 
 @pytest.fixture
@@ -44,7 +45,7 @@ def test_clean_pair_passes(pair, tmp_path):
 
 def test_every_built_cell_passes(built):
     out, cells = built
-    assert check.run(sorted(cells), out) == 0
+    assert check.run(sorted(cells), out, ROOT / "cells") == 0
 
 
 def test_dummies_gone(pair, tmp_path):
@@ -126,7 +127,7 @@ def test_missing_gds_fails(built, tmp_path, capsys):
     out, _ = built
     (tmp_path / "spice").mkdir()
     shutil.copy(out / "spice" / "pair_input.spice", tmp_path / "spice")
-    assert check.run(["pair_input"], tmp_path) == 1
+    assert check.run(["pair_input"], tmp_path, ROOT / "cells") == 1
     assert "cannot run: no GDS" in capsys.readouterr().out
 
 
@@ -136,13 +137,13 @@ def test_unreadable_gds_fails(built, tmp_path, capsys):
         (tmp_path / kind).mkdir()
     shutil.copy(out / "spice" / "pair_input.spice", tmp_path / "spice")
     (tmp_path / "gds" / "pair_input.gds").write_bytes(b"not a layout at all")
-    assert check.run(["pair_input"], tmp_path) == 1
+    assert check.run(["pair_input"], tmp_path, ROOT / "cells") == 1
     assert "cannot run" in capsys.readouterr().out
 
 
-def test_cell_with_no_kind_fails(built, capsys):
-    out, _ = built
-    assert check.run(["stranger"], out) == 1
+def test_cell_with_no_kind_fails(tmp_path, capsys):
+    cli.write(cli.load(CASES / "kindless_mirror.py"), tmp_path)
+    assert check.run(["kindless_mirror"], tmp_path, CASES) == 1
     assert "no array kind" in capsys.readouterr().out
 
 
@@ -164,7 +165,7 @@ def test_mirror_without_end_dummy(built, tmp_path):
     _replace(layout, top, "poly", poly - poly.interacting(kdb.Region(gates[-1])))
     gds = tmp_path / "mirror.gds"
     layout.write(str(gds))
-    lines = check.check("mirror_1to3", gds, out / "spice" / "mirror_1to3.spice")
+    lines = check.check("mirror_1to3", gds, out / "spice" / "mirror_1to3.spice", "mirror")
     assert "rule end_dummies: row 1 has no dummy at its right end (gate IN)" in lines
 
 
@@ -180,5 +181,214 @@ def test_divider_without_dummy_strip(built, tmp_path):
         _replace(layout, top, name, region - region.interacting(kdb.Region(last)))
     gds = tmp_path / "divider.gds"
     layout.write(str(gds))
-    lines = check.check("divider_1to2", gds, out / "spice" / "divider_1to2.spice")
+    lines = check.check("divider_1to2", gds, out / "spice" / "divider_1to2.spice", "divider")
     assert "rule end_dummies: the string has no dummy strip at its right side" in lines
+
+
+# ----------------------------------------------------------------------------
+# Declared kinds
+# ----------------------------------------------------------------------------
+
+def test_new_cell_is_judged_by_its_declared_kind(tmp_path, capsys):
+    cli.write(cli.load(CASES / "pair_load.py"), tmp_path)
+    assert check.run(["pair_load"], tmp_path, CASES) == 0
+    assert "pass pair_load (pair): end_dummies, guard_ring, unit_count, centroid" in capsys.readouterr().out
+
+
+def test_new_cell_without_its_ring_fails_by_its_kind(tmp_path, capsys):
+    cell = cli.load(CASES / "pair_load.py")
+    cell.top.shapes(_index(cell.layout, "tap")).clear()
+    cli.write(cell, tmp_path)
+    assert check.run(["pair_load"], tmp_path, CASES) == 1
+    assert "FAIL pair_load: rule guard_ring: the ring is missing" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name, says", [("unknown_kind", "declares the kind 'ladder', which the rule table lacks"),
+                                        ("twice_kind", "must declare KIND once"),
+                                        ("absent_cell", "no cell file at")])
+def test_undeclared_or_unknown_kind_fails(tmp_path, capsys, name, says):
+    assert check.run([name], tmp_path, CASES) == 1
+    assert says in capsys.readouterr().out
+
+
+def test_cell_file_that_is_not_python_fails(tmp_path, capsys):
+    (tmp_path / "broken.py").write_text("KIND = (\n")
+    assert check.run(["broken"], tmp_path, tmp_path) == 1
+    assert "cannot be read" in capsys.readouterr().out
+
+
+def test_description_without_dummies_still_fails(pair, tmp_path):
+    layout, top, spice = pair
+    spice.write_text("\n".join(line for line in spice.read_text().splitlines() if not line.startswith("XMDUM")) + "\n")
+    drawing = check.Drawing.of_layout(layout)
+    poly = kdb.Region(top.shapes(_index(layout, "poly")))
+    dummies = kdb.Region([kdb.Polygon(kdb.Box(one.center, one.center).enlarged(1, 1))
+                          for one in drawing.fingers() if one.dummy])
+    _replace(layout, top, "poly", poly - poly.interacting(dummies))
+    lines = _run(tmp_path, layout, spice)
+    assert lines and all(line.startswith("rule end_dummies:") for line in lines), lines
+
+
+# ----------------------------------------------------------------------------
+# Guard ring probe and contact gap
+# ----------------------------------------------------------------------------
+
+def _remove_label(layout, top, port):
+    texts = top.shapes(_index(layout, "met1.label"))
+    doomed = [shape for shape in texts.each() if shape.text_string == port]
+    assert doomed
+    for shape in doomed:
+        texts.erase(shape)
+
+
+def _notch_corner(layout, top):
+    tap = kdb.Region(top.shapes(_index(layout, "tap"))).merged()
+    ring = next(piece for piece in tap.each() if piece.holes())
+    outer = ring.bbox()
+    inner = kdb.Polygon(list(ring.each_point_hole(0))).bbox()
+    corner = kdb.Point((outer.left + inner.left) // 2, (outer.bottom + inner.bottom) // 2)
+    _replace(layout, top, "tap", tap - kdb.Region(kdb.Box(corner, corner).enlarged(60, 60)))
+
+
+def test_unlabelled_ring_with_a_notched_corner_fails(pair, tmp_path):
+    layout, top, spice = pair
+    _remove_label(layout, top, "B")
+    _notch_corner(layout, top)
+    lines = _run(tmp_path, layout, spice)
+    assert "rule guard_ring: the net probe finds no tap at the ring's lower left corner" in lines
+
+
+def test_labelled_ring_with_a_notched_corner_fails(pair, tmp_path):
+    layout, top, spice = pair
+    _notch_corner(layout, top)
+    lines = _run(tmp_path, layout, spice)
+    assert "rule guard_ring: the net probe finds no tap at the ring's lower left corner" in lines
+
+
+def test_unlabelled_ring_fails(pair, tmp_path):
+    layout, top, spice = pair
+    _remove_label(layout, top, "B")
+    lines = _run(tmp_path, layout, spice)
+    assert "rule guard_ring: the ring is on no labelled net" in lines
+
+
+def _ring_with_gap(gap):
+    """A drawing of one diffusion in a p+ ring whose right side has one stretch of gap dbu between contacts."""
+    from arctiler.cell import Cell
+    from arctiler.devices.guard_ring import guard_ring
+
+    cell = Cell("gap_ring", ["B"])
+    cell.box("diff", 0, 0, 4000, 4000)
+    guard_ring(cell, kdb.Box(-1000, -1000, 5000, 5000), "p")
+    licon = cell.top.shapes(_index(cell.layout, "licon"))
+    right = [shape for shape in licon.each() if shape.bbox().center().x > 5000]
+    centres = sorted(shape.bbox().center().y for shape in right)
+    start = centres[len(centres) // 2]
+    clear = gap + tech.dbu(tech.rule("licon_size") + tech.rule("licon_space"))
+    for shape in right:
+        if start < shape.bbox().center().y < start + clear:
+            licon.erase(shape)
+    x = right[0].bbox().center().x
+    half = tech.dbu(tech.rule("licon_size")) // 2
+    licon.insert(kdb.Box(x - half, start + gap - half, x + half, start + gap + half))
+    return check.Drawing.of_layout(cell.layout)
+
+
+@pytest.mark.parametrize("gap, fails", [(tech.dbu(check.RING_GAP) - tech.GRID, False),
+                                        (tech.dbu(check.RING_GAP), False),
+                                        (tech.dbu(check.RING_GAP) + tech.GRID, True)])
+def test_ring_contact_gap_at_its_limit(gap, fails):
+    problems = check.guard_ring(_ring_with_gap(gap), None)
+    assert ("the ring is not contacted all along its right side" in problems) is fails, problems
+
+
+# ----------------------------------------------------------------------------
+# Limits of the other rules
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("net", ["GA", "GB"])
+def test_centroid_one_and_a_half_steps_off_fails(pair, tmp_path, net):
+    layout, top, spice = pair
+    _widen(layout, top, net, 3 * tech.GRID)
+    lines = _run(tmp_path, layout, spice, kind="pair")
+    assert any(line.startswith("rule centroid:") for line in lines), lines
+
+
+def test_divider_without_left_dummy_strip(built, tmp_path):
+    out, _ = built
+    layout = kdb.Layout()
+    layout.read(str(out / "gds" / "divider_1to2.gds"))
+    top = layout.top_cell()
+    body = kdb.Region(top.shapes(_index(layout, "polyres")))
+    first = min(body.each(), key=lambda piece: piece.bbox().left)
+    for name in ("poly", "polyres"):
+        region = kdb.Region(top.shapes(_index(layout, name)))
+        _replace(layout, top, name, region - region.interacting(kdb.Region(first)))
+    gds = tmp_path / "divider.gds"
+    layout.write(str(gds))
+    lines = check.check("divider_1to2", gds, out / "spice" / "divider_1to2.spice", "divider")
+    assert "rule end_dummies: the string has no dummy strip at its left side" in lines
+
+
+def test_missing_netlist_fails(built, tmp_path, capsys):
+    out, _ = built
+    (tmp_path / "gds").mkdir()
+    shutil.copy(out / "gds" / "pair_input.gds", tmp_path / "gds")
+    assert check.run(["pair_input"], tmp_path, ROOT / "cells") == 1
+    assert "cannot run: no netlist" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Inner nets compared by their connections
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("unit", [2, 3, 6])
+def test_divider_unit_shorted_in_met1_fails(built, tmp_path, unit):
+    _, cells = built
+    cell = cli.load(ROOT / "cells" / "divider_1to2.py")
+    strips = sorted((shape.bbox() for shape in cell.top.shapes(_index(cell.layout, "polyres")).each()),
+                    key=lambda box: box.left)
+    body = strips[unit]
+    cell.box("met1", body.left, body.bottom - 2000, body.right, body.top + 2000)
+    cli.write(cell, tmp_path)
+    lines = check.check("divider_1to2", tmp_path / "gds" / "divider_1to2.gds",
+                        tmp_path / "spice" / "divider_1to2.spice", "divider")
+    assert "rule unit_count: inner nets joining 4 strip ends: drawn 1, netlist 0" in lines, lines
+
+
+def test_sense_stacks_of_another_length_fail(built, tmp_path):
+    out, _ = built
+    text = (out / "spice" / "pass_array.spice").read_text()
+    kept = [line for line in text.splitlines() if not line.startswith("XMS")]
+    model = "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 nf=1"
+    stacks = []
+    for index, length in enumerate((3, 5, 4, 4)):
+        nodes = ["VIN"] + [f"SENSE{index + 1}_{level + 1}" for level in range(length - 1)] + ["DS"]
+        stacks += [f"XMS{index + 1}_{level + 1} {nodes[level + 1]} G {nodes[level]} VIN {model}" for level in range(length)]
+    wrong = tmp_path / "pass_array.spice"
+    wrong.write_text("\n".join(kept[:-1] + stacks + kept[-1:]) + "\n")
+    lines = check.check("pass_array", out / "gds" / "pass_array.gds", wrong, "fingers")
+    assert lines == ["rule unit_count: the inner nets join the same elements in another order than the netlist's"]
+
+
+def test_unit_count_judges_a_finger_with_nothing_beside_it(pair, tmp_path):
+    layout, top, spice = pair
+    drawing = check.Drawing.of_layout(layout)
+    one = next(finger for finger in drawing.fingers() if finger.gate == "GA")
+    diff = kdb.Region(top.shapes(_index(layout, "diff")))
+    gate = next(piece.bbox() for piece in (drawing.region("poly") & diff).each() if piece.inside(one.center))
+    beside = kdb.Region(kdb.Box(gate.left - 1000, one.center.y - 100, gate.right + 1000, one.center.y + 100))
+    _replace(layout, top, "diff", (diff - beside) + (diff & kdb.Region(gate) & beside))
+    lines = _run(tmp_path, layout, spice)
+    assert any(line.startswith("rule unit_count: nothing lies beside") for line in lines), lines
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss miss:check:inner_net_rings, colour refinement cannot tell "
+                                       "two rings of three inner nets from one ring of six")
+def test_two_rings_of_inner_nets_against_one():
+    def ring(names):
+        return [("strip", (("end", a), ("end", b))) for a, b in zip(names, names[1:] + names[:1])]
+
+    one = ring(["N1", "N2", "N3", "N4", "N5", "N6"])
+    two = ring(["N1", "N2", "N3"]) + ring(["N4", "N5", "N6"])
+    assert check._joined(one, two, set()) != []
