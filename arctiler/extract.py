@@ -28,7 +28,8 @@ ext2spice -p {folder} -o {netlist} {cell}
 quit -noprompt
 """
 
-MULTIPLIER = re.compile(r"\sM=(\d+)\b")
+KIT_PREFIX = "sky130_fd_pr__"
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*$")
 SUBSTRATE = re.compile(r"\bVSUBS\b")
 
 
@@ -40,28 +41,51 @@ def _ports(path, cell):
     raise ExtractError(f"{path} has no subcircuit {cell}")
 
 
+def _device(line, number):
+    """Name, nets, model and parameters of one X line, refusing what it cannot read."""
+    words = line.split()
+    models = [index for index, word in enumerate(words) if word.startswith(KIT_PREFIX)]
+    if len(models) != 1 or models[0] < 3:
+        raise ExtractError(f"line {number}: cannot read the device line '{line.strip()}'")
+    params = {}
+    for word in words[models[0] + 1:]:
+        key, equals, value = word.partition("=")
+        if not equals or not key or not NUMBER.match(value) or key.lower() in {name.lower() for name in params}:
+            raise ExtractError(f"line {number}: cannot read '{word}' in the device line '{line.strip()}'")
+        params[key] = value
+    return words[0], words[1:models[0]], words[models[0]], params
+
+
 def rewrite(text, cell, ports):
     """Put the ports in the schematic's order and give each merged device its mult.
 
-    Magic writes M=n on a merged device. ngspice multiplies the current by
-    it, but the kit's mismatch term divides by the square root of mult, so
-    mult=n goes beside it; without it all n fingers would share one finger's
-    threshold offset. The cell has no substrate port, so Magic's VSUBS node,
-    which only capacitors reach, goes to ground as in signoff's extraction.
+    Magic writes M=n on a merged device, and another writer may spell it m=n.
+    ngspice multiplies the current by either, but the kit's mismatch term
+    divides by the square root of mult, so mult=n goes beside it; without it
+    all n fingers would share one finger's threshold offset. The cell has no
+    substrate port, so Magic's VSUBS node, which only capacitors reach, goes
+    to ground as in signoff's extraction.
     """
     lines, found = [], False
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if words[1] != cell or sorted(words[2:]) != sorted(ports):
+        if not words or words[0].startswith("*"):
+            pass
+        elif words[0].lower() == ".subckt":
+            if len(words) < 2 or words[1] != cell or sorted(words[2:]) != sorted(ports):
                 raise ExtractError(f"Magic's subcircuit is {' '.join(words[1:])}, the schematic's {cell} {' '.join(ports)}")
             line, found = f".subckt {cell} {' '.join(ports)}", True
-        elif words and words[0][0] in "Xx":
-            multiple = MULTIPLIER.search(line)
-            if multiple and int(multiple.group(1)) > 1:
-                line = f"{line} mult={multiple.group(1)}"
-        elif words and words[0][0] in "Cc":
+        elif words[0][0] in "Xx":
+            _, _, _, params = _device(line, number)
+            times = [value for key, value in params.items() if key.lower() == "m"]
+            if times and not re.fullmatch(r"\d+", times[0]):
+                raise ExtractError(f"line {number}: the multiplier {times[0]} is not a whole number")
+            if times and int(times[0]) > 1 and "mult" not in {key.lower() for key in params}:
+                line = f"{line} mult={times[0]}"
+        elif words[0][0] in "Cc" and len(words) == 4 and NUMBER.match(words[3]):
             line = SUBSTRATE.sub("0", line)
+        elif not words[0].startswith("."):
+            raise ExtractError(f"line {number}: cannot read '{line.strip()}'")
         lines.append(line)
     if not found:
         raise ExtractError(f"Magic wrote no subcircuit {cell}")

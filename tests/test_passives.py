@@ -45,6 +45,12 @@ def test_five_percent_window(scale, inside):
     assert agree(scale * reference, reference, 0.05) is inside
 
 
+@pytest.mark.parametrize("scale, inside", [(1.0499, True), (0.9501, True), (1.051, False), (0.949, False)])
+def test_five_percent_window_at_its_edge(scale, inside):
+    reference = hand_capacitance(19.25, 19.25)
+    assert agree(scale * reference, reference, 0.05) is inside
+
+
 @pytest.mark.parametrize("value, reference", [(None, 1.0), (1.0, float("nan")), ("50k", 1.0), (1.0, 0.0)])
 def test_garbled_figure_is_refused(value, reference):
     with pytest.raises(FigureError):
