@@ -38,6 +38,11 @@ Magic holds every p diffusion within 15 um of an n-tap (LU.3), which the ring al
 an array about 55 um tall, so after rows 10 and 20 a band of n-tap islands, one in each strip
 column between the poly lines, ties the well to a VIN rail.
 
+The generator takes an even number of columns and an even k. With an odd column count the
+right dummy would stand between a drain strip and VIN, and with an odd k the last sense stack
+would end on a drain strip beside a pass finger, so it refuses both. For k of 2 the single
+sense drain strip gets a met2 piece wide enough to hold via2 by 0.085 um on two sides.
+
 2 Extraction
 ============
 
@@ -144,39 +149,48 @@ voltage than a lone pass finger, so drain-induced barrier lowering helps the pas
 At 0.33 uA a finger the pass device is in weak inversion, where both effects act
 exponentially, which is why the error is largest at 1 mA.
 
-``python3 design/pass_array/sense_study.py`` simulates one pass finger against a sense device at
-the six corners and scales the currents by 3000. Its 4 by 4 figures equal the extracted array's
-at tt to within one count. The table below gives the configurations tried, with the smallest and
-largest ratio over the six corners and both loads.
+``python3 design/pass_array/sense_study.py SERIESxPARALLEL`` simulates one pass finger against a
+sense device at the six corners and scales the currents by 3000. Its 4 by 4 figures equal the
+extracted array's at tt to within one count. ``--l`` sets the length of every finger, and
+``--body source`` ties each sense finger's body to its own source instead of VIN. The table below
+gives the configurations tried, with the smallest and largest ratio over the six corners and both
+loads, and the arguments of the run that made each row.
 
 .. list-table::
    :header-rows: 1
 
    * - Sense device
+     - Arguments
      - Finger L
      - Smallest
      - Largest
    * - 4 in series by 4 in parallel, as built
+     - ``4x4``
      - 0.7 um
      - 3082
      - 4204
    * - 4 by 5, one stack more to centre the ratio
+     - ``4x5``
      - 0.7 um
      - 2465
      - 3363
    * - 2 by 2, a shorter stack
+     - ``2x2``
      - 0.7 um
      - 3051
      - 3723
    * - 4 by 4 with every finger's body on its own source
+     - ``4x4 --body source``
      - 0.7 um
      - 2994
      - 3653
    * - 4 by 4 at a longer finger
+     - ``4x4 --l 1.0``
      - 1.0 um
      - 3050
      - 3817
    * - one finger
+     - ``1x1``
      - 0.7 um
      - 3000
      - 3000

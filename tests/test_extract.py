@@ -44,8 +44,22 @@ def test_resistor_and_capacitor_lines_pass():
 
 
 # ----------------------------------------------------------------------------
-# Lines it cannot read
+# Ports, and lines it cannot read
 # ----------------------------------------------------------------------------
+
+def test_rewrite_orders_ports_and_adds_mult():
+    text = ".subckt cell B A\nX0 A G B B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 M=12\nC0 A VSUBS 1f\n.ends\n"
+    lines = extract.rewrite(text, "cell", ["A", "B"]).splitlines()
+    assert lines[0] == ".subckt cell A B"
+    assert lines[1].endswith("M=12 mult=12")
+    assert lines[2] == "C0 A 0 1f"
+
+
+@pytest.mark.parametrize("text", ["* nothing\n", ".subckt cell A C\nX0 A A A A m w=1\n.ends\n", ".subckt cell A B\n.ends\n"])
+def test_rewrite_refuses_a_wrong_netlist(text):
+    with pytest.raises(extract.ExtractError):
+        extract.rewrite(text, "cell", ["A", "B"])
+
 
 @pytest.mark.parametrize("line", [
     "X0 A G B B",                                        # no model
@@ -86,6 +100,22 @@ def _stand_in(folder, body):
     program.write_text(f"#!/bin/sh\n{body}\n")
     program.chmod(0o755)
     return bin_folder
+
+
+def test_extraction_fails_without_magic(monkeypatch, built):
+    out, _ = built
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(extract.ExtractError, match="magic is not on PATH"):
+        extract.merged("pass_array", out)
+
+
+def test_extraction_fails_without_the_gds(tmp_path):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "pass_array.spice").write_text(".subckt pass_array D DS G VIN\n.ends\n")
+    with pytest.raises(extract.ExtractError, match="no file at"):
+        extract.merged("pass_array", tmp_path)
 
 
 def test_missing_pdk_root_fails(staged, monkeypatch):
