@@ -107,10 +107,11 @@ def _widen(layout, top, net, nanometres):
             poly.insert(kdb.Box(box.right, box.bottom, box.right + nanometres, box.top))
 
 
+@pytest.mark.parametrize("widening", [3, 4])
 @pytest.mark.parametrize("net", ["GA", "GB"])
-def test_centroid_two_steps_off_fails(pair, tmp_path, net):
+def test_centroid_one_and_a_half_or_two_steps_off_fails(pair, tmp_path, net, widening):
     layout, top, spice = pair
-    _widen(layout, top, net, 4 * tech.GRID)
+    _widen(layout, top, net, widening * tech.GRID)
     lines = _run(tmp_path, layout, spice, kind="pair")
     assert any(line.startswith("rule centroid:") for line in lines), lines
 
@@ -123,12 +124,13 @@ def test_centroid_one_step_off_passes(pair, tmp_path, net):
     assert not any(line.startswith("rule centroid:") for line in lines), lines
 
 
-def test_missing_gds_fails(built, tmp_path, capsys):
+@pytest.mark.parametrize("kept, says", [("spice", "cannot run: no GDS"), ("gds", "cannot run: no netlist")])
+def test_missing_gds_or_netlist_fails(built, tmp_path, capsys, kept, says):
     out, _ = built
-    (tmp_path / "spice").mkdir()
-    shutil.copy(out / "spice" / "pair_input.spice", tmp_path / "spice")
+    (tmp_path / kept).mkdir()
+    shutil.copy(out / kept / f"pair_input.{kept}", tmp_path / kept)
     assert check.run(["pair_input"], tmp_path, ROOT / "cells") == 1
-    assert "cannot run: no GDS" in capsys.readouterr().out
+    assert says in capsys.readouterr().out
 
 
 def test_unreadable_gds_fails(built, tmp_path, capsys):
@@ -169,20 +171,30 @@ def test_mirror_without_end_dummy(built, tmp_path):
     assert "rule end_dummies: row 1 has no dummy at its right end (gate IN)" in lines
 
 
-def test_divider_without_dummy_strip(built, tmp_path):
+def _divider_without(built, tmp_path, pick):
+    """The divider's check lines with the strip that pick chooses deleted from the drawing."""
     out, _ = built
     layout = kdb.Layout()
     layout.read(str(out / "gds" / "divider_1to2.gds"))
     top = layout.top_cell()
     body = kdb.Region(top.shapes(_index(layout, "polyres")))
-    last = max(body.each(), key=lambda piece: piece.bbox().left)
+    doomed = pick(body.each(), key=lambda piece: piece.bbox().left)
     for name in ("poly", "polyres"):
         region = kdb.Region(top.shapes(_index(layout, name)))
-        _replace(layout, top, name, region - region.interacting(kdb.Region(last)))
+        _replace(layout, top, name, region - region.interacting(kdb.Region(doomed)))
     gds = tmp_path / "divider.gds"
     layout.write(str(gds))
-    lines = check.check("divider_1to2", gds, out / "spice" / "divider_1to2.spice", "divider")
+    return check.check("divider_1to2", gds, out / "spice" / "divider_1to2.spice", "divider")
+
+
+def test_divider_without_dummy_strip(built, tmp_path):
+    lines = _divider_without(built, tmp_path, max)
     assert "rule end_dummies: the string has no dummy strip at its right side" in lines
+
+
+def test_divider_without_left_dummy_strip(built, tmp_path):
+    lines = _divider_without(built, tmp_path, min)
+    assert "rule end_dummies: the string has no dummy strip at its left side" in lines
 
 
 # ----------------------------------------------------------------------------
@@ -303,48 +315,11 @@ def test_ring_contact_gap_at_its_limit(gap, fails):
 
 
 # ----------------------------------------------------------------------------
-# Limits of the other rules
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("net", ["GA", "GB"])
-def test_centroid_one_and_a_half_steps_off_fails(pair, tmp_path, net):
-    layout, top, spice = pair
-    _widen(layout, top, net, 3 * tech.GRID)
-    lines = _run(tmp_path, layout, spice, kind="pair")
-    assert any(line.startswith("rule centroid:") for line in lines), lines
-
-
-def test_divider_without_left_dummy_strip(built, tmp_path):
-    out, _ = built
-    layout = kdb.Layout()
-    layout.read(str(out / "gds" / "divider_1to2.gds"))
-    top = layout.top_cell()
-    body = kdb.Region(top.shapes(_index(layout, "polyres")))
-    first = min(body.each(), key=lambda piece: piece.bbox().left)
-    for name in ("poly", "polyres"):
-        region = kdb.Region(top.shapes(_index(layout, name)))
-        _replace(layout, top, name, region - region.interacting(kdb.Region(first)))
-    gds = tmp_path / "divider.gds"
-    layout.write(str(gds))
-    lines = check.check("divider_1to2", gds, out / "spice" / "divider_1to2.spice", "divider")
-    assert "rule end_dummies: the string has no dummy strip at its left side" in lines
-
-
-def test_missing_netlist_fails(built, tmp_path, capsys):
-    out, _ = built
-    (tmp_path / "gds").mkdir()
-    shutil.copy(out / "gds" / "pair_input.gds", tmp_path / "gds")
-    assert check.run(["pair_input"], tmp_path, ROOT / "cells") == 1
-    assert "cannot run: no netlist" in capsys.readouterr().out
-
-
-# ----------------------------------------------------------------------------
 # Inner nets compared by their connections
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("unit", [2, 3, 6])
-def test_divider_unit_shorted_in_met1_fails(built, tmp_path, unit):
-    _, cells = built
+def test_divider_unit_shorted_in_met1_fails(tmp_path, unit):
     cell = cli.load(ROOT / "cells" / "divider_1to2.py")
     strips = sorted((shape.bbox() for shape in cell.top.shapes(_index(cell.layout, "polyres")).each()),
                     key=lambda box: box.left)

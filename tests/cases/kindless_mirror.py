@@ -3,16 +3,7 @@
 # ============================================================================
 
 from arctiler.arrays.mirror import mirror
-
-PARAMS = {
-    "device":       "nfet_01v8_lvt",
-    "w":            2.0,
-    "l":            2.0,
-    "nf":           2,
-    "input_units":  1,
-    "output_units": 3,
-    "dummies":      1,
-}
+from cells.mirror_1to3 import PARAMS
 
 
 def build():

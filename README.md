@@ -48,7 +48,8 @@ make check-layout     # the compiler's own layout check of every built cell
 
 ## 3 Layout of the repository
 
-The folders follow the plan. `arctiler/` is the compiler, `cells/` holds one cell a file,
+The folders follow the plan. `arctiler/` is the compiler, `cells/` holds one cell a file, each
+declaring as `KIND` the array kind whose rules the layout check applies to it,
 `benches/` the ngspice decks, `signoff/` the configurations, the locked limits files and the
 pending list, `doc/` the datasheets and the review table, and `tests/` the pytest tests with
 their own inputs in `tests/cases/`. The limits files in `signoff/` are exact copies of the
