@@ -7,7 +7,7 @@ from arctiler.arrays.mim_array import mim_array
 KIND = "mim"
 
 # Sixteen units of 19.25 um square on one bottom plate, 12.0 pF at the
-# nominal corner, the C1 of architecture section 4.6.
+# nominal corner, the regulator's Miller capacitor C1.
 PARAMS = {
     "w":       19.25,
     "l":       19.25,

@@ -7,10 +7,10 @@ from arctiler.arrays.mirror import mirror
 KIND = "mirror"
 
 # Unit of two 1 um fingers at L 2 um, W/L 2/2, the first cut of the first
-# stage's nfet loads in architecture section 4.4. L of 2 um keeps the output
-# resistance high for the first stage's share of ea_gain. The offset and
-# matching study of section 4.10 sizes the regulator's mirrors, and
-# doc/primitives.rst gives the area that the three-sigma stretch row needs.
+# stage's nfet loads. L of 2 um keeps the output resistance high for the
+# first stage's share of ea_gain. The regulator's offset and matching study
+# sizes its mirrors, and doc/primitives.rst gives the area that the
+# three-sigma stretch row needs.
 PARAMS = {
     "device":       "nfet_01v8_lvt",
     "w":            2.0,

@@ -6,8 +6,8 @@ from arctiler.devices.mos import tile
 
 KIND = "tile"
 
-# The native M15 of the bias block (architecture section 4.2), drawn at L
-# 0.9 um near the top of the model's only bins, two fingers of 2 um.
+# The native M15 of the bias block, drawn at L 0.9 um near the top of the
+# model's only bins, two fingers of 2 um.
 PARAMS = {
     "device": "nfet_03v3_nvt",
     "w":      4.0,

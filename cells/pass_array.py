@@ -7,7 +7,7 @@ from arctiler.arrays.finger_array import finger_array
 KIND = "fingers"
 
 # 3000 pass fingers and a 4 by 4 sense device of pfet_01v8_lvt W 0.42 um at
-# L 0.7 um (architecture sections 3.3 and 4.5), 29 rows of 104 columns.
+# L 0.7 um, 29 rows of 104 columns.
 # The sense device has one finger's W/L, so the ratio is 3000:1 by count,
 # and its threshold mismatch is that of 16 fingers.
 PARAMS = {

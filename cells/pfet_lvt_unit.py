@@ -6,8 +6,8 @@ from arctiler.devices.mos import tile
 
 KIND = "tile"
 
-# One finger of the pass array's unit, W 0.42 um at L 0.7 um (architecture
-# section 4.5), drawn as two fingers so that the shared drain is exercised.
+# One finger of the pass array's unit, W 0.42 um at L 0.7 um, drawn as two
+# fingers so that the shared drain is exercised.
 PARAMS = {
     "device": "pfet_01v8_lvt",
     "w":      0.84,
