@@ -246,3 +246,29 @@ def test_divider_draws_no_large_met1(width):
     cell = divider("wide_divider", {"w": width, "l": 10.0, "bottom_units": 1, "top_units": 2, "dummies": 1})
     large = tech.dbu(3.0)
     assert _region(cell, "met1").sized(-large // 2).is_empty()
+
+
+# ----------------------------------------------------------------------------
+# Lengths of an odd number of grid steps
+# ----------------------------------------------------------------------------
+
+ODD_STEPS = {
+    "tile":   lambda: tile("odd_tile", dict(NATIVE, l=0.905)),
+    "ring":   lambda: ring_cell("odd_ring", dict(NATIVE, l=0.905)),
+    "mirror": lambda: mirror("odd_mirror", dict(NATIVE, l=0.905, input_units=1, output_units=2, dummies=1)),
+    "pair":   lambda: pair("odd_pair", {"device": "nfet_01v8_lvt", "w": 4.0, "l": 0.155, "nf": 2, "dummies": 1}),
+    "array":  lambda: finger_array("odd_array", {"device": "pfet_01v8_lvt", "w": 0.42, "l": 0.355,
+                                                 "columns": 8, "rows": 2, "k": 2}),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(ODD_STEPS))
+def test_odd_step_length_keeps_every_vertex_on_the_grid(kind):
+    cell = ODD_STEPS[kind]()
+    for index in cell.layout.layer_indexes():
+        for shape in cell.top.shapes(index).each():
+            if shape.is_text():
+                continue
+            for point in shape.polygon.each_point_hull():
+                assert point.x % tech.GRID == 0 and point.y % tech.GRID == 0, \
+                    f"{kind}: {cell.layout.get_info(index)} has a vertex at {point}"

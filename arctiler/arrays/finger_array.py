@@ -157,6 +157,7 @@ def finger_array(name, params, source=""):
     right    = (gates + 1) * region + gates * length
     centers  = [j * step + region // 2 for j in range(gates + 1)]
     gate_x   = [i * step + region for i in range(gates)]
+    centre   = length // 2 // tech.GRID * tech.GRID
     implant  = dbu(rule("implant_enclose_diff"))
     lvtn     = dbu(rule("lvtn_enclose_gate"))
     endcap   = dbu(rule("poly_extend_gate"))
@@ -227,7 +228,7 @@ def finger_array(name, params, source=""):
     last_row_top = starts[-1] + width
     for i in range(1, gates - 1):
         cell.box("poly", gate_x[i], first_row_bottom - endcap, gate_x[i] + length, strap_y0)
-        x = gate_x[i] + length // 2
+        x = gate_x[i] + centre
         cell.box("licon", x - half, strap_mid - half, x + half, strap_mid + half)
         cell.box("mcon", x - mcon // 2, strap_mid - mcon // 2, x + mcon // 2, strap_mid + mcon // 2)
     strap_x0, strap_x1 = gate_x[1], gate_x[gates - 2] + length
@@ -239,12 +240,12 @@ def finger_array(name, params, source=""):
     # dummy columns down to a contact under the lowest rail
     pad_mid = bottom_rail - dbu(0.3) - (contact + 2 * poly_over) // 2
     for i in (0, gates - 1):
-        x = gate_x[i] + length // 2
+        x = gate_x[i] + centre
         cell.box("poly", gate_x[i], pad_mid - half - poly_over, gate_x[i] + length, last_row_top + endcap)
         cell.box("licon", x - half, pad_mid - half, x + half, pad_mid + half)
         cell.box("npc", x - half - npc_over, pad_mid - half - npc_over, x + half + npc_over, pad_mid + half + npc_over)
         _stack(cell, x, pad_mid, pad_mid - half - li_over, pad_mid + half + li_over, with_via=False)
-    dummy_pads = [gate_x[i] + length // 2 for i in (0, gates - 1)]
+    dummy_pads = [gate_x[i] + centre for i in (0, gates - 1)]
 
     # drain buses on met3, both sides
     buses = []

@@ -104,7 +104,8 @@ def draw_row(cell, row):
     right    = (gates + 1) * region + gates * length
     centers  = [i * step + region // 2 for i in range(gates + 1)]
     gate_x   = [i * step + region for i in range(gates)]
-    pad_half = max(length // 2, half + dbu(rule("poly_enclose_licon")))
+    centre   = length // 2 // tech.GRID * tech.GRID
+    pad_half = max(length - centre, half + dbu(rule("poly_enclose_licon")))
 
     # diffusion, implant and threshold marker
     cell.box("diff", 0, 0, right, width)
@@ -167,19 +168,19 @@ def draw_row(cell, row):
         cell.box("poly", gate_x[i], -endcap, gate_x[i] + length, band_y0)
     if strapped:
         first, last = gate_x[active[0]], gate_x[active[-1]] + length
-        strap_x0 = min(first, first + length // 2 - half - dbu(rule("poly_enclose_licon")))
-        strap_x1 = max(last, last - length // 2 + half + dbu(rule("poly_enclose_licon")))
+        strap_x0 = min(first, first + centre - half - dbu(rule("poly_enclose_licon")))
+        strap_x1 = max(last, gate_x[active[-1]] + centre + half + dbu(rule("poly_enclose_licon")))
         cell.box("poly", strap_x0, band_y0, strap_x1, band_y1)
         for i in active:
-            x = gate_x[i] + length // 2
+            x = gate_x[i] + centre
             cell.box("licon", x - half, band_mid - half, x + half, band_mid + half)
             cell.box("mcon", x - mcon // 2, band_mid - mcon // 2, x + mcon // 2, band_mid + mcon // 2)
         cell.box("li", strap_x0, band_y0, strap_x1, band_y1)
     else:
-        strap_x0 = gate_x[active[0]] + length // 2 - pad_half
-        strap_x1 = gate_x[active[-1]] + length // 2 + pad_half
+        strap_x0 = gate_x[active[0]] + centre - pad_half
+        strap_x1 = gate_x[active[-1]] + centre + pad_half
         for i in active:
-            x = gate_x[i] + length // 2
+            x = gate_x[i] + centre
             mid = sum(rail_box[row.gates[i]]) // 2
             cell.box("poly", x - pad_half, band_y0, x + pad_half, band_y1)
             cell.box("licon", x - half, band_mid - half, x + half, band_mid + half)
@@ -190,12 +191,12 @@ def draw_row(cell, row):
     # dummy gates run down to a poly contact under the low rail
     dummies = [i for i, net in enumerate(row.gates) if net == row.low]
     for i in dummies:
-        x = gate_x[i] + length // 2
+        x = gate_x[i] + centre
         cell.box("poly", gate_x[i], low_mid, gate_x[i] + length, width + endcap)
         cell.box("poly", x - pad_half, low_mid - half - poly_over, x + pad_half, low_mid + half + poly_over)
         cell.box("licon", x - half, low_mid - half, x + half, low_mid + half)
     if dummies:
-        xs = [gate_x[i] + length // 2 for i in dummies]
+        xs = [gate_x[i] + centre for i in dummies]
         cell.box("npc", min(xs) - half - npc_over, low_mid - half - npc_over,
                  max(xs) + half + npc_over, low_mid + half + npc_over)
     cell.box("li", centers[0] - half, low_y0, centers[-1] + half, low_y1)
@@ -237,7 +238,8 @@ def unit_params(name, params, even=False):
     l = need(params, "l", float, name)
     nf = need(params, "nf", int, name)
     if even and nf % 2:
-        raise DesignError(f"{name}: a unit in a row of units needs an even nf, so that each unit has its own drain")
+        raise DesignError(f"{name}: a unit in a row of units needs an even nf, so that each unit has its own drain, "
+                          f"got {nf}")
     spec = checked(name, tech.check_size, device, w / nf, l, nf)
     whole = f" (W of {w:.4g} um in {nf} fingers)" if nf > 1 else ""
     checked(name, tech.check_grid, device, "finger width", w / nf, whole)
