@@ -212,26 +212,40 @@ INTERNAL = "(inner net)"
 NOTHING = "(nothing)"
 
 
-def _expected(ports, devices):
-    """Fingers, strips and plates that the netlist asks for, as counters.
-
-    Nets that are not ports are all called INTERNAL on both sides, since the
-    drawing names only what its labels name. How the inner nets join the
-    devices is compared apart, by _joined.
-    """
-    def name(net):
-        return net if net in ports else INTERNAL
-
-    fingers, strips, plates = Counter(), Counter(), Counter()
+def _netlist_elements(devices):
+    """One element a finger, strip or MIM plate that the netlist asks for, as (kind, ((role, net), ...))."""
+    elements = []
     for model, nets, params in devices:
         if re.search(r"[np]fet", model):
-            fingers[(name(nets[1]), frozenset((name(nets[0]), name(nets[2]))))] += int(params.get("nf", 1))
+            finger = ("finger", (("gate", nets[1]), ("side", nets[0]), ("side", nets[2])))
+            elements += [finger] * int(params.get("nf", 1))
         elif "res_" in model:
-            strips[tuple(sorted(map(name, nets[:2])))] += 1
+            elements.append(("strip", (("end", nets[0]), ("end", nets[1]))))
         elif "cap_mim" in model:
-            plates[tuple(map(name, nets[:2]))] += 1
+            elements.append(("plate", (("top", nets[0]), ("bottom", nets[1]))))
         else:
             raise CheckError(f"the netlist holds {model}, which the layout check cannot count")
+    return elements
+
+
+def _drawn_elements(fingers, strips, plates):
+    elements = [("finger", (("gate", one.gate), ("side", one.left), ("side", one.right))) for one in fingers]
+    elements += [("strip", tuple(("end", net) for net in one.nets)) for one in strips]
+    elements += [("plate", (("top", one.nets[0]), ("bottom", one.nets[1]))) for one in plates]
+    return elements
+
+
+def _counts(elements, name):
+    """Fingers, strips and plates between each set of nets as name gives them, as counters."""
+    fingers, strips, plates = Counter(), Counter(), Counter()
+    for kind, terminals in elements:
+        nets = [name(net) for _, net in terminals]
+        if kind == "finger":
+            fingers[(nets[0], frozenset(nets[1:]))] += 1
+        elif kind == "strip":
+            strips[tuple(sorted(nets))] += 1
+        else:
+            plates[tuple(nets)] += 1
     return fingers, strips, plates
 
 
@@ -245,26 +259,6 @@ def _expected(ports, devices):
 # equal colour counts. Refinement cannot tell some regular graphs apart,
 # such as two separate rings of inner nets from one ring twice as long,
 # which no generator here draws.
-
-def _netlist_elements(devices):
-    elements = []
-    for model, nets, params in devices:
-        if re.search(r"[np]fet", model):
-            finger = ("finger", (("gate", nets[1]), ("side", nets[0]), ("side", nets[2])))
-            elements += [finger] * int(params.get("nf", 1))
-        elif "res_" in model:
-            elements.append(("strip", (("end", nets[0]), ("end", nets[1]))))
-        else:
-            elements.append(("plate", (("top", nets[0]), ("bottom", nets[1]))))
-    return elements
-
-
-def _drawn_elements(fingers, strips, plates):
-    elements = [("finger", (("gate", one.gate), ("side", one.left), ("side", one.right))) for one in fingers]
-    elements += [("strip", tuple(("end", net) for net in one.nets)) for one in strips]
-    elements += [("plate", (("top", one.nets[0]), ("bottom", one.nets[1]))) for one in plates]
-    return elements
-
 
 def _pattern(terminals):
     """Which terminals of one element share a net, by role, whatever their order."""
@@ -335,29 +329,29 @@ def _named(counter):
 
 
 def unit_count(drawing, netlist):
+    """Elements between port nets counted, then the inner nets compared by what they join.
+
+    Nets that are not ports are all called INTERNAL in the counts, since the
+    drawing names only what its labels name.
+    """
     ports, devices = netlist
-    fingers, strips, plates = _expected(ports, devices)
+    wanted = _netlist_elements(devices)
+    drawn = _drawn_elements(drawing.fingers(), drawing.strips(), drawing.plates())
 
     def name(net):
         if net is None:
             return NOTHING
         return net if net in ports else INTERNAL
 
-    found_fingers, found_strips, found_plates = drawing.fingers(), drawing.strips(), drawing.plates()
-    drawn = _drawn_elements(found_fingers, found_strips, found_plates)
     unprobed = Counter(f"{kind} {role}" for kind, terminals in drawn for role, net in terminals if net is None)
     problems = [f"nothing lies beside {count} {where}" + ("s" if count > 1 else "")
                 for where, count in sorted(unprobed.items())]
-    drawn_fingers = Counter((name(one.gate), frozenset((name(one.left), name(one.right)))) for one in found_fingers)
-    drawn_strips = Counter(tuple(sorted(map(name, one.nets))) for one in found_strips)
-    drawn_plates = Counter(tuple(map(name, one.nets)) for one in found_plates)
-    for label, found, wanted in (("fingers", drawn_fingers, fingers), ("strips", drawn_strips, strips),
-                                 ("plates", drawn_plates, plates)):
-        if found != wanted:
-            problems.append(f"{label} drawn ({_named(found)}) differ from the netlist ({_named(wanted)})")
+    for label, found, asked in zip(("fingers", "strips", "plates"), _counts(drawn, name), _counts(wanted, name)):
+        if found != asked:
+            problems.append(f"{label} drawn ({_named(found)}) differ from the netlist ({_named(asked)})")
     if problems:
         return problems
-    return _joined(drawn, _netlist_elements(devices), set(ports))
+    return _joined(drawn, wanted, set(ports))
 
 
 def end_dummies(drawing, netlist):

@@ -273,6 +273,10 @@ def device(name, kit_name="sky130"):
         raise TechError(f"unknown device '{name}' for {kit_name}; known: {', '.join(DEVICES)}") from None
 
 
+def _whole(w, fingers):
+    return f" (W of {w * fingers:.4g} um in {fingers} fingers)" if fingers > 1 else ""
+
+
 def check_size(name, w, l, fingers=1, kit_name="sky130"):
     """Raise TechError unless a finger of width w and length l (um) has a model bin.
 
@@ -283,15 +287,21 @@ def check_size(name, w, l, fingers=1, kit_name="sky130"):
     for label, value in (("finger width", w), ("L", l)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
             raise TechError(f"{name}: {label} must be a number, got {value!r}")
-    width = f"finger width of {w:.4g} um"
-    if fingers > 1:
-        width += f" (W of {w * fingers:.4g} um in {fingers} fingers)"
+    width = f"finger width of {w:.4g} um{_whole(w, fingers)}"
     if w < spec.w_min - 1e-9:
         raise TechError(f"{name}: {width} is under the model's minimum of {spec.w_min} um")
     if w > spec.w_max + 1e-9:
         raise TechError(f"{name}: {width} is over the model's maximum of {spec.w_max} um")
     if not spec.l_min - 1e-9 <= l <= spec.l_max + 1e-9:
         raise TechError(f"{name}: L of {l} um lies outside the model's bins, {spec.l_min} to {spec.l_max} um")
+    return spec
+
+
+def check_drawn(name, w, l, fingers=1):
+    """check_size, and both sizes on the grid, for a finger about to be drawn."""
+    spec = check_size(name, w, l, fingers)
+    check_grid(name, "finger width", w, _whole(w, fingers))
+    check_grid(name, "L", l)
     return spec
 
 

@@ -129,9 +129,7 @@ def finger_array(name, params, source=""):
     columns = need(params, "columns", int, name)
     rows = need(params, "rows", int, name)
     k = need(params, "k", int, name)
-    spec = checked(name, tech.check_size, device, w, l)
-    checked(name, tech.check_grid, device, "finger width", w)
-    checked(name, tech.check_grid, device, "L", l)
+    spec = checked(name, tech.check_drawn, device, w, l)
     if spec.polarity != "p":
         raise DesignError(f"{name}: the finger array is drawn for a p-type pass device, got {device}")
     try:

@@ -38,9 +38,7 @@ class Row:
 
 
 def _checked(row, cell_name):
-    spec = checked(cell_name, tech.check_size, row.device, row.finger_w, row.l)
-    checked(cell_name, tech.check_grid, row.device, "finger width", row.finger_w)
-    checked(cell_name, tech.check_grid, row.device, "L", row.l)
+    spec = checked(cell_name, tech.check_drawn, row.device, row.finger_w, row.l)
     if len(row.regions) != len(row.gates) + 1:
         raise DesignError(f"{cell_name}: a row of {len(row.gates)} gates needs {len(row.gates) + 1} regions")
     active = [i for i, net in enumerate(row.gates) if net != row.low]
@@ -240,11 +238,7 @@ def unit_params(name, params, even=False):
     if even and nf % 2:
         raise DesignError(f"{name}: a unit in a row of units needs an even nf, so that each unit has its own drain, "
                           f"got {nf}")
-    spec = checked(name, tech.check_size, device, w / nf, l, nf)
-    whole = f" (W of {w:.4g} um in {nf} fingers)" if nf > 1 else ""
-    checked(name, tech.check_grid, device, "finger width", w / nf, whole)
-    checked(name, tech.check_grid, device, "L", l)
-    return device, w, l, nf, spec
+    return device, w, l, nf, checked(name, tech.check_drawn, device, w / nf, l, nf)
 
 
 def tile(name, params, source=""):
