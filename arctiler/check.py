@@ -106,6 +106,13 @@ class Drawing:
                      "via3", "met4", "capm"):
             layer, datatype = tech.layer(name)
             made[name] = l2n.make_layer(self.layout.layer(layer, datatype), name)
+        self.links = {}
+        for name in ("met1", "met2", "met3", "met4"):
+            layer, datatype = tech.layer(f"{name}.res")
+            marker = l2n.make_layer(self.layout.layer(layer, datatype), f"{name}_res")
+            self.links[name] = made[name] & marker
+            made[name] = made[name] - marker
+        self.metal = made
         texts = {}
         for name in ("li", "met1", "met2", "met3", "met4"):
             layer, datatype = tech.layer(f"{name}.label")
@@ -168,6 +175,20 @@ class Drawing:
             found.append(Element(tuple(sorted((below, above))), box.center()))
         return found
 
+    # metal resistors, nets of the metal beyond each end of the body
+    def resistors(self):
+        found = []
+        for name, bodies in self.links.items():
+            for body in bodies.each():
+                box = body.bbox()
+                if box.width() >= box.height():
+                    ends = (kdb.Point(box.left - PROBE, box.center().y), kdb.Point(box.right + PROBE, box.center().y))
+                else:
+                    ends = (kdb.Point(box.center().x, box.bottom - PROBE), kdb.Point(box.center().x, box.top + PROBE))
+                nets = [self.net(self.metal[name], point) for point in ends]
+                found.append(Element(tuple(sorted(nets, key=str)), box.center()))
+        return found
+
     # MIM units, top plate and bottom plate
     def plates(self):
         found = []
@@ -195,6 +216,12 @@ def read_netlist(path):
             inside, ports = True, words[2:]
         elif words[0].lower() == ".ends":
             inside = False
+        elif inside and words[0][0] in "Rr":
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) != 3 or plain[-1] not in tech.METAL_RESISTORS.values():
+                raise CheckError(f"{path}:{number}: cannot read the resistor line '{line.strip()}'")
+            devices.append((plain[-1], tuple(plain[:-1]), params))
         elif inside and words[0][0] in "Xx":
             params = dict(word.split("=", 1) for word in words if "=" in word)
             plain = [word for word in words[1:] if "=" not in word]
@@ -219,6 +246,8 @@ def _netlist_elements(devices):
         if re.search(r"[np]fet", model):
             finger = ("finger", (("gate", nets[1]), ("side", nets[0]), ("side", nets[2])))
             elements += [finger] * int(params.get("nf", 1))
+        elif model in tech.METAL_RESISTORS.values():
+            elements.append(("link", (("end", nets[0]), ("end", nets[1]))))
         elif "res_" in model:
             elements.append(("strip", (("end", nets[0]), ("end", nets[1]))))
         elif "cap_mim" in model:
@@ -228,31 +257,34 @@ def _netlist_elements(devices):
     return elements
 
 
-def _drawn_elements(fingers, strips, plates):
+def _drawn_elements(fingers, strips, plates, links=()):
     elements = [("finger", (("gate", one.gate), ("side", one.left), ("side", one.right))) for one in fingers]
     elements += [("strip", tuple(("end", net) for net in one.nets)) for one in strips]
+    elements += [("link", tuple(("end", net) for net in one.nets)) for one in links]
     elements += [("plate", (("top", one.nets[0]), ("bottom", one.nets[1]))) for one in plates]
     return elements
 
 
 def _counts(elements, name):
-    """Fingers, strips and plates between each set of nets as name gives them, as counters."""
-    fingers, strips, plates = Counter(), Counter(), Counter()
+    """Fingers, strips, plates and metal links between each set of nets as name gives them, as counters."""
+    fingers, strips, plates, links = Counter(), Counter(), Counter(), Counter()
     for kind, terminals in elements:
         nets = [name(net) for _, net in terminals]
         if kind == "finger":
             fingers[(nets[0], frozenset(nets[1:]))] += 1
         elif kind == "strip":
             strips[tuple(sorted(nets))] += 1
+        elif kind == "link":
+            links[tuple(sorted(nets))] += 1
         else:
             plates[tuple(nets)] += 1
-    return fingers, strips, plates
+    return fingers, strips, plates, links
 
 
 # ----------------------------------------------------------------------------
 # Connections of the inner nets
 # ----------------------------------------------------------------------------
-# Each side becomes a graph of elements (one a finger, strip or MIM plate)
+# Each side becomes a graph of elements (one a finger, strip, MIM plate or metal resistor)
 # and nets, and the two graphs are refined together by colour: ports keep
 # their names, inner nets start alike and take the colours of what they
 # join, round after round, until no class splits. Equal graphs end with
@@ -336,7 +368,7 @@ def unit_count(drawing, netlist):
     """
     ports, devices = netlist
     wanted = _netlist_elements(devices)
-    drawn = _drawn_elements(drawing.fingers(), drawing.strips(), drawing.plates())
+    drawn = _drawn_elements(drawing.fingers(), drawing.strips(), drawing.plates(), drawing.resistors())
 
     def name(net):
         if net is None:
@@ -346,7 +378,8 @@ def unit_count(drawing, netlist):
     unprobed = Counter(f"{kind} {role}" for kind, terminals in drawn for role, net in terminals if net is None)
     problems = [f"nothing lies beside {count} {where}" + ("s" if count > 1 else "")
                 for where, count in sorted(unprobed.items())]
-    for label, found, asked in zip(("fingers", "strips", "plates"), _counts(drawn, name), _counts(wanted, name)):
+    for label, found, asked in zip(("fingers", "strips", "plates", "metal resistors"), _counts(drawn, name),
+                                   _counts(wanted, name)):
         if found != asked:
             problems.append(f"{label} drawn ({_named(found)}) differ from the netlist ({_named(asked)})")
     if problems:

@@ -9,6 +9,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from .tech import METAL_RESISTORS
+
 
 class ExtractError(Exception):
     pass
@@ -42,7 +44,7 @@ def _ports(path, cell):
 
 
 def _device(line, number):
-    """Name, nets, model and parameters of one X line, refusing what it cannot read."""
+    """Name, nets, model and parameters of one X or R line, refusing what it cannot read."""
     words = line.split()
     models = [index for index, word in enumerate(words) if word.startswith(KIT_PREFIX)]
     if len(models) != 1 or models[0] < 3:
@@ -82,6 +84,10 @@ def rewrite(text, cell, ports):
                 raise ExtractError(f"line {number}: the multiplier {times[0]} is not a whole number")
             if times and int(times[0]) > 1 and "mult" not in {key.lower() for key in params}:
                 line = f"{line} mult={times[0]}"
+        elif words[0][0] in "Rr":
+            _, nets, model, _ = _device(line, number)
+            if len(nets) != 2 or model not in METAL_RESISTORS.values():
+                raise ExtractError(f"line {number}: cannot read the resistor line '{line.strip()}'")
         elif words[0][0] in "Cc" and len(words) == 4 and NUMBER.match(words[3]):
             line = SUBSTRATE.sub("0", line)
         elif not words[0].startswith("."):

@@ -3,6 +3,7 @@
 # ============================================================================
 
 from .cell import DesignError
+from .tech import METAL_RESISTORS
 
 KIT_PREFIX = "sky130_fd_pr__"
 MULTIPLIERS = ("m", "mult")
@@ -17,7 +18,10 @@ def device_line(cell, one):
     kit = one.model.startswith(KIT_PREFIX)
     if not kit and any(key.lower() in MULTIPLIERS for key in one.params):
         raise DesignError(f"{cell.name}: {one.name} puts a multiplier on the own subcircuit {one.model}; repeat the instance")
-    words = [f"X{one.name}", *one.nets, one.model]
+
+    # the kit's metal resistors are resistor models, not subcircuits
+    prefix = "R" if one.model in METAL_RESISTORS.values() else "X"
+    words = [f"{prefix}{one.name}", *one.nets, one.model]
     words += [f"{key}={_number(value)}" for key, value in one.params.items()]
     return " ".join(words)
 

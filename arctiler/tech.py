@@ -57,6 +57,10 @@ LAYERS = {
     "met4":        (71, 20),
     "met4.label":  (71, 5),
     "met4.pin":    (71, 16),
+    "met1.res":    (68, 13),
+    "met2.res":    (69, 13),
+    "met3.res":    (70, 13),
+    "met4.res":    (71, 13),
     "capm":        (89, 44),
     "polyres":     (66, 13),
     "urpm":        (79, 20),
@@ -338,6 +342,17 @@ CAP_MIM = {
     "dw":         0.15,       # um, sw_cap_mim_dw
     "side_min":   2.0,        # um, a unit the compiler draws
     "side_max":   30.0,       # um
+}
+
+
+# A metal resistor is the metal under its layer's res marker, which Magic
+# extracts as the kit's res_generic device. The compiler draws one only as a
+# short link that keeps a sense tap on a net of its own.
+METAL_RESISTORS = {
+    "met1": "sky130_fd_pr__res_generic_m1",
+    "met2": "sky130_fd_pr__res_generic_m2",
+    "met3": "sky130_fd_pr__res_generic_m3",
+    "met4": "sky130_fd_pr__res_generic_m4",
 }
 
 

@@ -331,19 +331,35 @@ def test_divider_unit_shorted_in_met1_fails(tmp_path, unit):
     assert "rule unit_count: inner nets joining 4 strip ends: drawn 1, netlist 0" in lines, lines
 
 
-def test_sense_stacks_of_another_length_fail(built, tmp_path):
+def _pass_array_with(built, tmp_path, old, new):
     out, _ = built
     text = (out / "spice" / "pass_array.spice").read_text()
-    kept = [line for line in text.splitlines() if not line.startswith("XMS")]
-    model = "sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 nf=1"
-    stacks = []
-    for index, length in enumerate((3, 5, 4, 4)):
-        nodes = ["VIN"] + [f"SENSE{index + 1}_{level + 1}" for level in range(length - 1)] + ["DS"]
-        stacks += [f"XMS{index + 1}_{level + 1} {nodes[level + 1]} G {nodes[level]} VIN {model}" for level in range(length)]
+    assert old in text
     wrong = tmp_path / "pass_array.spice"
-    wrong.write_text("\n".join(kept[:-1] + stacks + kept[-1:]) + "\n")
-    lines = check.check("pass_array", out / "gds" / "pass_array.gds", wrong, "fingers")
-    assert lines == ["rule unit_count: the inner nets join the same elements in another order than the netlist's"]
+    wrong.write_text(text.replace(old, new))
+    return check.check("pass_array", out / "gds" / "pass_array.gds", wrong, "fingers")
+
+
+def test_sense_fingers_moved_to_the_pass_device_fail(built, tmp_path):
+    lines = _pass_array_with(built, tmp_path, "w=6.72 l=0.7 nf=16", "w=5.88 l=0.7 nf=14")
+    assert lines and lines[0].startswith("rule unit_count: fingers drawn") and "gate G between DS and VIN: 14" in lines[0]
+
+
+def test_missing_dsense_link_fails(built, tmp_path):
+    lines = _pass_array_with(built, tmp_path, "RLINK4 D DSENSE sky130_fd_pr__res_generic_m3 w=0.4 l=1\n", "")
+    assert lines == ["rule unit_count: metal resistors drawn (D to DSENSE: 4) differ from the netlist "
+                     "(D to DSENSE: 3)"], lines
+
+
+def test_dsense_link_to_another_net_fails(built, tmp_path):
+    lines = _pass_array_with(built, tmp_path, "RLINK4 D DSENSE", "RLINK4 DS DSENSE")
+    assert lines and "metal resistors drawn (D to DSENSE: 4)" in lines[0]
+
+
+def test_resistor_line_of_an_unknown_model_cannot_be_read(built, tmp_path):
+    with pytest.raises(check.CheckError, match="cannot read the resistor line 'RLINK4 D DSENSE sky130_fd_pr__res_generic_m9"):
+        _pass_array_with(built, tmp_path, "RLINK4 D DSENSE sky130_fd_pr__res_generic_m3",
+                         "RLINK4 D DSENSE sky130_fd_pr__res_generic_m9")
 
 
 def test_unit_count_judges_a_finger_with_nothing_beside_it(pair, tmp_path):

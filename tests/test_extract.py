@@ -43,6 +43,12 @@ def test_resistor_and_capacitor_lines_pass():
     assert lines[1].startswith("X0 A B VSUBS") and lines[3] == "C0 A 0 1.5f"
 
 
+def test_metal_resistor_line_passes():
+    line = "R0 B A sky130_fd_pr__res_generic_m3 w=0.4 l=1"
+    lines = extract.rewrite(_netlist(f"X0 A G B B {PFET}", line), "cell", ["A", "B"]).splitlines()
+    assert lines[2] == line
+
+
 # ----------------------------------------------------------------------------
 # Ports, and lines it cannot read
 # ----------------------------------------------------------------------------
@@ -70,7 +76,9 @@ def test_rewrite_refuses_a_wrong_netlist(text):
     f"X0 A G B B {PFET} 12",                             # bare word after the model
     f"X0 {PFET}",                                        # no nets
     "+ w=0.42 l=0.7",                                    # continuation line
-    "R0 A B 100",                                        # element kind the rewrite does not know
+    "R0 A B 100",                                        # resistor with no kit model
+    "R0 A B sky130_fd_pr__res_xhigh_po w=0.35 l=10",     # resistor model that is no metal link
+    "R0 A B C sky130_fd_pr__res_generic_m3 w=0.4 l=1",   # metal link with three nets
     "C1 A B",                                            # capacitor without a value
 ])
 def test_unreadable_line_fails(line):

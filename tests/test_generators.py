@@ -2,6 +2,8 @@
 # test_generators.py   generator parameters, built or refused
 # ============================================================================
 
+from re import search as re_search
+
 import klayout.db as kdb
 import pytest
 
@@ -67,61 +69,71 @@ def test_thin_devices_get_no_thick_marker(device):
 def test_finger_array_refuses_the_native_device():
     with pytest.raises(DesignError, match="native_array: the finger array is drawn for a p-type pass device"):
         finger_array("native_array", {"device": "nfet_03v3_nvt", "w": 0.42, "l": 0.9,
-                                      "columns": 8, "rows": 1, "k": 2})
+                                      "columns": 28, "rows": 7, "sense": 16})
 
 
 # ----------------------------------------------------------------------------
-# Finger array columns and k
+# Finger array columns, rows and sense fingers
 # ----------------------------------------------------------------------------
 
-def _array(columns, k, rows=3):
-    return finger_array(f"array_{columns}_{k}", {"device": "pfet_01v8_lvt", "w": 0.42, "l": 0.5,
-                                                   "columns": columns, "rows": rows, "k": k})
+def _array(columns, sense=16, rows=7, l=0.5):
+    return finger_array(f"array_{columns}_{sense}", {"device": "pfet_01v8_lvt", "w": 0.42, "l": l,
+                                                      "columns": columns, "rows": rows, "sense": sense})
 
 
-@pytest.mark.parametrize("columns", [5, 9, 17])
+@pytest.mark.parametrize("columns", [27, 29, 31])
 def test_odd_column_count_is_refused(columns):
-    with pytest.raises(DesignError, match=f"array_{columns}_2: {columns} columns leave the right dummy"):
-        _array(columns, 2)
+    with pytest.raises(DesignError, match=f"array_{columns}_16: {columns} columns leave the right dummy"):
+        _array(columns)
 
 
-@pytest.mark.parametrize("k", [1, 3])
-def test_odd_k_is_refused(k):
-    with pytest.raises(DesignError, match=f"array_10_{k}: a sense device of {k} by {k} fingers ends on a drain"):
-        _array(10, k)
+@pytest.mark.parametrize("sense", [8, 12, 20])
+def test_sense_count_off_sixteen_is_refused(sense):
+    with pytest.raises(DesignError, match=f"array_36_{sense}: {sense} sense fingers do not make four groups"):
+        _array(36, sense)
 
 
-ACCEPTED = [(columns, k) for k in range(1, 5) for columns in range(2, 19)
-            if columns % 2 == 0 and k % 2 == 0 and k * k <= columns]
+@pytest.mark.parametrize("rows", [3, 5, 8])
+def test_rows_that_cannot_centre_the_groups_are_refused(rows):
+    with pytest.raises(DesignError, match=f"array_36_16: {rows} rows cannot hold the four sense groups"):
+        _array(36, rows=rows)
 
 
-@pytest.mark.parametrize("columns, k", ACCEPTED)
-def test_every_accepted_array_is_wired_as_listed(tmp_path, columns, k):
-    cell = _array(columns, k)
+REASONS = "do not make four groups|cannot sit on the middle|leave no room|a D strap only|right dummy"
+GRID_OF_ARRAYS = [(columns, sense) for sense in (16, 32) for columns in range(20, 46, 2)]
+
+
+@pytest.mark.parametrize("columns, sense", GRID_OF_ARRAYS)
+def test_every_array_is_wired_as_listed_or_refused_with_a_reason(tmp_path, columns, sense):
+    try:
+        cell = _array(columns, sense)
+    except DesignError as error:
+        assert re_search(REASONS, str(error)), str(error)
+        return
     gds, spice = _built(cell, tmp_path)
     assert check.check(cell.name, gds, spice, "fingers") == []
-
-    # no pass finger reaches the sense drain, and every dummy sits on VIN
-    for one in check.Drawing(gds).fingers():
-        sides = {one.left, one.right}
-        if "DS" in sides:
-            assert (sides - {"DS"}).pop().startswith("?"), f"a finger joins DS to {sides - {'DS'}}"
-        if one.dummy:
-            assert one.gate == "VIN"
+    fingers = check.Drawing(gds).fingers()
+    sensing = [one for one in fingers if "DS" in (one.left, one.right)]
+    assert len(sensing) == sense and all({one.left, one.right} == {"DS", "VIN"} for one in sensing)
+    assert sum({one.left, one.right} == {"D", "VIN"} for one in fingers) == columns * 7 - sense
+    assert all(one.gate == "VIN" for one in fingers if one.dummy)
 
 
-def test_every_refused_array_says_why():
-    for columns in range(2, 19):
-        for k in range(1, 5):
-            if (columns, k) in ACCEPTED:
-                continue
-            with pytest.raises(DesignError, match="even|does not fit"):
-                _array(columns, k)
+def test_the_grid_holds_built_and_refused_arrays():
+    built, refused = [], []
+    for columns, sense in GRID_OF_ARRAYS:
+        try:
+            _array(columns, sense)
+            built.append((columns, sense))
+        except DesignError:
+            refused.append((columns, sense))
+    assert (32, 16) in built and (36, 32) in built
+    assert (28, 16) in refused and (30, 16) in refused
 
 
-@pytest.mark.parametrize("k", [2, 4])
-def test_via2_enclosure_in_met2(k):
-    cell = _array(16, k)
+@pytest.mark.parametrize("columns, sense", [(32, 16), (36, 32)])
+def test_via2_enclosure_in_met2(columns, sense):
+    cell = _array(columns, sense)
     metal = _region(cell, "met2")
     near = tech.dbu(tech.rule("met2_enclose_via2"))
     far = tech.dbu(tech.rule("met2_enclose_via2_one"))
@@ -189,7 +201,7 @@ def test_single_finger_refusal_gives_one_width():
                                     "input_units": 1, "output_units": 1, "dummies": 1}),
     lambda: pair("short_pair", {"device": "pfet_01v8_lvt", "w": 2.0, "l": 0.3, "nf": 2, "dummies": 1}),
     lambda: finger_array("short_array", {"device": "pfet_01v8_lvt", "w": 0.42, "l": 0.3,
-                                         "columns": 8, "rows": 1, "k": 2}),
+                                         "columns": 28, "rows": 7, "sense": 16}),
 ])
 def test_length_refusal_names_the_cell(build):
     with pytest.raises(DesignError, match=r"^short_\w+: \w+: L of [\d.]+ um lies outside the model's bins"):
@@ -221,24 +233,19 @@ def test_finger_width_off_the_grid_is_refused():
 @pytest.mark.parametrize("build", [
     lambda: divider("off_grid", {"w": 2.85, "l": 10.0012, "bottom_units": 1, "top_units": 2, "dummies": 1}),
     lambda: finger_array("off_grid", {"device": "pfet_01v8_lvt", "w": 0.4225, "l": 0.5,
-                                      "columns": 8, "rows": 2, "k": 2}),
+                                      "columns": 28, "rows": 7, "sense": 16}),
 ])
 def test_other_generators_refuse_sizes_off_the_grid(build):
     with pytest.raises(DesignError, match="^off_grid: .* is off the 5 nm grid"):
         build()
 
 
-def test_single_row_array_is_refused():
-    with pytest.raises(DesignError, match="^array_8_2: a single row leaves the pass drains"):
-        _array(8, 2, rows=1)
-
-
-@pytest.mark.parametrize("rows", [2, 3])
+@pytest.mark.parametrize("rows", [7, 9])
 def test_every_pass_finger_reaches_d(tmp_path, rows):
-    cell = _array(8, 2, rows=rows)
+    cell = _array(32, rows=rows)
     gds, _ = _built(cell, tmp_path)
     passes = [one for one in check.Drawing(gds).fingers() if {one.left, one.right} == {"D", "VIN"}]
-    assert len(passes) == 8 * rows - 4
+    assert len(passes) == 32 * rows - 16
 
 
 @pytest.mark.parametrize("width", [0.35, 0.69, 1.41, 2.85, 5.73])
@@ -258,7 +265,7 @@ ODD_STEPS = {
     "mirror": lambda: mirror("odd_mirror", dict(NATIVE, l=0.905, input_units=1, output_units=2, dummies=1)),
     "pair":   lambda: pair("odd_pair", {"device": "nfet_01v8_lvt", "w": 4.0, "l": 0.155, "nf": 2, "dummies": 1}),
     "array":  lambda: finger_array("odd_array", {"device": "pfet_01v8_lvt", "w": 0.42, "l": 0.355,
-                                                 "columns": 8, "rows": 2, "k": 2}),
+                                                 "columns": 36, "rows": 7, "sense": 16}),
 }
 
 

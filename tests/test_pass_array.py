@@ -7,7 +7,7 @@ import shutil
 
 import pytest
 
-from arctiler import check, extract
+from arctiler import check, extract, tech
 from arctiler.arrays.finger_array import plan
 from arctiler.cell import DesignError
 
@@ -22,10 +22,33 @@ def test_pass_and_sense_counts_in_the_gds(drawing):
     out, found = drawing
     fingers = found.fingers()
     passes = [one for one in fingers if one.gate == "G" and {one.left, one.right} == {"D", "VIN"}]
-    sense = [one for one in fingers if one.gate == "G" and ("DS" in (one.left, one.right)
-                                                            or one.left.startswith("?") or one.right.startswith("?"))]
+    sense = [one for one in fingers if one.gate == "G" and {one.left, one.right} == {"DS", "VIN"}]
     assert (len(passes), len(sense)) == (3000, 16)
+    assert len(fingers) == 3000 + 16 + 58
     assert check.unit_count(found, check.read_netlist(out / "spice" / "pass_array.spice")) == []
+
+
+def test_sense_groups_centre_on_the_array(drawing):
+    _, found = drawing
+    fingers = found.fingers()
+    sense = [one.center for one in fingers if "DS" in (one.left, one.right)]
+    passes = [one.center for one in fingers if "D" in (one.left, one.right)]
+    middle = found.region("diff").bbox().center()
+    for chosen in (sense, passes):
+        x = sum(point.x for point in chosen) / len(chosen)
+        y = sum(point.y for point in chosen) / len(chosen)
+        assert abs(x - middle.x) <= tech.GRID and abs(y - middle.y) <= tech.GRID, (x, y, middle)
+
+    # four groups of four, two rows below the middle and two above
+    rows = sorted({point.y for point in sense})
+    assert len(rows) == 4 and all(sum(point.y == row for point in sense) == 4 for row in rows)
+    assert rows[0] < rows[1] < middle.y < rows[2] < rows[3]
+
+
+def test_dsense_joins_d_through_four_metal_resistors(drawing):
+    _, found = drawing
+    links = found.resistors()
+    assert len(links) == 4 and all(one.nets == ("D", "DSENSE") for one in links)
 
 
 def test_netlist_of_2999_pass_fingers_fails(drawing, tmp_path):
@@ -56,18 +79,21 @@ def test_merged_netlist_keeps_the_total_width(built, tmp_path):
     flat = extract.merged("pass_array", tmp_path, merge=False)
     merged = extract.merged("pass_array", tmp_path)
     assert sum(1 for line in flat.read_text().splitlines() if line.startswith("X")) == 3000 + 16 + 58
-    assert sum(1 for line in merged.read_text().splitlines() if line.startswith("X")) == 18
+    assert sum(1 for line in merged.read_text().splitlines() if line.startswith("X")) == 3
+    assert sum(1 for line in merged.read_text().splitlines() if line.startswith("R")) == 4
     assert _total_width(merged) == pytest.approx(_total_width(flat), rel=1e-3)
     assert _total_width(flat) == pytest.approx(0.42 * (3000 + 16 + 58), rel=1e-6)
 
 
-def test_plan_places_the_sense_device_in_the_middle():
-    kinds, row, gates = plan(104, 29, 4)
-    assert row == 14 and gates == list(range(45, 61))
-    assert kinds[row][45:62:4] == ["S", "DS", "S", "DS", "S"]
-    assert sum(kind == "inner" for kind in kinds[row]) == 12
+def test_plan_places_the_sense_groups_about_the_middle():
+    kinds, rows, first = plan(104, 29, 16)
+    assert rows == [11, 13, 15, 17] and first == 51
+    for row in rows:
+        assert kinds[row][51:56] == ["S", "DS", "S", "DS", "S"]
+    assert sum(kind == "DS" for strips in kinds for kind in strips) == 8
+    assert kinds[14][51:56] == ["S", "D", "S", "D", "S"]
 
 
-def test_plan_refuses_a_sense_device_too_wide():
-    with pytest.raises(DesignError):
-        plan(10, 3, 4)
+def test_plan_refuses_an_array_too_narrow_for_straps():
+    with pytest.raises(DesignError, match="leave no room for straps"):
+        plan(24, 7, 16)

@@ -17,66 +17,77 @@ from ..tech import dbu, rule, pitch
 # all rows into a single gate strap at the top, and a dummy column at each
 # end tied to VIN at the bottom. Under each row a met2 rail takes the
 # sources, over it a met2 rail takes the drains, so the rails alternate S,
-# D, S, D up the array. The sense device sits in the middle of the middle
-# row: k stacks of k fingers in series, whose inner strips have no contact
-# and whose drains go up to a piece of the drain rail cut out for DS. Both
-# the column count and k must be even, so that each row ends on a source
-# strip beside its dummy and the sense stacks begin and end on sources.
+# D, S, D up the array. The sense fingers stand in four groups, one in each
+# of the rows two and four above and below the middle row, every group on
+# the middle gate columns. A group's drain strips go up to a piece cut out
+# of its row's drain rail for DS, so each sense finger shares its gate
+# column, source rail and row with pass fingers.
+#
+# met3 straps cross the rails, alternately VIN and D, and meet met4 bars,
+# VIN over the lowest rows and D over the highest, which are the pins. The
+# middle columns stay clear of straps for two met3 lines, DS and DSENSE.
+# DSENSE taps each sense row's drain rail just left of its group through a
+# short met3 resistor, so it is a net of its own that carries no current.
 #
 # Magic holds every p diffusion within 15 um of an n-tap (LU.3), which the
-# ring alone cannot do for an array 50 um tall. Every TAP_EVERY rows a band
-# of n-tap islands, one in each strip column between the poly lines, ties
-# the well to a VIN rail, so the gate columns still run unbroken.
+# ring alone cannot do for an array 50 um tall. Bands of n-tap islands, one
+# in each strip column between the poly lines, tie the well to a VIN rail
+# every TAP_EVERY rows at most, placed symmetrically about the middle row.
 
-BAND = 0.45         # um, diffusion edge to the centre of its rail
-RAIL = 0.32         # um, met2 rail height
-RAIL_SPACE = 0.20   # um, between the drain rail of a row and the source rail of the next
-SIDE = 2.0          # um, diffusion end to the guard ring's inner edge
-BUS = 0.40          # um, met3 bus width
-TAP_EVERY = 10      # rows between bands of n-tap islands
-TAP_WIDTH = 0.20    # um, island width between two gate columns
+BAND        = 0.45   # um, diffusion edge to the centre of its rail
+RAIL        = 0.32   # um, met2 rail height
+RAIL_SPACE  = 0.20   # um, between the drain rail of a row and the source rail of the next
+SIDE        = 2.0    # um, diffusion end to the guard ring's inner edge
+TAP_EVERY   = 10     # rows between bands of n-tap islands, at most
+TAP_WIDTH   = 0.20   # um, island width between two gate columns
+CUT         = 0.30   # um, gap cut in a drain rail around a group's end strip
+LINE        = 0.40   # um, met3 width of the DS and DSENSE lines
+STRAP       = 1.00   # um, met3 strap width
+STRAP_EVERY = 4      # gate columns between neighbouring straps
+BAR         = 4.00   # um, met4 bar height over the end rows
+LINK        = 1.00   # um, length of the met3 resistor of a DSENSE tap
+SENSE_ROWS  = (-3, -1, 1, 3)
 
 
-def plan(columns, rows, k):
-    """Kind of every strip of every row: S, D, DS, inner; the sense row and its gates."""
+def plan(columns, rows, sense):
+    """Kind of every strip of every row (S, D or DS), the sense rows and each group's first gate."""
     gates = columns + 2
-    if rows < 2:
-        raise DesignError("a single row leaves the pass drains right of the sense device apart from D, "
-                          "since its drain rail is cut around DS; give at least two rows")
+    group = sense // 4
     if columns % 2:
         raise DesignError(f"{columns} columns leave the right dummy between a drain strip and VIN; "
                           f"give an even number of columns")
-    if k < 1 or k * k > columns:
-        raise DesignError(f"a sense device of {k} by {k} fingers does not fit in {columns} columns")
-    if k % 2:
-        raise DesignError(f"a sense device of {k} by {k} fingers ends on a drain strip beside a pass finger; "
-                          f"give an even k")
-    sense_row = rows // 2
-    first = 1 + (columns - k * k) // 2
+    if rows % 2 == 0 or rows < 7:
+        raise DesignError(f"{rows} rows cannot hold the four sense groups symmetrically about a middle row; "
+                          f"give an odd number of at least 7")
+    if sense % 16:
+        raise DesignError(f"{sense} sense fingers do not make four groups that begin, end and centre "
+                          f"on source strips; give a multiple of 16")
+    first = (gates - group) // 2
     if first % 2 == 0:
-        first += 1
-    if first + k * k - 1 > columns:
-        raise DesignError(f"the sense device does not fit in the middle of {columns} columns")
+        raise DesignError(f"a group of {group} sense fingers cannot sit on the middle of {columns} columns with "
+                          f"a source strip at each end; give a column count that differs from {group} by a "
+                          f"multiple of 4")
+    if first < 2 * STRAP_EVERY + 5:
+        raise DesignError(f"{columns} columns leave no room for straps beside the sense groups of {group} fingers")
+    middle = rows // 2
+    sense_rows = [middle + offset for offset in SENSE_ROWS]
     kinds = []
     for row in range(rows):
-        strips = []
-        for strip in range(gates + 1):
-            if strip in (0, gates):
-                strips.append("S")
-            else:
-                strips.append("S" if strip % 2 else "D")
-        if row == sense_row:
-            for offset in range(k * k + 1):
-                strip = first + offset
-                if offset % (2 * k) == 0:
-                    strips[strip] = "S"
-                elif offset % k == 0:
-                    strips[strip] = "DS"
-                else:
-                    strips[strip] = "inner"
+        strips = ["S" if strip in (0, gates) or strip % 2 else "D" for strip in range(gates + 1)]
+        if row in sense_rows:
+            for strip in range(first + 1, first + group, 2):
+                strips[strip] = "DS"
         kinds.append(strips)
-    sense_gates = list(range(first, first + k * k))
-    return kinds, sense_row, sense_gates
+    return kinds, sense_rows, first
+
+
+def bands(rows):
+    """Row indices below which a band of n-tap islands lies, symmetric about the middle row."""
+    count = -(-rows // TAP_EVERY) - 1
+    if count % 2:
+        count += 1
+    lower = [round(rows * k / (count + 1)) for k in range(1, count // 2 + 1)]
+    return sorted(lower + [rows - place for place in lower])
 
 
 # ----------------------------------------------------------------------------
@@ -112,33 +123,59 @@ def _tap_band(cell, centers, y, rail_left, rail_right):
     rail = dbu(RAIL) // 2
     via = dbu(rule("via_size")) // 2
     ring = rail_left + via + dbu(rule("met2_enclose_via_one"))
-    cell.box("met2", rail_left, y - rail, rail_right, y + rail)
     cell.box("via", ring - via, y - via, ring + via, y + via)
+    return cell.box("met2", rail_left, y - rail, rail_right, y + rail)
 
 
-def _via2(cell, x, y):
-    size = dbu(rule("via2_size")) // 2
-    cell.box("via2", x - size, y - size, x + size, y + size)
+def _cuts(cell, layer, size, space, box, enclose_x, enclose_y):
+    """As many square cuts as fit in box with the given enclosures, centred."""
+    period = size + space
+    columns = max(1, (box.width() - 2 * enclose_x + space) // period)
+    rows = max(1, (box.height() - 2 * enclose_y + space) // period)
+    x0 = box.center().x - ((columns - 1) * period + size) // 2 // tech.GRID * tech.GRID
+    y0 = box.center().y - ((rows - 1) * period + size) // 2 // tech.GRID * tech.GRID
+    for i in range(columns):
+        for j in range(rows):
+            x, y = x0 + i * period, y0 + j * period
+            cell.box(layer, x, y, x + size, y + size)
+
+
+def _straps(gate_centres, keep_left, strap, space):
+    """Gate columns of the met3 straps, outward from the sense lines, mirrored, as (column, net)."""
+    gates = len(gate_centres)
+    fitting = [i for i in range(1, gates // 2) if gate_centres[i] + strap // 2 + space <= keep_left]
+    if not fitting:
+        raise DesignError(f"{gates - 2} columns leave no room for a strap beside the sense lines")
+    nearest = max(fitting)
+    chosen = []
+    for order, column in enumerate(range(nearest, 0, -STRAP_EVERY)):
+        net = "D" if order % 2 == 0 else "VIN"
+        chosen += [(column, net), (gates - 1 - column, net)]
+    if len(chosen) < 4:
+        raise DesignError(f"{gates - 2} columns leave room beside the sense lines for a D strap only")
+    return sorted(chosen)
 
 
 def finger_array(name, params, source=""):
-    """Pass device of columns x rows - k * k fingers and a k by k sense device."""
+    """Pass device of columns x rows - sense fingers and a sense device of sense fingers in parallel."""
     device = need(params, "device", str, name)
     w = need(params, "w", float, name)
     l = need(params, "l", float, name)
     columns = need(params, "columns", int, name)
     rows = need(params, "rows", int, name)
-    k = need(params, "k", int, name)
+    sense = need(params, "sense", int, name)
     spec = checked(name, tech.check_drawn, device, w, l)
     if spec.polarity != "p":
         raise DesignError(f"{name}: the finger array is drawn for a p-type pass device, got {device}")
     try:
-        kinds, sense_row, sense_gates = plan(columns, rows, k)
+        kinds, sense_rows, first = plan(columns, rows, sense)
     except DesignError as error:
         raise DesignError(f"{name}: {error}") from None
-    passes = columns * rows - k * k
+    group = sense // 4
+    passes = columns * rows - sense
 
-    cell = Cell(name, ["D", "DS", "G", "VIN"], source, dict(params, pass_fingers=passes, sense_fingers=k * k))
+    cell = Cell(name, ["D", "DS", "DSENSE", "G", "VIN"], source,
+                dict(params, pass_fingers=passes, sense_fingers=sense))
 
     # dimensions in dbu
     width    = dbu(w)
@@ -163,26 +200,26 @@ def finger_array(name, params, source=""):
     npc_over = dbu(rule("npc_enclose_poly_licon"))
     poly_over = dbu(rule("poly_enclose_licon_one"))
     mcon     = dbu(rule("mcon_size"))
+    line     = dbu(LINE)
+    cut      = dbu(CUT)
 
-    # x of the guard ring, the drain buses and the rail ends
+    # x of the guard ring and the rail ends
     side     = dbu(SIDE)
     ring_in  = (-side, right + side)
     ring_mid = (ring_in[0] - dbu(pitch("tap_height")) // 2, ring_in[1] + dbu(pitch("tap_height")) // 2)
-    bus_x    = (-side // 2, right + side // 2)
     via1     = dbu(rule("via_size")) // 2
     reach    = via1 + dbu(rule("met2_enclose_via_one"))
-    bus_half = dbu(BUS) // 2
-    via2_reach = dbu(rule("via2_size")) // 2 + dbu(rule("met2_enclose_via2_one"))
 
     # rows: diffusion, implants, contacts, straps and rails
-    drain_rails, source_rails, sense_rail = [], [], None
+    drain_rails, source_rails, sense_pieces = [], [], {}
+    band_rows = set(bands(rows))
     starts, y = [], 0
     for row in range(rows):
+        if row in band_rows:
+            source_rails.append(_tap_band(cell, centers, y - band, ring_mid[0] - reach, right))
+            y += rail + dbu(RAIL_SPACE)
         starts.append(y)
         y += row_step
-        if row % TAP_EVERY == TAP_EVERY - 1 and row < rows - 1:
-            _tap_band(cell, centers, y - band, ring_mid[0] - reach, right)
-            y += rail + dbu(RAIL_SPACE)
     for row, strips in enumerate(kinds):
         y0 = starts[row]
         below, above = y0 - band, y0 + width + band
@@ -191,30 +228,23 @@ def finger_array(name, params, source=""):
         cell.box("lvtn", -lvtn, y0 - lvtn, right + lvtn, y0 + width + lvtn)
         contact_y = y0 + (width - contact) // 2 // tech.GRID * tech.GRID
         for x, kind in zip(centers, strips):
-            if kind == "inner":
-                continue
             cell.box("licon", x - half, contact_y, x + half, contact_y + contact)
             if kind == "S":
                 _stack(cell, x, below, contact_y + contact + li_over)
             else:
                 _stack(cell, x, above, contact_y - li_over)
 
-        # source rail to the ring, drain rail between the buses
+        # source rail to the ring, drain rail cut around the sense group
         source_rails.append(cell.box("met2", ring_mid[0] - reach, below - rail // 2, right, below + rail // 2))
         cell.box("via", ring_mid[0] - via1, below - via1, ring_mid[0] + via1, below + via1)
-        left, right_end = bus_x[0] - bus_half - dbu(0.1), bus_x[1] + bus_half + dbu(0.1)
-        if row != sense_row:
-            drain_rails.append(cell.box("met2", left, above - rail // 2, right_end, above + rail // 2))
+        if row not in sense_rows:
+            drain_rails.append(cell.box("met2", 0, above - rail // 2, right, above + rail // 2))
             continue
-        ds = [x for x, kind in zip(centers, strips) if kind == "DS"]
-        low_cut = centers[sense_gates[0]] + region
-        high_cut = centers[sense_gates[-1] + 1] + region
-        drain_rails.append(cell.box("met2", left, above - rail // 2, low_cut, above + rail // 2))
-        drain_rails.append(cell.box("met2", high_cut, above - rail // 2, right_end, above + rail // 2))
-        middle = (ds[0] + ds[-1]) // 2
-        sense_x0 = min(ds[0] - rail // 2, middle - via2_reach)
-        sense_x1 = max(ds[-1] + rail // 2, middle + via2_reach)
-        sense_rail = cell.box("met2", sense_x0, above - rail // 2, sense_x1, above + rail // 2)
+        low_cut, high_cut = centers[first], centers[first + group]
+        drain_rails.append(cell.box("met2", 0, above - rail // 2, low_cut - cut // 2, above + rail // 2))
+        drain_rails.append(cell.box("met2", high_cut + cut // 2, above - rail // 2, right, above + rail // 2))
+        sense_pieces[row] = cell.box("met2", low_cut + cut // 2, above - rail // 2, high_cut - cut // 2,
+                                     above + rail // 2)
     top_rail = max(box.top for box in drain_rails)
     bottom_rail = min(box.bottom for box in source_rails)
 
@@ -222,10 +252,9 @@ def finger_array(name, params, source=""):
     strap_y0 = top_rail + dbu(0.3)
     strap_y1 = strap_y0 + contact + 2 * poly_over
     strap_mid = (strap_y0 + strap_y1) // 2
-    first_row_bottom = 0
     last_row_top = starts[-1] + width
     for i in range(1, gates - 1):
-        cell.box("poly", gate_x[i], first_row_bottom - endcap, gate_x[i] + length, strap_y0)
+        cell.box("poly", gate_x[i], -endcap, gate_x[i] + length, strap_y0)
         x = gate_x[i] + centre
         cell.box("licon", x - half, strap_mid - half, x + half, strap_mid + half)
         cell.box("mcon", x - mcon // 2, strap_mid - mcon // 2, x + mcon // 2, strap_mid + mcon // 2)
@@ -245,23 +274,63 @@ def finger_array(name, params, source=""):
         _stack(cell, x, pad_mid, pad_mid - half - li_over, pad_mid + half + li_over, with_via=False)
     dummy_pads = [gate_x[i] + centre for i in (0, gates - 1)]
 
-    # drain buses on met3, both sides
-    buses = []
-    for x in bus_x:
-        buses.append(cell.box("met3", x - bus_half, min(box.bottom for box in drain_rails) - dbu(0.1),
-                              x + bus_half, top_rail + dbu(0.1)))
-        for box in drain_rails:
-            if box.left <= x <= box.right:
-                _via2(cell, x, (box.bottom + box.top) // 2)
+    # DS and DSENSE lines on met3 up past the gate strap
+    line_top = strap_y1 + dbu(1.5)
+    ds_x, tap_x = centers[first + group // 2], centers[first - 2]
+    reach_left = 2
+    while tap_x - centers[first - 2 - reach_left] - line < dbu(LINK) + 2 * dbu(0.2):
+        reach_left += 2
+    if first - 2 - reach_left < 1:
+        raise DesignError(f"{name}: {columns} columns leave no room for the DSENSE line")
+    dsense_x = centers[first - 2 - reach_left]
+    lowest = min(sense_pieces.values(), key=lambda box: box.bottom)
+    ds_line = cell.box("met3", ds_x - line // 2, lowest.center().y - line // 2, ds_x + line // 2, line_top)
+    dsense_line = cell.box("met3", dsense_x - line // 2, lowest.center().y - line // 2, dsense_x + line // 2, line_top)
+    via2 = dbu(rule("via2_size"))
+    for row, piece in sorted(sense_pieces.items()):
+        y = piece.center().y
+        cell.box("via2", ds_x - via2 // 2, y - via2 // 2, ds_x + via2 // 2, y + via2 // 2)
 
-    # sense drain up to the top on met3
-    sense_x = (sense_rail.left + sense_rail.right) // 2
-    sense_mid = (sense_rail.bottom + sense_rail.top) // 2
-    _via2(cell, sense_x, sense_mid)
-    sense_bus = cell.box("met3", sense_x - bus_half, sense_mid - bus_half, sense_x + bus_half, strap_y1 + dbu(1.0))
+        # tap beside the group, through a met3 resistor to the DSENSE line
+        cell.box("via2", tap_x - via2 // 2, y - via2 // 2, tap_x + via2 // 2, y + via2 // 2)
+        cell.box("met3", dsense_x, y - line // 2, tap_x + line // 2, y + line // 2)
+        link_x = (dsense_x + tap_x) // 2 // tech.GRID * tech.GRID
+        cell.box("met3.res", link_x - dbu(LINK) // 2, y - line // 2, link_x + dbu(LINK) // 2, y + line // 2)
+
+    # met3 straps over the rails, each on the rails of its own net
+    gate_centres = [x + centre for x in gate_x]
+    strap = dbu(STRAP)
+    keep_left = dsense_x - line // 2
+    space = dbu(rule("met3_space"))
+    try:
+        straps = _straps(gate_centres, keep_left, strap, 2 * space)
+    except DesignError as error:
+        raise DesignError(f"{name}: {error}") from None
+    via2_space = dbu(rule("via2_space"))
+    strap_boxes = []
+    for column, net in straps:
+        x = gate_centres[column]
+        box = cell.box("met3", x - strap // 2, bottom_rail - dbu(0.1), x + strap // 2, top_rail + dbu(0.1))
+        strap_boxes.append((box, net))
+        for rail_box in (source_rails if net == "VIN" else drain_rails):
+            landing = kdb.Box(box.left, rail_box.bottom, box.right, rail_box.top)
+            _cuts(cell, "via2", via2, via2_space, landing, dbu(rule("met3_enclose_via2")) + dbu(0.035),
+                  (rail_box.height() - via2) // 2)
+
+    # met4 bars over the end rows, VIN below and D above, joined to their straps
+    bar = dbu(BAR)
+    bar_x0 = min(box.left for box, _ in strap_boxes) - dbu(0.2)
+    bar_x1 = max(box.right for box, _ in strap_boxes) + dbu(0.2)
+    bars = {"VIN": cell.box("met4", bar_x0, bottom_rail, bar_x1, bottom_rail + bar),
+            "D":   cell.box("met4", bar_x0, top_rail - bar, bar_x1, top_rail)}
+    via3 = dbu(rule("via3_size"))
+    for box, net in strap_boxes:
+        landing = box & bars[net]
+        _cuts(cell, "via3", via3, dbu(rule("via3_space")), landing,
+              dbu(rule("met3_enclose_via3_one")) + dbu(0.02), dbu(rule("met4_enclose_via3")) + dbu(0.02))
 
     # guard ring, its met1 taking the sources and the dummy gates
-    inner = kdb.Box(ring_in[0], pad_mid - dbu(1.2), ring_in[1], sense_bus.top + dbu(0.6))
+    inner = kdb.Box(ring_in[0], pad_mid - dbu(1.2), ring_in[1], line_top + dbu(0.6))
     metal = guard_ring(cell, inner, "n")
     ring_bottom = metal[0]
     for x in dummy_pads:
@@ -270,18 +339,18 @@ def finger_array(name, params, source=""):
     cell.box("nwell", inner.left - well, inner.bottom - well, inner.right + well, inner.top + well)
 
     # ports
-    cell.pin("D", "met3", buses[0])
-    cell.pin("DS", "met3", sense_bus)
+    pin = dbu(1.0)
+    cell.pin("D", "met4", bars["D"])
+    cell.pin("VIN", "met4", bars["VIN"])
+    cell.pin("DS", "met3", kdb.Box(ds_line.left, line_top - pin, ds_line.right, line_top))
+    cell.pin("DSENSE", "met3", kdb.Box(dsense_line.left, line_top - pin, dsense_line.right, line_top))
     cell.pin("G", "met1", gate_rail)
-    cell.pin("VIN", "met1", ring_bottom)
 
-    # netlist: the pass device as one line, the sense stacks finger by finger
+    # netlist: pass, sense and dummy fingers, and the DSENSE links
     cell.add_device("MPASS", spec.model, ("D", "G", "VIN", "VIN"), "pass", w=round(w * passes, 6), l=l, nf=passes)
-    for stack in range(k):
-        nodes = ["VIN"] + [f"SENSE{stack + 1}_{level + 1}" for level in range(k - 1)] + ["DS"]
-        for level in range(k):
-            cell.add_device(f"MS{stack + 1}_{level + 1}", spec.model, (nodes[level + 1], "G", nodes[level], "VIN"),
-                            "sense", w=w, l=l, nf=1)
+    cell.add_device("MSENSE", spec.model, ("DS", "G", "VIN", "VIN"), "sense", w=round(w * sense, 6), l=l, nf=sense)
     cell.add_device("MDUM", spec.model, ("VIN", "VIN", "VIN", "VIN"), "dummy", w=round(w * 2 * rows, 6), l=l, nf=2 * rows)
+    for index in range(len(sense_pieces)):
+        cell.add_device(f"LINK{index + 1}", tech.METAL_RESISTORS["met3"], ("D", "DSENSE"), "link", w=LINE, l=LINK)
     cell.normalise()
     return cell
