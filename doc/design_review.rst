@@ -9,9 +9,11 @@ Design review findings
 1 Scope
 =======
 
-This is the project's record of the eleven findings of the design review of the plan, with the
-test or run that covers each finding and which findings are still open. Section 3 adds the four
-cases of a second review of the plan.
+This is the project's record of the findings of the design review of the plan, with the test or
+run that covers each finding and which findings are still open. Section 2 holds the eleven
+findings of the first round, R1 to R11. Section 3 holds the second round, which is the four
+cases of a second review of the plan and the four findings R12 to R15 on the plan's changes that
+followed them.
 
 2 Findings R1 to R11
 ====================
@@ -126,8 +128,73 @@ the fix, the test or run that will cover it, and its status.
        The Miller fault belongs to the regulator layout step.
      - closed for the layout faults, open for the Miller fault
 
-3 Cases from the second review
-==============================
+3 Second round
+==============
+
+The second round began with the four cases of section 3.2. The plan changed for them, and its
+sense scheme became 16 parallel sense fingers and a 16:1 sample mirror. A review of that change
+gave the four findings of section 3.1, R12 to R15, and the plan was fixed for each.
+
+3.1 Findings R12 to R15
+-----------------------
+
+The table below gives each finding in the columns of section 2. No test or run in the repository
+covers any of them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 22 22 10
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R12 Rail budget without the drain side
+     - At VIN of 1.4 V and 10 mA the pass device is in triode, so the sense current follows the
+       drain voltage almost as strongly as the source. With DS held at OUT taken at the pin, a
+       drain-side rail drop above about 22 mV (2.2 ohm) puts sense_rails under 2700, which the
+       3 ohm budget allowed. The plan's 1.5% a millivolt on the source side was three times too
+       high, at 0.40% to 0.65% at 10 mA.
+     - high
+     - A drain-sense port DSENSE on the pass drain rails beside the sense groups, carrying no
+       current, is the equaliser's reference. Both rail differences held under 1 mV at 10 mA.
+     - The rail figures of the pass-array step, and the sense_rails row of
+       ``signoff/ldo.toml``.
+     - open, the rail figures of the pass-array step will cover the array, and sense_rails the
+       regulator once built
+   * - R13 Clamp margin read where the clamp is off or weakest
+     - At ss_hot and OUT of 1.08 V the pass device gives at most 21.6 mA against a 27.1 mA
+       threshold, so the clamp is off and a probe at M34 finds no crossing. In a 0.5 ohm short
+       the clamp's loop gain is up to 4.5 dB higher than at 1.08 V, so 45 deg at 1.08 V becomes
+       about 37 deg in the short. ringing_pct had no limit.
+     - high
+     - clamp_pm with OUT held at 15 mV at every corner, and at 1.08 V where the clamp sets
+       limit_ma. overload_ringing holds the ringing to 10%.
+     - clamp_pm and overload_ringing rows of ``signoff/ldo.toml`` at six corners, from the clamp
+       and overload benches.
+     - open, the clamp and overload benches will cover it when the regulator is built
+   * - R14 Short-circuit peak outside the temperature span
+     - In a short DS stays at a floor of 0.5 V to 0.7 V, so pass fingers have more VSD than sense
+       fingers. With the silicon coefficient at ss_hot the peak reaches about 39.5 mA for a
+       35.6 mA threshold, and a three-sigma sample mismatch of 2.5% takes it past 40 mA.
+       ilim_tempco read only limit_ma at 1.08 V, which at ss_hot is the pass device's own drive.
+     - medium
+     - Inom near 21.5 mA, for a span of 16 mA to 33 mA. peak_tempco runs peak_ma on the netlist
+       copy with res_xhigh_po scaled for temperature.
+     - peak_tempco row of ``signoff/ldo.toml``, from the tempco bench.
+     - open, the tempco bench will cover it when the regulator is built
+   * - R15 Sample mirror sized at light load
+     - 1% in weak inversion at 33 nA needs about 280 um2 a unit, about 4,700 um2 in all, while
+       the 16 sense fingers alone have a sigma near 7% there.
+     - low
+     - Sample mirror sized for 1% at 10 mA, about 500 um2 in all.
+     - The sample mirror's rows in the pass-array step.
+     - open, the sample mirror's rows of the pass-array step will cover it
+
+3.2 Cases from the second review
+--------------------------------
 
 A second review of the plan filed four cases, found by reading the plan with nothing simulated.
 Each concerns a part of the regulator that is not built yet, so its rule goes into the
