@@ -67,8 +67,14 @@ def rewrite(text, cell, ports):
     all n fingers would share one finger's threshold offset. The cell has no
     substrate port, so Magic's VSUBS node, which only capacitors reach, goes
     to ground as in signoff's extraction.
+
+    Magic gives the metal under a res marker a node of its own that no
+    device reaches, so ngspice finds a singular matrix there and its
+    operating point goes wrong. Capacitors on such a node are left out, and a
+    comment line gives their number.
     """
     lines, found = [], False
+    reached = set(ports) | {"0"}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -78,7 +84,8 @@ def rewrite(text, cell, ports):
                 raise ExtractError(f"Magic's subcircuit is {' '.join(words[1:])}, the schematic's {cell} {' '.join(ports)}")
             line, found = f".subckt {cell} {' '.join(ports)}", True
         elif words[0][0] in "Xx":
-            _, _, _, params = _device(line, number)
+            _, nets, _, params = _device(line, number)
+            reached.update(nets)
             times = [value for key, value in params.items() if key.lower() == "m"]
             if times and not re.fullmatch(r"\d+", times[0]):
                 raise ExtractError(f"line {number}: the multiplier {times[0]} is not a whole number")
@@ -88,6 +95,7 @@ def rewrite(text, cell, ports):
             _, nets, model, _ = _device(line, number)
             if len(nets) != 2 or model not in METAL_RESISTORS.values():
                 raise ExtractError(f"line {number}: cannot read the resistor line '{line.strip()}'")
+            reached.update(nets)
         elif words[0][0] in "Cc" and len(words) == 4 and NUMBER.match(words[3]):
             line = SUBSTRATE.sub("0", line)
         elif not words[0].startswith("."):
@@ -97,7 +105,18 @@ def rewrite(text, cell, ports):
         raise ExtractError(f"Magic wrote no subcircuit {cell}")
     if not any(line.split() and line.split()[0][0] in "Xx" for line in lines):
         raise ExtractError(f"Magic's netlist of {cell} holds no device")
-    return "\n".join(lines) + "\n"
+
+    # capacitors of nodes that no device reaches
+    kept, dropped = [], 0
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Cc" and not set(words[1:3]) <= reached:
+            dropped += 1
+            continue
+        kept.append(line)
+    if dropped:
+        kept.insert(1, f"* {dropped} capacitors of nodes that no device reaches are left out")
+    return "\n".join(kept) + "\n"
 
 
 def merged(cell, build="build", timeout=600, merge=True):

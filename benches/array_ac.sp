@@ -6,7 +6,7 @@ Vin      vin     0       1.6
 Vgate    g       0       dc 0.9  ac 1
 Vdrain   d       0       1.2
 Vsense   ds      0       1.2
-Xdut     d       ds      g       vin     pass_array
+Xdut     d       ds      dsense  g       vin     pass_array
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ Vgate    g       0       pwl(0 0.95 1u 0.95 2u 0.85)
 Vsense   ds      0       1.2
 Rload    d       0       120
 Cload    d       0       1u
-Xdut     d       ds      g       vin     pass_array
+Xdut     d       ds      dsense  g       vin     pass_array
 
 .control
 set num_threads=1

@@ -43,6 +43,15 @@ def test_resistor_and_capacitor_lines_pass():
     assert lines[1].startswith("X0 A B VSUBS") and lines[3] == "C0 A 0 1.5f"
 
 
+def test_capacitors_of_a_node_no_device_reaches_are_left_out():
+    text = _netlist(f"X0 A G B B {PFET}", "R0 B A sky130_fd_pr__res_generic_m3 w=0.4 l=1",
+                    "C1 m3_10_20# B 0.05f", "C2 m3_10_20# VSUBS 0.03f", "C3 G B 2f")
+    lines = extract.rewrite(text, "cell", ["A", "B"]).splitlines()
+    assert lines[1] == "* 2 capacitors of nodes that no device reaches are left out"
+    assert "C3 G B 2f" in lines and "C0 A 0 1.5f" in lines
+    assert not any("m3_10_20#" in line for line in lines)
+
+
 def test_metal_resistor_line_passes():
     line = "R0 B A sky130_fd_pr__res_generic_m3 w=0.4 l=1"
     lines = extract.rewrite(_netlist(f"X0 A G B B {PFET}", line), "cell", ["A", "B"]).splitlines()
