@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import check, extract, lef, netlist
+from . import check, extract, lef, netlist, rails
 from .cell import Cell, DesignError
 from .tech import TechError
 
@@ -71,6 +71,10 @@ def main(argv=None):
     merge.add_argument("cells", nargs="+")
     merge.add_argument("--build", default="build")
     merge.add_argument("--flat", action="store_true", help="keep the fingers apart, into build/flat/")
+    rail = commands.add_parser("rails", help="judge the rail budget of built arrays and write their netlists "
+                                             "with the rails")
+    rail.add_argument("cells", nargs="+")
+    rail.add_argument("--build", default="build")
     args = parser.parse_args(argv)
     if args.command == "check":
         return check.run(args.cells, args.build, args.cells_folder)
@@ -82,6 +86,8 @@ def main(argv=None):
             print(f"arctiler: {error}", file=sys.stderr)
             return 2
         return 0
+    if args.command == "rails":
+        return rails.run(args.cells, args.build)
 
     # every cell is checked and drawn before any file is written
     try:

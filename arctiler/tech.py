@@ -367,6 +367,51 @@ def check_capacitor(w, l):
 
 
 # ----------------------------------------------------------------------------
+# Interconnect resistance
+# ----------------------------------------------------------------------------
+# Nominal figures of the kit's ngspice models, as the typical corner gives
+# them (r+c/res_typical__cap_typical.spice) and as parameters/montecarlo.spice
+# gives them at ic_res = 0 and ic_res_pdiff = 0. Each value is named by its
+# model parameter. Layers are in ohm a square, cuts in ohm a cut.
+
+@dataclass(frozen=True)
+class Resistance:
+    value: float
+    parameter: str
+
+
+SHEET = {
+    "li":    Resistance(12.2,  "rl1"),
+    "met1":  Resistance(0.125, "rm1"),
+    "met2":  Resistance(0.125, "rm2"),
+    "met3":  Resistance(0.047, "rm3"),
+    "met4":  Resistance(0.047, "rm4"),
+}
+
+CUT = {
+    "licon": Resistance(600.0, "rcp, licon on p+ diffusion"),
+    "mcon":  Resistance(9.3,   "rcl1"),
+    "via":   Resistance(4.5,   "rcvia"),
+    "via2":  Resistance(3.41,  "rcvia2"),
+    "via3":  Resistance(3.41,  "rcvia3"),
+}
+
+
+def sheet(name):
+    try:
+        return SHEET[name].value
+    except KeyError:
+        raise TechError(f"no sheet resistance for '{name}' in the sky130 table") from None
+
+
+def cut(name):
+    try:
+        return CUT[name].value
+    except KeyError:
+        raise TechError(f"no cut resistance for '{name}' in the sky130 table") from None
+
+
+# ----------------------------------------------------------------------------
 # Units
 # ----------------------------------------------------------------------------
 

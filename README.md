@@ -29,8 +29,8 @@ Each cell in `cells/` becomes `build/gds/NAME.gds`, `build/spice/NAME.spice` and
 
 The machine provides Python 3.11, make, ngspice, Magic, Netgen, KLayout and the sky130A kit
 under `$PDK_ROOT`. The Python packages are pinned in `requirements.txt`, and the registry serves each at
-the pinned version. scipy is not asked for by name, because nothing here imports it yet. It
-arrives as a dependency of spicelib.
+the pinned version. scipy solves the rail network of the pass and sense array
+(`arctiler/rails.py`), so it is pinned there too.
 
 The project also needs the sign-off command `signoff`, which the machine provides. It judges
 DRC, LVS, extraction, the LEF views and the specification's rows over corners and mismatch.
@@ -45,6 +45,11 @@ make check-layout     # the compiler's own layout check of every built cell
 
 `make cells` also writes Magic's merged extraction of the pass and sense array into
 `build/merged/`, and the array is signed off on that netlist.
+
+`python -m arctiler rails pass_array --build build` computes the array's rail resistance and
+the rail differences between its pass and sense fingers from the GDS, judges them against the
+budget of 3 ohm and 1 mV, and writes `build/rails/pass_array.spice`, the merged netlist with
+those resistances added. It exits non-zero when a figure fails or cannot be computed.
 
 ## 3 Layout of the repository
 
