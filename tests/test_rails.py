@@ -15,13 +15,13 @@ spec.loader.exec_module(rail_line)
 
 MERGED = """\
 * rail_line: a stand-in for Magic's merged extraction
-.subckt rail_line D DS DSENSE G VIN
+.subckt rail_line D DS {dsense}G VIN
 X0 VIN G D VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 M={count} mult={count}
 X1 DS G VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7
-R0 DSENSE D sky130_fd_pr__res_generic_m3 w=0.4 l=1
-C0 VIN D 1p
+{link}C0 VIN D 1p
 .ends
 """
+LINK = "R0 DSENSE D sky130_fd_pr__res_generic_m3 w=0.4 l=1\n"
 
 
 # ----------------------------------------------------------------------------
@@ -198,11 +198,14 @@ def test_island_without_a_pin(tmp_path):
         rails.solve(path)
 
 
-def test_no_dsense_fails_the_drain_figure(tmp_path):
-    path, _ = rail_line.write(tmp_path)
+@pytest.mark.parametrize("options, problem", [({}, "the layout has no DSENSE pin"),
+                                              ({"dsense_after": 5, "leave_out": ("via2",)},
+                                               "DSENSE does not reach the D rails")])
+def test_drain_figure_without_dsense(tmp_path, options, problem):
+    path, _ = rail_line.write(tmp_path, **options)
     found = rails.solve(path)
     assert found.drain_difference is None
-    assert rails.judge(found)[2] == (False, "drain_difference_mv: cannot run, the layout has no DSENSE pin")
+    assert rails.judge(found)[2] == (False, f"drain_difference_mv: cannot run, {problem}")
 
 
 def test_built_array_fingers(built):
@@ -227,7 +230,10 @@ def _tree(tmp_path, **options):
     (build / "gds").mkdir(parents=True)
     (build / "merged").mkdir()
     _, plan = rail_line.write(build / "gds", **options)
-    (build / "merged" / "rail_line.spice").write_text(MERGED.format(count=len(plan.pass_sources)))
+    tapped = plan.dsense is not None
+    (build / "merged" / "rail_line.spice").write_text(MERGED.format(count=len(plan.pass_sources),
+                                                                    dsense="DSENSE " if tapped else "",
+                                                                    link=LINK if tapped else ""))
     return build
 
 
@@ -252,6 +258,15 @@ def test_command_fails_over_the_limits(tmp_path, capsys):
     build = _tree(tmp_path, dsense_after=5)
     assert cli.main(["rails", "rail_line", "--build", str(build)]) == 1
     assert "FAIL rail_line: rail_resistance_ohm" in capsys.readouterr().out
+
+
+def test_command_without_dsense_writes_one_drain_resistor(tmp_path, capsys):
+    build = _tree(tmp_path, pass_fingers=150, licons=4, source_width=200, drain_width=200)
+    assert cli.main(["rails", "rail_line", "--build", str(build)]) == 1
+    assert "FAIL rail_line: drain_difference_mv: cannot run" in capsys.readouterr().out
+    lines = (build / "rails" / "rail_line.spice").read_text().splitlines()
+    drains = [line.split()[:3] for line in lines if line.startswith(("RRAILS_D ", "RRAILS_D_", "RRAILS_DSENSE"))]
+    assert drains == [["RRAILS_D_PASS", "D", "rails_d_pass"]]
 
 
 def test_command_cannot_run_on_a_missing_gds(tmp_path, capsys):
