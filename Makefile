@@ -9,7 +9,7 @@ NAMES   := $(notdir $(basename $(CELLS)))
 GDS     := $(NAMES:%=build/gds/%.gds)
 MERGED  := build/merged/pass_array.spice
 
-.PHONY: all setup cells test check-layout signoff extract clean
+.PHONY: all setup cells test check-layout rails signoff extract clean
 
 all: setup cells
 
@@ -46,6 +46,10 @@ test: extract | $(VENV)
 
 check-layout: cells
 	$(PYTHON) -m arctiler check $(NAMES)
+
+# rail budget of the array from its drawn metal, and its netlist with the rails
+rails: cells
+	$(PYTHON) -m arctiler rails pass_array --build build
 
 signoff: cells
 	signoff run signoff/primitives.toml

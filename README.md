@@ -41,12 +41,13 @@ failing item is listed in `signoff/pending`.
 make signoff          # signoff run signoff/primitives.toml
 make extract          # signoff's extracted netlists into build/extracted/
 make check-layout     # the compiler's own layout check of every built cell
+make rails            # rail budget of the pass and sense array from its drawn metal
 ```
 
 `make cells` also writes Magic's merged extraction of the pass and sense array into
 `build/merged/`, and the array is signed off on that netlist.
 
-`python -m arctiler rails pass_array --build build` computes the array's rail resistance and
+`make rails` runs `python -m arctiler rails pass_array --build build`, which computes the array's rail resistance and
 the rail differences between its pass and sense fingers from the GDS, judges them against the
 budget of 3 ohm and 1 mV, and writes `build/rails/pass_array.spice`, the merged netlist with
 those resistances added. It exits non-zero when a figure fails or cannot be computed.
@@ -62,6 +63,6 @@ locked specification and are never edited here.
 
 ## 4 Continuous integration
 
-`.ci/run` installs what it uses, builds every cell from source, runs `make test`, runs
-`signoff run signoff/primitives.toml` and fails when it fails, then prints `signoff/pending`
-and its own run time.
+`.ci/run` installs what it uses, builds every cell from source, runs `make test`, the layout
+check and the rail budget, runs `signoff run signoff/primitives.toml` and fails when any of
+them fails, then prints `signoff/pending` and its own run time.
