@@ -1,12 +1,13 @@
 * ============================================================================
-* sense.sp   pass to sense current ratio with both drains at 1.2 V
+* sense.sp   pass to sense current ratio with the drains held equal
 * ============================================================================
 
-* supply, drains held equal at the regulated output
+* supply, pass drain at the regulated output, sense drain held at DSENSE
 Vin      vin     0       {vdd}
 Vgate    g       0       0
 Vdrain   d       0       1.2
-Vsense   ds      0       1.2
+Efollow  held    0       dsense  0       1
+Vsense   ds      held    0
 Xdut     d       ds      dsense  g       vin     pass_array
 
 * gate swept down until the pass device carries 1 mA and 10 mA
