@@ -68,14 +68,15 @@ the fix, the test or run that will cover it, and its status.
    * - R5 One sense finger
      - A single sense finger gives a sense-ratio sigma of 9.4% at 10 mA against a 10% window.
      - medium-high
-     - Sense device of k by k units. Rows with 30 mismatch samples.
+     - Sense device of k by k units, since replaced by 16 parallel fingers (R12 to R15). Rows
+       with 30 mismatch samples.
      - pm_mc, ilim_mc and sense_ratio_mc rows of ``signoff/ldo.toml``, and the mirror and
        divider three-sigma rows of ``signoff/primitives.toml``. The last two are built and
        printed by every sign-off run. The divider meets its row and the mirror, at its first-cut
-       size, does not. The 4 by 4 sense device of the array gives a mismatch sigma of 1.5 % at
-       10 mA, but its ratio lies at 3082 to 4204 over the corners, outside the window
-       (doc/pass_array.rst, ``miss:pass_array:sense_ratio``).
-     - open
+       size, does not. The array's 16 parallel sense fingers give a ratio of 187.5 by count at
+       every corner and a sigma of 1.45 % at 10 mA under mismatch (doc/pass_array.rst), which
+       the array's own sense_ratio_mc row of ``signoff/primitives.toml`` reads.
+     - open until the regulator's rows run
    * - R6 Ideal load sink in start-up and limit benches
      - An ideal sink drags an unpowered OUT below ground, so a working regulator fails
        startup_regulates.
@@ -160,10 +161,10 @@ covers any of them yet.
      - high
      - A drain-sense port DSENSE on the pass drain rails beside the sense groups, carrying no
        current, is the equaliser's reference. Both rail differences held under 1 mV at 10 mA.
-     - The rail figures of the pass-array step, and the sense_rails row of
-       ``signoff/ldo.toml``.
-     - open, the rail figures of the pass-array step will cover the array, and sense_rails the
-       regulator once built
+     - ``make rails`` in every CI run, which holds the array's rail resistance to 3 ohm and both
+       differences to 1 mV from the GDS (1.035 ohm, +0.285 mV and +0.308 mV,
+       doc/pass_array.rst), and the sense_rails row of ``signoff/ldo.toml``.
+     - closed for the array, open until sense_rails runs on the regulator
    * - R13 Clamp margin read where the clamp is off or weakest
      - At ss_hot and OUT of 1.08 V the pass device gives at most 21.6 mA against a 27.1 mA
        threshold, so the clamp is off and a probe at M34 finds no crossing. In a 0.5 ohm short
@@ -237,4 +238,4 @@ pending list ``signoff/pending`` under the key given in the table below.
      - pass and sense array, VIN and OUT rails
      - Budget the rail resistance from the drawn metal and run dropout, sense and ilim with it.
      - ``case:ldo:rail_resistance``
-     - not built yet
+     - budget built and met by ``make rails``, the runs with rails wait for the regulator

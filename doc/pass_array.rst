@@ -11,7 +11,8 @@ Pass and sense finger array
 
 pass_array holds the regulator's pass device Mp and sense device M27 in one finger array of
 pfet_01v8_lvt fingers of W 0.42 um and L 0.7 um. Its ports are VIN, G, D (the pass drain, OUT
-in the regulator) and DS (the sense drain). The table below gives its make-up.
+in the regulator), DS (the sense drain) and DSENSE (a tap of the pass drain rails that carries
+no current). The table below gives its make-up.
 
 .. list-table::
    :header-rows: 1
@@ -23,137 +24,238 @@ in the regulator) and DS (the sense drain). The table below gives its make-up.
    * - pass fingers
      - 3000
    * - sense fingers
-     - 16, four stacks of four in series
+     - 16 in parallel, four groups of four
    * - dummy fingers
      - 58, one at each end of every row
-   * - area in the sign-off run
-     - 6798 um2
+   * - size and area in the sign-off run
+     - 114.69 um by 59.775 um, 6855.6 um2
 
 Each gate column is one poly line through all 29 rows into a single gate strap at the top. A
 met2 rail under each row takes its sources and one over it takes its drains, so the rails run
-S, D, S, D up the array. The drain rails meet met3 buses at both sides, the source rails and the
-dummy columns meet the n+ guard ring, which is VIN. The sense device sits in the middle of row 15,
-and its drain rail piece is cut out of that row's drain rail and taken up to the DS pin on met3.
-Magic holds every p diffusion within 15 um of an n-tap (LU.3), which the ring alone cannot do for
-an array about 55 um tall, so after rows 10 and 20 a band of n-tap islands, one in each strip
-column between the poly lines, ties the well to a VIN rail.
+S, D, S, D up the array. Each sense group stands on active columns 51 to 54, the middle four
+of 104, in rows 12, 14, 16 and 18, which are two and four rows below and above the middle
+row 15. Every sense finger therefore shares its gate column, its source rail and its row with
+pass fingers, and the centroid of the 16 sense fingers lies on the centre of the diffusion, as
+that of the pass fingers does. The drain strips of a group go up to a piece cut out of its
+row's drain rail, and a met3 line joins the four pieces to the DS pin above the gate strap.
 
-The generator takes an even number of columns and an even k. With an odd column count the
-right dummy would stand between a drain strip and VIN, and with an odd k the last sense stack
-would end on a drain strip beside a pass finger, so it refuses both. For k of 2 the single
-sense drain strip gets a met2 piece wide enough to hold via2 by 0.085 um on two sides.
+24 met3 straps 1 um wide cross the rails on every fourth gate column outside the middle 14
+columns, alternately D and VIN, mirrored about the middle. Each strap takes two via2 on every
+rail of its own net and ends in a met4 bar 4 um tall, the VIN bar over the lowest rows and the
+D bar over the highest. The two bars are the VIN and D pins, so the level above joins each
+along its whole length. The source rails and the dummy columns also meet the n+ guard ring.
+After rows 10 and 19 a band of n-tap islands, one in each strip column between the poly lines,
+ties the well to a VIN rail, because Magic holds every p diffusion within 15 um of an n-tap
+(LU.3). The bands sit symmetrically about the middle row, so the sense groups do too.
 
-2 Extraction
-============
+DSENSE taps the drain rail of each sense row two strip columns left of the group. The tap's
+via2 lands on met3, and a met3 link 0.4 um wide and 1 um long under the met3 resistor marker
+joins it to the DSENSE line. Magic extracts each link as the kit's res_generic_m3, about
+0.12 ohm, and the netlist holds the same four links, so DSENSE is a net of its own in LVS
+although the tap carries no current. The regulator's drain equaliser holds DS at DSENSE, which
+takes the drain rails' own drop out of the sense ratio (design review finding R12).
 
-The table below counts the devices of the two extracted netlists of the array. The first came
-from ``signoff extract signoff/primitives.toml pass_array`` before the array's ``[[cell]]``
-named ``extracted``. Since then that command writes the project's merged netlist, and
-``python -m arctiler extract --flat pass_array`` writes Magic's unmerged netlist into
-build/flat/ with the same 3074 devices. The second comes from ``make cells``, which runs
-``python -m arctiler extract pass_array`` (Magic with ``ext2spice merge aggressive``).
+The generator takes an even number of columns, an odd number of rows of at least 7 and a
+multiple of 16 sense fingers. It refuses a column count that would put a source strip off the
+group's middle, and an array too narrow for a VIN and a D strap on each side of the lines.
 
-.. list-table::
-   :header-rows: 1
+2 Sense ratio at the corners
+============================
 
-   * - Netlist
-     - Devices
-     - Of which
-   * - build/extracted/pass_array.spice
-     - 3074
-     - one a finger
-   * - build/merged/pass_array.spice
-     - 18
-     - the pass device with M=3000, 16 sense fingers, the dummies with M=58
+benches/sense.sp holds the pass drain at 1.2 V and the sense drain at DSENSE, sweeps the gate
+and prints the pass current over the sense current where the pass device carries 1 mA and
+10 mA. The ratio is 3000:16 by count, 187.5. In ``signoff run signoff/primitives.toml`` the
+ratio was 187.50 at 1 mA and at 10 mA at all six corners, with an error under 1e-5 %, which is
+the interpolation of the bench's measure. The project's rows sense_ratio_1ma and
+sense_ratio_10ma hold the error within 2 % at every corner.
 
-signoff keeps the fingers apart, so the array is signed off on the merged netlist, named by
-``extracted`` in its ``[[cell]]``. signoff's lvs and pex accepted it in the sign-off run. The
-merged netlist gives each merged device ``mult`` beside ``M``, because the kit's threshold
-mismatch divides by the square root of mult and not of M. Without it all 3000 fingers would
-move together by one finger's offset. It also ties Magic's substrate node to ground, as
-signoff's own extraction does, since a floating substrate node left the transient wrong.
+3 Sense ratio under mismatch
+============================
 
-3 Run time
-==========
-
-``benches/time_array.sh NETLIST`` runs benches/array_ac.sp (1 Hz to 100 MHz, 10 points a decade)
-and benches/array_tran.sp (50 us with a gate step into 120 ohm and 1 uF) once each at one thread
-with the kit's typical models. The table below gives the wall times on this machine, with
-8 cores and no other load, for the two netlists of section 2.
+Mismatch of the 16 sense fingers is what moves the ratio. The table below gives the figures
+of ``signoff sim signoff/primitives.toml sense --samples 30`` and ``--samples 300`` at tt.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - flat, 3074 devices
-     - merged, 18 devices
-   * - AC
-     - 187.5 s
-     - 4.6 s
-   * - 50 us transient
-     - 298.2 s
-     - 6.2 s
+   * - Samples
+     - ratio at 1 mA
+     - ratio at 10 mA
+   * - 30
+     - 171.0 to 209.0, sigma 4.79 %
+     - 182.3 to 193.7, sigma 1.45 %
+   * - 300
+     - 164.4 to 213.5, sigma 4.8 %
+     - 180.1 to 195.0, sigma 1.45 %
 
-Both netlists gave the same transconductance at 1 kHz, 25.025 mS, and the same output at 50 us,
-0.5109 V. DC currents at two gate voltages agreed within 0.13 %.
+The sigma of 1.45 % at 10 mA is near the 1.3 % that the plan expected for 16 fingers. The
+project's row sense_ratio_mc asks every one of 30 samples to stay within 2 % at 10 mA, and the
+array misses it, from -2.76 % to 3.33 %. A sample falls outside 2 % with a chance of about
+17 % at this sigma, so about five of 30 do. Three attempts were run on arrays drawn by the same
+generator in the same 104 by 29 array, with the bench's ratio changed to the count of each,
+and the table below gives their ratio errors at 10 mA.
 
-4 Sense ratio
+.. list-table::
+   :header-rows: 1
+
+   * - Sense fingers
+     - Pass fingers
+     - 30 samples
+     - 300 samples
+   * - 16, as built
+     - 3000
+     - -2.76 % to 3.33 %
+     - sigma 1.45 %
+   * - 32
+     - 2984
+     - -1.93 % to 2.32 %
+     - sigma 1.02 %
+   * - 64
+     - 2952
+     - -0.98 % to 2.02 %
+     - sigma 0.69 %
+
+Even 64 fingers leave one of 30 samples past 2 %, and each step changes the sample mirror's
+division and the equaliser's current. The array keeps the plan's 16 fingers, whose sigma
+suits the regulator's own sense_ratio_mc window of 2700 to 3300, and the row stands in the
+pending list with its figure.
+
+4 Rail budget
 =============
 
-benches/sense.sp holds both drains at 1.2 V, sweeps the gate and prints the pass current over the
-sense current where the pass device carries 1 mA and 10 mA. The table below gives the figures of
-``signoff sim signoff/primitives.toml sense --corner NAME`` on the merged netlist, and of
-``--samples 30`` and ``--samples 300`` at tt. The regulator's sense_ratio row asks 2700 to 3300.
+``make rails`` runs ``python -m arctiler rails pass_array``, which reads the GDS alone. It cuts
+each metal layer into rectangles, makes each a resistor chain along its long axis at the
+kit's nominal sheet resistance, joins the layers through every cut at its nominal resistance,
+and takes each pin's metal as one node. It injects a pass current of 10 mA, shared alike by
+the pass fingers and at the same current per finger into the sense fingers, at each strip's
+licon, and solves the network of each side against its pin. The table below gives its figures
+for the array as built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - rail resistance, VIN pin through the array to the D pin
+     - 1.035 ohm (0.516 source side, 0.519 drain side)
+     - 3 ohm
+   * - average pass source less average sense source, at 10 mA
+     - +0.285 mV
+     - 1 mV either way
+   * - average sense drain with DS held at DSENSE less average pass drain, at 10 mA
+     - +0.308 mV
+     - 1 mV either way
+   * - worst pass finger, source drop and drain rise
+     - 5.75 mV in the top row and 5.61 mV in the bottom row, both in the middle column
+     -
+
+The licons take 0.80 ohm of the 1.035 ohm, a single licon of 600 ohm on each strip, and the
+met3 straps 0.11 ohm. The same licon drop lies under every pass and every sense drain, so the
+drain figure compares the sense drains with DS held at DSENSE, not DSENSE itself. DSENSE alone
+sits 4.31 mV below the average pass drain, which is that licon drop. The command also writes
+build/rails/pass_array.spice, the merged netlist with a T network of resistors on each side
+that gives the average pass and sense finger these drops, for the regulator's dropout, sense
+and ilim rows with rails.
+
+tests/test_rails.py holds the computation to a hand calculation of one met2 rail fed at one
+end with fingers along it, within 1 %, and to cases just past 3 ohm and 1 mV on each side. As
+a second simulation, ``benches/rails_sense.sh build`` runs benches/sense.sp on the merged
+netlist and on the copy with the rails. The table below gives the ratios of that run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - ratio at 1 mA
-     - ratio at 10 mA
+     - merged, 1 mA and 10 mA
+     - with the rails, 1 mA
+     - with the rails, 10 mA
    * - tt
-     - 3842
-     - 3392
+     - 187.50
+     - 187.57
+     - 187.84
    * - ss_hot
-     - 3534
-     - 3082
+     - 187.50
+     - 187.58
+     - 188.08
    * - ss_cold
-     - 3683
-     - 3107
+     - 187.50
+     - 187.59
+     - 188.08
    * - ff_cold
-     - 4204
-     - 3631
+     - 187.50
+     - 187.58
+     - 187.83
    * - ff_hot
-     - 3990
-     - 3570
+     - 187.50
+     - 187.57
+     - 187.76
    * - ff_hot_low
-     - 3513
-     - 3124
-   * - tt, 30 samples
-     - 3677 to 4271, sigma 175
-     - 3325 to 3512, sigma 49
-   * - tt, 300 samples
-     - 3496 to 4733, sigma 188
-     - 3266 to 3620, sigma 55
+     - 187.50
+     - 187.57
+     - 188.09
 
-The array misses the window. Every figure at 1 mA and four of six at 10 mA lie above 3300, and
-the spread over corners and load, 3082 to 4204, is wider than the window itself. The mismatch
-sigma at 10 mA, 1.5 %, is near the 2.4 % that the plan's section 3.3 expected.
+The rails raise the ratio by at most 0.32 %, at the corners where the pass device is in triode
+at 1.4 V. The plan's sensitivities of 0.4 % to 0.65 % a millivolt on the source side and 0.35 %
+to 0.41 % a millivolt on the drain side give 0.22 % to 0.31 % for the two differences above.
 
-5 Sense study
-=============
+The computation uses nominal sheet and cut resistances at 27 C, leaves out the p+ diffusion
+between the channel and its licon, spreads no current across a rectangle's width and gives
+every finger the same current. Hot metal and contacts raise every figure, and no run here
+gives them at the resistance corners.
 
-A four-finger stack does not behave as one finger of four times the length. Its inner fingers
-sit above the well's potential, which raises their threshold, and its fingers see less drain
-voltage than a lone pass finger, so drain-induced barrier lowering helps the pass finger more.
-At 0.33 uA a finger the pass device is in weak inversion, where both effects act
-exponentially, which is why the error is largest at 1 mA.
+5 Extraction and run time
+=========================
+
+The table below counts the devices of the two extracted netlists of the array. ``python -m
+arctiler extract --flat pass_array`` writes Magic's unmerged netlist into build/flat/, and
+``make cells`` runs ``python -m arctiler extract pass_array`` (Magic with ``ext2spice merge
+aggressive``) into build/merged/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - MOS lines
+     - Of which
+   * - build/flat/pass_array.spice
+     - 3074
+     - one a finger, and the four DSENSE links
+   * - build/merged/pass_array.spice
+     - 3
+     - the pass device with M=3000, the sense device with M=16, the dummies with M=58, and the
+       four links
+
+signoff keeps the fingers apart, so the array is signed off on the merged netlist, named by
+``extracted`` in its ``[[cell]]``, which signoff's lvs and pex accepted in the sign-off run.
+The merged netlist gives each merged device ``mult`` beside ``M``, because the kit's threshold
+mismatch divides by the square root of mult and not of M. It ties Magic's substrate node to
+ground, as signoff's own extraction does. Magic gives the metal of each link a node that no
+device reaches, which made ngspice's operating point singular, so the 19 capacitors of those
+nodes, 0.53 fF in all, are left out and a comment line says so.
+
+``benches/time_array.sh build/merged/pass_array.spice`` runs benches/array_ac.sp (1 Hz to
+100 MHz, 10 points a decade) and benches/array_tran.sp (50 us with a gate step into 120 ohm and
+1 uF) once each at one thread with the kit's typical models. On this machine, with 8 cores, the
+AC run took 4.2 s and the transient 3.7 s, with a transconductance of 25.025 mS at 1 kHz and
+0.5109 V at 50 us, the same figures as the array with the 4 by 4 stack gave. The flat netlist
+was not timed again. With the stack it took 187.5 s and 298.2 s for the same two runs.
+
+6 The series stack that it replaced
+===================================
+
+The array was first built with a sense device of 4 by 4 fingers in series and parallel, one
+finger's W/L and the mismatch of 16 fingers, for a ratio of 3000:1. On the merged netlist its
+pass over sense current ran from 3082 to 4204 over the six corners at 1 mA and 10 mA, against
+the regulator's window of 2700 to 3300. A four-finger stack does not behave as one finger of
+four times the length. Its inner fingers sit above the well's potential, which raises their
+threshold, and its fingers see less drain voltage than a lone pass finger, so drain-induced
+barrier lowering helps the pass finger more. At 0.33 uA a finger the pass device is in weak
+inversion, where both effects act exponentially.
 
 ``python3 design/pass_array/sense_study.py SERIESxPARALLEL`` simulates one pass finger against a
-sense device at the six corners and scales the currents by 3000. Its 4 by 4 figures equal the
-extracted array's at tt to within one count. ``--l`` sets the length of every finger, and
-``--body source`` ties each sense finger's body to its own source instead of VIN. The table below
-gives the configurations tried, with the smallest and largest ratio over the six corners and both
+sense device at the six corners and scales the currents by 3000. The table below gives the
+configurations it tried, with the smallest and largest ratio over the six corners and both
 loads, and the arguments of the run that made each row.
 
 .. list-table::
@@ -164,7 +266,7 @@ loads, and the arguments of the run that made each row.
      - Finger L
      - Smallest
      - Largest
-   * - 4 in series by 4 in parallel, as built
+   * - 4 in series by 4 in parallel, the first build
      - ``4x4``
      - 0.7 um
      - 3082
@@ -195,9 +297,7 @@ loads, and the arguments of the run that made each row.
      - 3000
      - 3000
 
-The body-on-source row cannot be drawn in one well and shows that body effect is only part of
-the error. No stack of this finger keeps the ratio within a window 22 % wide over the corners,
-and only a single finger, exact by count, does. A single finger has a threshold sigma near
-20 mV, which the plan's finding R5 showed too large. The array keeps the plan's 4 by 4 sense
-device, and the regulator's sense scheme has to change before its sense_ratio rows can be met.
-The pending list holds this as ``miss:pass_array:sense_ratio``.
+No stack of this finger kept the ratio within a window 22 % wide over the corners, and only
+fingers in parallel, each like a pass finger, are exact by count. The plan therefore moved to
+16 parallel sense fingers and a sample mirror that divides their current by 16, which is the
+array of section 1.
