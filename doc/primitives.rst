@@ -316,13 +316,15 @@ any side, and probes the ring's net at its lower left corner. The probe must fin
 labelled net. centroid holds the gate centroids of the pair's two halves within one grid step of
 5 nm.
 
-unit_count works in two steps. It first counts the fingers, strips and MIM plates drawn between
-each set of port nets, with every inner net under one name, against those the netlist asks for.
-It then compares how the inner nets join the elements. Each side becomes a graph of elements and
-nets, and the two graphs are refined together by colour, with ports keeping their names, until
-no class splits. A met1 short across unit 2, 3 or 6 of the divider leaves the first counts
-unchanged while the tap ratio becomes 3/11 or 4/11, and it fails here as an inner net that
-joins four strip ends.
+unit_count works in two steps. It first counts the fingers, strips, MIM plates and metal
+resistors drawn between each set of port nets, with every inner net under one name, against
+those the netlist asks for. The metal under a res marker is cut out of its layer's net, and each
+resistor body is read by the nets of the metal beyond its two ends, which is how the pass and
+sense array's four DSENSE links are held to the netlist. It then compares how the inner nets
+join the elements. Each side becomes a graph of elements and nets, and the two graphs are
+refined together by colour, with ports keeping their names, until no class splits. A met1 short
+across unit 2, 3 or 6 of the divider leaves the first counts unchanged while the tap ratio
+becomes 3/11 or 4/11, and it fails here as an inner net that joins four strip ends.
 Colour refinement cannot tell some regular graphs apart, such as two separate rings of inner
 nets from one ring twice as long. No generator draws such a ring, and the test case of it stays
 on the pending list as ``miss:check:inner_net_rings``. A source or drain probe that finds no
