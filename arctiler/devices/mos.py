@@ -209,8 +209,9 @@ def draw_row(cell, row):
     tap_y1 = low_y0 - dbu(0.35)
     tap_y0 = tap_y1 - dbu(pitch("tap_height"))
     if row.tap:
-        low_box = boxes[row.low] if row.body == row.low else None
-        boxes[row.body] = tap_strip(cell, "psdm" if polarity == "n" else "nsdm", -edge, right + edge, tap_y1, low_box)
+        # the rail joins in the row's own coordinates, which a row drawn through an Offset does not share with boxes
+        low_top = low_y1 if row.body == row.low else None
+        boxes[row.body] = tap_strip(cell, "psdm" if polarity == "n" else "nsdm", -edge, right + edge, tap_y1, low_top)
         if polarity == "p":
             well = dbu(rule("nwell_enclose_pdiff"))
             cell.box("nwell", -well - edge, tap_y0 - well, right + well + edge, width + well)

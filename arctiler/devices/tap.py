@@ -6,8 +6,8 @@ from .. import tech
 from ..tech import dbu, rule, pitch
 
 
-def tap_strip(cell, implant_layer, x0, x1, y1, low_box=None):
-    """Tap strip under implant_layer with its met1 rail, top edge at y1, joined up to low_box when given."""
+def tap_strip(cell, implant_layer, x0, x1, y1, low_top=None):
+    """Tap strip under implant_layer with its met1 rail, top edge at y1, joined up to the height low_top when given."""
     height  = dbu(pitch("tap_height"))
     contact = dbu(rule("licon_size"))
     enclose = dbu(rule("tap_enclose_licon_one"))
@@ -29,6 +29,6 @@ def tap_strip(cell, implant_layer, x0, x1, y1, low_box=None):
         if k % 2 == 0:
             cell.box("mcon", x, mid - mcon // 2, x + mcon, mid + mcon // 2)
     rail_box = cell.box("met1", x0, mid - rail // 2, x1, mid + rail // 2)
-    if low_box is not None:
-        return cell.box("met1", x0, rail_box.bottom, x1, low_box.top)
+    if low_top is not None:
+        return cell.box("met1", x0, mid - rail // 2, x1, low_top)
     return rail_box
