@@ -9,7 +9,7 @@ Primitive library, cells
 1 Cells
 =======
 
-The compiler draws twelve cells, each from one file in ``cells/``. The table below gives their
+The compiler draws thirteen cells, each from one file in ``cells/``. The table below gives their
 devices and the areas that ``signoff run signoff/primitives.toml`` reported.
 
 .. list-table::
@@ -80,6 +80,11 @@ devices and the areas that ``signoff run signoff/primitives.toml`` reported.
      - 0.42 um / 0.7 um, 3000 pass and 16 sense fingers
      - D DS G VIN
      - 6798 um2
+   * - sample_mirror
+     - nfet_01v8_lvt
+     - 0.84 um / 10 um / 2, 80 diode, 5 clamp and 1 compensation sub-units
+     - IN CLAMP COMP VSS
+     - 8860 um2
 
 A tile is one diffusion row. Sources strap down on li to a met1 rail, drains strap up to a
 met1 rail of their own, and the gates join in a poly strap under the gate rail. The body tap
@@ -294,7 +299,7 @@ checked as soon as its file names a kind.
      - ring_p, ring_n
      - guard_ring, unit_count
    * - mirror
-     - mirror_1to3
+     - mirror_1to3, sample_mirror
      - end_dummies, unit_count
    * - pair
      - pair_input
@@ -331,3 +336,190 @@ diffusion beside a gate also fails.
 A missing or unreadable GDS or netlist, a cell file that is missing, declares no kind, declares
 it twice or names a kind that the table lacks, and a crash of the check are failures. Each
 failure line names its rule.
+
+10 Sample mirror
+================
+
+The sample mirror is M31 of the regulator with its two copies. Its diode IN takes 16 IL / 3000
+from the sense device through the drain equaliser. CLAMP gives one sixteenth of that, Is = IL /
+3000, to the clamp's M34, and COMP gives one fifth of Is to M19 of the dynamic compensation.
+Every ratio is set by unit count. The mirror is drawn in sub-units, 16 F in the diode, F in
+CLAMP and one in COMP, where F is ``FRACTION`` in ``cells/sample_mirror.py``. F is 5 until the
+regulator's sizing step sets it.
+
+10.1 Structure
+--------------
+
+``mirror_rows`` in ``arctiler/arrays/mirror.py`` places the 86 sub-units in ten rows of eight or
+nine, in the order below, from the lowest row up (I the diode, C CLAMP, c COMP).
+
+.. code-block:: text
+
+   I I I I I I I I
+   I I I I I I I I
+   I I C I I I C I I
+   I I I I I I I I I
+   I I I I c I I I I
+   I I I I C I I I I
+   I I I I I I I I I
+   I I C I I I C I I
+   I I I I I I I I
+   I I I I I I I I
+
+Each row reads the same from either end about one common centre, so every port's gate centroid
+lies on the diode's in x. A port with an odd count takes the centre slot of a row of odd length,
+so COMP and CLAMP sit at the centres of the two middle rows, and CLAMP's other four sub-units
+stand in mirrored pairs in the third and eighth rows. In y CLAMP's centroid lies 0.43 um from the
+diode's. COMP's lies 2.1 um away, half the row pitch of 4.255 um, because one sub-unit can only
+stand in one row of an even stack.
+
+A sub-unit is two fingers with its drain between two sources, as in the 1:3 mirror. Each row
+has a dummy finger at each end whose gate, source and drain sit on VSS, and the rows of eight
+carry two dummies at each end so that every row is equally long. Each row has its own substrate
+tap under its VSS rail, and no guard ring surrounds the array, which is the mirror's convention.
+Met2 straps beside the rows join each net's rails, and the ports are labelled on the lowest
+row's rails. The cell measures 210.2 um by 42.15 um.
+
+10.2 Sub-unit size
+------------------
+
+A sub-unit is two fingers of 0.42 um at L 10 um, 722 um2 of gate in all. The size was chosen for
+a ratio sigma under 1 % at 53 uA, the sample at 10 mA of load, and for every one of the 30
+fixed-seed samples of the sample_mirror_ratio_mc row inside 2 %. The table below gives the
+study. Each size ran ``signoff run signoff/primitives.toml --only pex`` and then
+``signoff sim signoff/primitives.toml sample_mirror --corner tt --samples N`` on the extracted
+cell, with N of 30 and of 300.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L
+     - Gate area
+     - Ratio error sigma, 300 samples
+     - Ratio error range, 30 samples
+   * - 7 um
+     - 506 um2
+     - 0.87 %
+     - -2.71 % to 1.27 %
+   * - 8 um
+     - 578 um2
+     - 0.80 %
+     - -1.43 % to 1.74 %
+   * - 9 um
+     - 650 um2
+     - 0.70 %
+     - -1.66 % to 2.53 %
+   * - 10 um
+     - 722 um2
+     - 0.58 %
+     - -1.06 % to 1.48 %
+
+L 7 um meets the 1 % sigma with about 500 um2, but one of its 30 samples falls outside the 2 %
+window, and at a sigma of 0.87 % about every second set of 30 samples would. A sigma near 0.6 %
+puts the window at 3.4 sigma, where 30 samples stay inside it with 98 % odds, and L 10 um gives
+that. The schematic, run with ``--schematic`` in the same way, gave 0.84 % at L 7 um and 0.60 % at
+L 10 um over 300 samples. Wider fingers of the same area did worse because they run at a higher
+gm/Id. Two fingers of 0.5 um at L 6 um (516 um2 in all) gave 0.98 % on the schematic, against
+0.84 % for two of 0.42 um at L 7 um.
+
+The kit gives nfet_01v8_lvt a threshold sigma of 5.456 mV um over the square root of W L. One
+sub-unit of 0.84 um by 10 um has 1.88 mV, and the difference between the diode's 80 sub-units
+and CLAMP's 5 has 0.87 mV. With the gm/Id of 6.93 /V below this gives a ratio sigma of 0.60 %,
+which the samples meet.
+
+10.3 Figures
+------------
+
+``benches/sample_mirror.sp`` feeds 53 uA into IN, holds CLAMP and COMP at the voltage of IN, and
+prints ratio_error_pct (the diode's current over CLAMP's against 16), comp_ratio_error_pct
+(CLAMP's over COMP's against 5), the diode's vgs_v and gm_id at 53 uA, and ratio_error_low_pct
+at 0.53 uA, the sample at 0.1 mA of load. The tests run it on a controlled-source stand-in of
+known ratios, so the sign and scale of each figure are fixed. The table below gives the figures
+of ``signoff sim signoff/primitives.toml sample_mirror --corner NAME --samples 0`` on the
+extracted cell at the six corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ratio_error_pct
+     - comp_ratio_error_pct
+     - ratio_error_low_pct
+     - vgs_v
+     - gm_id
+   * - tt
+     - -3.2e-9 %
+     - -2.0e-10 %
+     - -1.1e-7 %
+     - 0.718 V
+     - 6.93 /V
+   * - ss_hot
+     - -3.3e-9 %
+     - -6.5e-11 %
+     - -1.8e-7 %
+     - 0.757 V
+     - 5.34 /V
+   * - ss_cold
+     - 1.9e-9 %
+     - 2.1e-10 %
+     - -1.9e-7 %
+     - 0.766 V
+     - 7.82 /V
+   * - ff_cold
+     - -4.6e-9 %
+     - 1.3e-10 %
+     - -1.6e-7 %
+     - 0.687 V
+     - 8.79 /V
+   * - ff_hot
+     - -3.1e-9 %
+     - -7.9e-11 %
+     - 1.2e-8 %
+     - 0.662 V
+     - 6.11 /V
+   * - ff_hot_low
+     - -3.1e-9 %
+     - -7.9e-11 %
+     - 1.2e-8 %
+     - 0.662 V
+     - 6.11 /V
+
+The ratios are exact by count at every corner, since every sub-unit sees the same voltages.
+The supply does not reach the mirror, so ff_hot and ff_hot_low agree. Mismatch alone moves the
+ratios, and the table below gives it at tt from
+``signoff sim signoff/primitives.toml sample_mirror --corner tt --samples 30`` and
+``--samples 300``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 30 samples
+     - 300 samples
+     - Limit
+   * - ratio_error_pct, sigma
+     - 0.62 %
+     - 0.58 %
+     -
+   * - ratio_error_pct, range
+     - -1.06 % to 1.48 %
+     - -1.44 % to 1.77 %
+     - -2 % to 2 % (sample_mirror_ratio_mc)
+   * - comp_ratio_error_pct, sigma
+     - 1.30 %
+     - 1.42 %
+     -
+   * - ratio_error_low_pct, sigma
+     - 2.11 %
+     - 1.98 %
+     -
+
+COMP is a single sub-unit against CLAMP's five, so its ratio spreads more than twice as far. At
+0.53 uA the sub-units run in weak inversion, where the ratio's sigma is near 2 %. The 16 sense
+fingers alone spread near 7 % there, so a tighter mirror at light load would buy nothing. gm/Id
+is highest at ff_cold, 8.79 /V against 6.93 /V at tt, so mismatch there would spread the ratio
+by about a quarter more than the samples at tt show.
+
+The cell takes 8860 um2, about 18 % of the regulator's 0.05 mm2 area goal, because each row of
+0.42 um fingers carries about 3.8 um of rails, tap and gap. Rows mirrored in pairs about a
+shared VSS rail and tap would save part of that.
