@@ -191,8 +191,11 @@ covers any of them yet.
        the 16 sense fingers alone have a sigma near 7% there.
      - low
      - Sample mirror sized for 1% at 10 mA, about 500 um2 in all.
-     - The sample mirror's rows in the pass-array step.
-     - open, the sample mirror's rows of the pass-array step will cover it
+     - sample_mirror_ratio and sample_mirror_ratio_mc of ``signoff/primitives.toml``, met in
+       every sign-off run, with a ratio sigma of 0.58 % at 53 uA over 300 samples
+       (doc/primitives.rst, section 10). The mirror has 722 um2 of gate, since the row asks every
+       one of 30 samples within 2 %, which a sigma near 0.9 % at 500 um2 did not hold.
+     - closed
 
 3.2 Cases from the second review
 --------------------------------

@@ -8,8 +8,9 @@ arctiler is a layout-primitive compiler for SKY130, written in Python on klayout
 unit devices and matched arrays, writes their netlists and LEF views, and is the base of two
 blocks, a 1.2 V LDO regulator fed from 1.4 V to 1.8 V and a 0 dB to 31 dB step attenuator on
 that rail. The primitive library holds unit MOS, native, resistor and MIM tiles, guard rings,
-the 1:3 mirror, the 1:2 divider, the 12 pF C1 array, the common-centroid input pair and the
-pass and sense finger array, each signed off in `signoff/primitives.toml`.
+the 1:3 mirror, the 1:2 divider, the 12 pF C1 array, the common-centroid input pair, the
+pass and sense finger array and the 16:1 sample mirror, each signed off in
+`signoff/primitives.toml`.
 
 ## 1 Set-up
 
