@@ -79,7 +79,7 @@ def test_every_device_at_every_corner(devices, corner):
                 assert len(rows) == 6 * len(characterise.grid(device, bias))
     for option in (SEVEN, TEN):
         rows = devices.select(corner=corner, **PASS, **option)
-        assert {row.quantity for row in rows} == {"id", "vsg", "gm", "gds", "cgg", "vth", "vdsat"}
+        assert {row.quantity for row in rows} == {"id", "vsg", "gm", "gds", "cgg", "vth", "vdsat", "short_ratio"}
 
 
 def test_values_are_finite_and_of_the_right_sign(devices):
@@ -344,3 +344,11 @@ def test_pass_device_vsg_at_ten_milliamps(devices, option):
     for corner in CORNERS:
         cgg = devices.value(corner=corner, condition="id", at=10e-3, quantity="cgg", **PASS, **option)
         assert 0.6 <= cgg / (COX * area) <= 1.0
+
+
+def test_short_ratio_lies_just_above_one(devices):
+    """A saturated pass finger gains a few per cent from 0.6 V more across it, never less."""
+    rows = devices.select(quantity="short_ratio")
+    assert len(rows) == 6 * 2 * len(characterise.PASS_LIMITS)
+    for row in rows:
+        assert 1.0 < row.value < 1.15, row

@@ -72,6 +72,8 @@ PASS_OUT      = 1.2
 PASS_DRIVE    = (1.4, 0.2)                     # VSG, VSD
 PASS_LEAK_VSD = 0.6
 PASS_CURRENTS = (10e-3, 1e-3, 0.1e-3)
+PASS_FLOOR    = 0.6                            # V, the equaliser's lowest DS in a short
+PASS_LIMITS   = (15e-3, 25e-3, 35e-3)          # A through a finger at DS over PASS_LIMITS' gate
 PASS_STEP     = 0.001
 
 MOS_FIGURES = ("id", "gm", "gds", "vth", "vdsat", "cgg")
@@ -462,15 +464,19 @@ def pass_deck(corner):
              f"Vout     out     0       {PASS_OUT:g}",
              f"Vdrive   vin     gd      {vsg:g}",
              f"Vdropout vin     dd      {vsd:g}",
-             f"Vleak    vin     dl      {PASS_LEAK_VSD:g}"]
+             f"Vleak    vin     dl      {PASS_LEAK_VSD:g}",
+             f"Vfloor   df      0       {PASS_FLOOR:g}",
+             "Vshort   dz      0       0"]
     commands = []
     for index, (l, units) in enumerate(PASS_OPTIONS):
         finger = f"sky130_fd_pr__{PASS} w={PASS_W:g} l={l:g} nf=1 m={units}"
         lines += [f"xs{index}      out     gs      vin     vin     {finger}",
                   f"xd{index}      dd      gd      vin     vin     {finger}",
-                  f"xl{index}      dl      vin     vin     vin     {finger}"]
+                  f"xl{index}      dl      vin     vin     vin     {finger}",
+                  f"xf{index}      df      gs      vin     vin     {finger}",
+                  f"xz{index}      dz      gs      vin     vin     {finger}"]
         swept = " ".join(f"{instance(f'xs{index}', PASS)}[{figure}]" for figure in MOS_FIGURES)
-        fixed = f"{instance(f'xd{index}', PASS)}[id] {instance(f'xl{index}', PASS)}[id]"
+        fixed = " ".join(f"{instance(f'x{kind}{index}', PASS)}[id]" for kind in "dlfz")
         commands.append((f"save {swept} {fixed}", f"wrdata pass{index}.dat {swept} {fixed}"))
     body = [save for save, _ in commands]
     body.append(f"dc vsweep 0 {corner.vdd + PASS_STEP / 2:g} {PASS_STEP:g}")
@@ -484,10 +490,10 @@ def pass_rows(corner, folder):
     working = round(corner.vdd - PASS_OUT, 9)
     for index, (l, units) in enumerate(PASS_OPTIONS):
         where = f"pass device L {l:g} um, {units} units at {corner.name}"
-        drive, *figures = columns(folder, f"pass{index}.dat", len(MOS_FIGURES) + 2, where)
+        drive, *figures = columns(folder, f"pass{index}.dat", len(MOS_FIGURES) + 4, where)
         check_sweep(drive, 0, corner.vdd, PASS_STEP, where)
         values = dict(zip(MOS_FIGURES, figures[:len(MOS_FIGURES)]))
-        driven, leaking = figures[len(MOS_FIGURES):]
+        driven, leaking, floor, short = figures[len(MOS_FIGURES):]
 
         def add(bias, condition, at, quantity, value, unit):
             rows.append(row(PASS, corner, PASS_W, l, units, bias, condition, at, quantity, value, unit))
@@ -505,6 +511,12 @@ def pass_rows(corner, folder):
             add(working, "id", target, "cgg",   point["cgg"],                "F")
             add(working, "id", target, "vth",   point["vth"],                "V")
             add(working, "id", target, "vdsat", point["vdsat"],              "V")
+
+        # a short against the sense side at the equaliser's floor, same gate
+        for target in PASS_LIMITS:
+            k, fraction = crossing(floor, target, where)
+            ratio = between(short, k, fraction) / target
+            add(round(corner.vdd, 9), "id_at_floor", target, "short_ratio", ratio, "1")
     return rows
 
 
@@ -562,6 +574,8 @@ BANNER = ("devices.csv   device figures at the regulator's sign-off corners",
           "    id              drain current in A, body on source, which is VIN for the pass device",
           "    id_at_vref      drain current in A, gate at VREF 0.4 V, body on ground",
           "    vsg             source-gate voltage in V of the pass device",
+          "    id_at_floor     pass current in A with the drain at the equaliser's floor of 0.6 V;",
+          "                    short_ratio is the current with the drain at 0 V over it, same gate",
           "    op              a single operating point, at is 0",
           "Gate voltages, vth and vdsat are in each device's own sense, source to gate",
           "for a p-type device. Units are SI, with areas in um2.")
