@@ -79,7 +79,7 @@ def test_every_device_at_every_corner(devices, corner):
                 assert len(rows) == 6 * len(characterise.grid(device, bias))
     for option in (SEVEN, TEN):
         rows = devices.select(corner=corner, **PASS, **option)
-        assert {row.quantity for row in rows} == {"id", "vsg", "gm", "gds", "cgg", "vth", "vdsat", "short_ratio"}
+        assert {row.quantity for row in rows} == {"id", "vsg", "gm", "gds", "cgg", "cgd", "vth", "vdsat", "short_ratio"}
 
 
 def test_values_are_finite_and_of_the_right_sign(devices):

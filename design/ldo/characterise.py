@@ -71,12 +71,12 @@ PASS_OPTIONS  = ((0.7, 3000), (1.0, 6000))     # L in um, units
 PASS_OUT      = 1.2
 PASS_DRIVE    = (1.4, 0.2)                     # VSG, VSD
 PASS_LEAK_VSD = 0.6
-PASS_CURRENTS = (10e-3, 1e-3, 0.1e-3)
+PASS_CURRENTS = (10e-3, 3e-3, 1e-3, 0.3e-3, 0.1e-3)
 PASS_FLOOR    = 0.6                            # V, the equaliser's lowest DS in a short
 PASS_LIMITS   = (15e-3, 25e-3, 35e-3)          # A through a finger at DS over PASS_LIMITS' gate
 PASS_STEP     = 0.001
 
-MOS_FIGURES = ("id", "gm", "gds", "vth", "vdsat", "cgg")
+MOS_FIGURES = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd")
 
 # A device's figures in a sweep come from its last Newton load, so the
 # tolerances are drawn tight enough that 0.2 nA of drain current reads true.
@@ -509,6 +509,7 @@ def pass_rows(corner, folder):
             add(working, "id", target, "gm",    point["gm"],                 "S")
             add(working, "id", target, "gds",   point["gds"],                "S")
             add(working, "id", target, "cgg",   point["cgg"],                "F")
+            add(working, "id", target, "cgd",   abs(point["cgd"]),           "F")
             add(working, "id", target, "vth",   point["vth"],                "V")
             add(working, "id", target, "vdsat", point["vdsat"],              "V")
 
