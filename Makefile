@@ -9,7 +9,7 @@ NAMES   := $(notdir $(basename $(CELLS)))
 GDS     := $(NAMES:%=build/gds/%.gds)
 MERGED  := build/merged/pass_array.spice
 
-.PHONY: all setup cells test check-layout rails signoff extract clean
+.PHONY: all setup cells test check-layout rails sizing sizing-check signoff extract clean
 
 all: setup cells
 
@@ -50,6 +50,17 @@ check-layout: cells
 # rail budget of the array from its drawn metal, and its netlist with the rails
 rails: cells
 	$(PYTHON) -m arctiler rails pass_array --build build
+
+# the regulator's hand analysis, which rewrites design/ldo/sizes.toml and doc/ldo_sizing.rst
+sizing: | $(VENV)
+	$(PYTHON) design/ldo/sizing.py
+
+# a fresh run into build/ must equal the committed outputs
+sizing-check: | $(VENV)
+	mkdir -p build/sizing
+	$(PYTHON) design/ldo/sizing.py --sizes build/sizing/sizes.toml --report build/sizing/ldo_sizing.rst
+	cmp build/sizing/sizes.toml design/ldo/sizes.toml
+	cmp build/sizing/ldo_sizing.rst doc/ldo_sizing.rst
 
 signoff: cells
 	signoff run signoff/primitives.toml

@@ -1,0 +1,1067 @@
+# ============================================================================
+# sizing.py   the regulator's hand analysis as code
+# ============================================================================
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
+
+import table as device_table  # noqa: E402
+try:
+    import loop  # noqa: E402
+except ModuleNotFoundError:
+    loop = None
+from arctiler.devices.resistor import resistance  # noqa: E402
+
+
+class SizingError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Specification
+# ----------------------------------------------------------------------------
+
+LIMITS        = ROOT / "signoff" / "ldo.limits.toml"
+TABLE         = HERE / "devices.csv"
+SIZES         = HERE / "sizes.toml"
+REPORT        = ROOT / "doc" / "ldo_sizing.rst"
+KIT           = "sky130"
+
+VREF          = 0.4          # V
+VOUT          = 1.2          # V
+BETA          = VREF / VOUT
+COUT          = 1e-6         # F
+LOADS         = (1e-4, 1e-3, 1e-2)
+ESRS          = (1e-6, 0.1)  # ohm, a zero ESR is written as 1 uohm
+IQ_LIMIT      = 50e-6        # A at 0.1 mA of load
+ILIM_WINDOW   = (15e-3, 40e-3)
+TAIL_VDSAT    = 0.070        # V at ss_cold
+FIRST_STAGE   = 54.0         # dB of the error amplifier's gain
+EA_GAIN       = 60.0         # dB
+PM_LIMIT      = 45.0         # deg
+PSRR_LIMIT    = 40.0         # dB at 10 kHz and 10 mA
+NOISE_LIMIT   = 100e-6       # Vrms, 10 Hz to 100 kHz
+ACCURACY      = 1.0          # %, three sigma of OUT
+DROPOUT       = 0.2          # V at 10 mA
+RAIL_OHM      = 1.035        # VIN pin to D pin of the drawn array, make rails
+
+# Silicon's temperature factor of res_xhigh_po, which ngspice leaves out
+TEMPCO        = {-40: 1.17, 27: 1.0, 125: 0.76}
+
+BOLTZMANN     = 1.380649e-23
+CHARGE        = 1.602176634e-19
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+
+    @property
+    def thermal(self):
+        return BOLTZMANN * (self.temp + 273.15) / CHARGE
+
+    @property
+    def tempco(self):
+        try:
+            return TEMPCO[int(self.temp)]
+        except KeyError:
+            raise SizingError(f"corner {self.name}: no resistor temperature factor for {self.temp} C") from None
+
+
+def corners(path=LIMITS):
+    """The corners of the regulator's limits file, refusing another kit."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no limits file at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path} is not readable TOML ({error})") from None
+    if data.get("kit") != KIT:
+        raise SizingError(f"{path} names the kit {data.get('kit')!r}; the sizing knows only {KIT}")
+    found = []
+    for entry in data.get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                entry.get("res", "nom"), entry.get("cap", "nom")))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{path}: a corner lacks or garbles {error}") from None
+    if not found:
+        raise SizingError(f"{path} lists no corner")
+    return found
+
+
+def corner(name, known):
+    for one in known:
+        if one.name == name:
+            return one
+    raise SizingError(f"unknown corner '{name}'; the limits file has {', '.join(one.name for one in known)}")
+
+
+# ----------------------------------------------------------------------------
+# The design
+# ----------------------------------------------------------------------------
+# Currents are multiples of the bias I0 at tt. Sizes are W and L in um per
+# device, W the whole width over nf fingers, and units where a ratio is set by
+# unit count.
+
+I0 = 1.0e-6
+
+BRANCHES = {
+    "bias reference and copies":  3.0,    # M15 and M14, M11 and M12, M13 and M8
+    "cascode bias":               1.0,    # M39 to M42, half an I0 each
+    "first stage":                4.0,    # tail of 1 and two 3:1 outputs of 1.5
+    "drain equaliser":            1.0,
+    "over-current clamp bias":    1.0,
+    "start-up after release":     0.2,
+}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    block: str
+    model: str
+    w: float
+    l: float
+    nf: int = 1
+    units: int = 1
+    note: str = ""
+
+    @property
+    def square(self):
+        """W/L of the whole device."""
+        return self.w / self.l * self.units
+
+    @property
+    def area(self):
+        return self.w * self.l * self.units
+
+
+NFET, PFET, NATIVE = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"
+
+# First cut. choose() sets the widths of the tail, the pair's loads and the
+# second stage's pull-up from the table, and keeps every other size.
+FIRST_CUT = [
+    # bias
+    Device("M15", "bias", NATIVE, 4.0, 0.9, note="native follower of VREF onto R3"),
+    Device("M14", "bias", PFET, 10.0, 1.0, nf=2, note="diode at VIN taking I0 from M15"),
+    Device("M11", "bias", PFET, 10.0, 1.0, nf=2, note="copy of M14 into M12"),
+    Device("M12", "bias", NFET, 4.0, 4.0, note="nfet diode of the bias"),
+    Device("M13", "bias", NFET, 4.0, 4.0, note="copy of M12 that pulls I0 from M8"),
+    Device("M8",  "bias", PFET, 20.0, 1.0, nf=2, note="diode at SENSE, the tail's reference"),
+
+    # first stage
+    Device("M7",  "first stage", PFET, 20.0, 1.0, nf=2, note="tail from SENSE, 1:1 with M8"),
+    Device("M1",  "first stage", PFET, 24.0, 10.0, nf=4, note="input pair, VREF side"),
+    Device("M2",  "first stage", PFET, 24.0, 10.0, nf=4, note="input pair, SENSE / 3 side"),
+    Device("M3",  "first stage", NFET, 8.0, 10.0, nf=2, note="diode load of M1"),
+    Device("M4",  "first stage", NFET, 8.0, 10.0, nf=2, note="diode load of M2"),
+    Device("M5",  "first stage", NFET, 8.0, 10.0, nf=2, units=3, note="3:1 copy of M3 into M9"),
+    Device("M6",  "first stage", NFET, 8.0, 10.0, nf=2, units=3, note="3:1 copy of M4, pulls X down"),
+    Device("M9",  "first stage", PFET, 8.0, 10.0, nf=2, note="diode at SENSE of M5's current"),
+    Device("M10", "first stage", PFET, 8.0, 10.0, nf=2, note="copy of M9, pulls X up"),
+    Device("M35", "first stage", NFET, 8.0, 2.0, nf=2, note="cascode of M5"),
+    Device("M36", "first stage", NFET, 8.0, 2.0, nf=2, note="cascode of M6 at X"),
+    Device("M37", "first stage", PFET, 8.0, 2.0, nf=2, note="cascode of M9"),
+    Device("M38", "first stage", PFET, 8.0, 2.0, nf=2, note="cascode of M10 at X"),
+    Device("M39", "first stage", NFET, 2.0, 4.0, note="diode stack of the nfet cascodes' gate"),
+    Device("M40", "first stage", NFET, 2.0, 4.0, note="diode stack of the nfet cascodes' gate"),
+    Device("M41", "first stage", PFET, 2.0, 4.0, note="diode stack of the pfet cascodes' gate"),
+    Device("M42", "first stage", PFET, 2.0, 4.0, note="diode stack of the pfet cascodes' gate"),
+
+    # dynamic compensation
+    Device("M16", "dynamic compensation", PFET, 2.0, 4.0, note="copy that biases M17's source"),
+    Device("M17", "dynamic compensation", NFET, 2.0, 2.0, note="diode of the COMP copy, sets M18's gate"),
+    Device("M18", "dynamic compensation", NFET, 0.84, 2.0, note="subthreshold resistor in series with C2"),
+    Device("M19", "dynamic compensation", NFET, 0.84, 10.0, nf=2, note="COMP copy of the sample mirror"),
+
+    # second stage
+    Device("M20", "second stage", NFET, 4.0, 1.0, nf=2, note="inverting driver, gate at X, R6 its pull-up"),
+
+    # start-up
+    Device("M22", "start-up", PFET, 0.42, 10.0, note="weak pull-up of the start-up node from VIN"),
+    Device("M23", "start-up", NFET, 2.0, 1.0, note="senses SENSE, releases the start-up"),
+    Device("M24", "start-up", NFET, 1.0, 4.0, note="current-limited pull-down of DRIVER"),
+    Device("M25", "start-up", NFET, 2.0, 1.0, note="turns M24 off once SENSE regulates"),
+    Device("M26", "start-up", PFET, 2.0, 4.0, note="0.2 I0 copy that holds the released state"),
+
+    # pass and sense, drain equaliser, sample mirror, clamp
+    Device("MP",  "pass and sense", PFET, 1260.0, 0.7, nf=3000, note="pass device, pass_array"),
+    Device("M27", "pass and sense", PFET, 6.72, 0.7, nf=16, note="sense device, 16 fingers of the array"),
+    Device("M28", "drain equaliser", PFET, 4.0, 1.0, nf=2, note="equaliser's reference side at DSENSE"),
+    Device("M29", "drain equaliser", PFET, 40.0, 0.5, nf=8, note="passes the sense current to M31"),
+    Device("M30", "drain equaliser", NFET, 4.0, 4.0, note="I0 bias of the equaliser"),
+    Device("M31", "sample mirror", NFET, 0.84, 10.0, nf=2, units=80, note="diode of the sample mirror"),
+    Device("M34", "over-current clamp", NFET, 0.84, 10.0, nf=2, units=5, note="CLAMP copy of the sample mirror"),
+    Device("M32", "over-current clamp", PFET, 10.0, 1.0, nf=2, note="I0 bias of the clamp, copy of M14"),
+    Device("M33", "over-current clamp", PFET, 8.0, 0.5, nf=2, note="pulls DRIVER up above the threshold"),
+]
+
+SIZED = {one.name: one for one in FIRST_CUT}
+
+# res_xhigh_po units of W 0.35 um, and the MIM and MOS capacitors
+RESISTOR_W      = 0.35
+DIVIDER_OHM     = 600e3         # divider_1to2, 12 units of 50 kohm
+ILIM_NOMINAL    = 21.5e-3       # A, the nominal limit of finding R14
+SAMPLE          = 3000          # IL over Is, by count
+C1              = 8e-12         # F, MIM from SENSE into the source of M35
+PASS_OPTION     = (1.0, 6000)   # L in um and fingers, from the PSRR study
+X_CAPACITANCE   = 0.2e-12       # F at X besides C2, M20's gate and the drains
+PULLUP_OHM      = 50e3          # R6, the second stage's pull-up from VIN
+C2              = 50e-12        # F, MOS capacitance at X
+K18             = 1000.0        # ohm A, R18 = K18 / IL at tt
+FRACTION        = 5             # COMP is Is / FRACTION
+
+
+def device(name):
+    try:
+        return SIZED[name]
+    except KeyError:
+        raise SizingError(f"no device named {name} in the design") from None
+
+
+# ----------------------------------------------------------------------------
+# Device table
+# ----------------------------------------------------------------------------
+
+def _between(points, x):
+    """Linear interpolation in a sorted list of (x, y), refusing to extrapolate far."""
+    points = sorted(points)
+    if not points:
+        raise SizingError("no table points to interpolate")
+    if len(points) == 1:
+        return points[0][1]
+    low, high = points[0][0], points[-1][0]
+    span = high - low
+    if x < low - 0.05 * span or x > high + 0.05 * span:
+        raise SizingError(f"{x:.4g} lies outside the table's {low:.4g} to {high:.4g}")
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x <= x1 or (x1, y1) == points[-1]:
+            return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+    return points[-1][1]
+
+
+class Devices:
+    """Figures of the characterisation table, interpolated over log current."""
+
+    def __init__(self, path=TABLE):
+        try:
+            self.table = device_table.load(path)
+        except device_table.TableError as error:
+            raise SizingError(str(error)) from None
+        self.found = {}
+
+    def _series(self, **match):
+        key = ("series", tuple(sorted(match.items())))
+        if key not in self.found:
+            try:
+                self.found[key] = self.table.series(**match)
+            except device_table.TableError as error:
+                raise SizingError(str(error)) from None
+        return self.found[key]
+
+    def _value(self, **match):
+        key = ("value", tuple(sorted(match.items())))
+        if key not in self.found:
+            try:
+                self.found[key] = self.table.value(**match)
+            except device_table.TableError as error:
+                raise SizingError(str(error)) from None
+        return self.found[key]
+
+    def mos(self, model, corner, l, quantity, density, vds=0.6):
+        """quantity of a 2 um wide device of L l at a drain current density in A per square."""
+        if quantity == "vgs" and model == PFET:
+            quantity = "vsg"
+        points = self._series(device=model, corner=corner.name, w_um=2, l_um=l, m=1, bias_v=vds,
+                              condition="id_per_square", quantity=quantity)
+        return _between([(math.log10(at), value) for at, value in points], math.log10(density))
+
+    def native_vgs(self, corner, current, l=0.9):
+        points = self._series(device=NATIVE, corner=corner.name, w_um=4, l_um=l, m=1, bias_v=0.6,
+                              condition="id_at_vref", quantity="vgs")
+        return _between([(math.log10(at), value) for at, value in points], math.log10(current))
+
+    def resistor_factor(self, corner, w):
+        """res_xhigh_po at the corner over its value at tt."""
+        found = [self._value(device="res_xhigh_po", corner=name, w_um=w, l_um=100, m=1, bias_v=0.1,
+                             condition="op", at=0, quantity="resistance") for name in (corner.name, "tt")]
+        return found[0] / found[1]
+
+    def passing(self, corner, quantity, load=None, vsg=None, vsd=None, option=(0.7, 3000)):
+        """A figure of the pass device, at a load current or at a gate and drain voltage."""
+        length, count = option
+        common = dict(device=PFET, corner=corner.name, w_um=0.42, l_um=length, m=count)
+        if load is not None:
+            return self._value(condition="id", at=load, quantity=quantity,
+                               bias_v=round(corner.vdd - VOUT, 6), **common)
+        return self._value(condition="vsg", at=vsg, quantity="id", bias_v=vsd, **common)
+
+    def short_ratio(self, corner, current, option=(0.7, 3000)):
+        length, count = option
+        points = self._series(device=PFET, corner=corner.name, w_um=0.42, l_um=length, m=count,
+                              bias_v=round(corner.vdd, 6), condition="id_at_floor", quantity="short_ratio")
+        return _between(points, current)
+
+    def mim(self, corner):
+        return self._value(device="cap_mim_m3_1", corner=corner.name, w_um=20, l_um=20, m=1, bias_v=0,
+                           condition="op", at=0, quantity="capacitance_per_area")
+
+
+# ----------------------------------------------------------------------------
+# Judging
+# ----------------------------------------------------------------------------
+
+def holds_max(value, limit):
+    if value is None or value != value:
+        raise SizingError("a figure that could not be computed cannot hold a limit")
+    return value <= limit
+
+
+def holds_min(value, limit):
+    if value is None or value != value:
+        raise SizingError("a figure that could not be computed cannot hold a limit")
+    return value >= limit
+
+
+def holds_window(value, low, high):
+    return holds_min(value, low) and holds_max(value, high)
+
+
+def worst(rows, key, largest=True):
+    """The row whose key is largest (or least), the first of equals."""
+    if not rows:
+        raise SizingError("no rows to pick a worst from")
+    best = rows[0]
+    for row in rows[1:]:
+        if (row[key] > best[key]) if largest else (row[key] < best[key]):
+            best = row
+    return best
+
+
+# ----------------------------------------------------------------------------
+# Bias and current budget
+# ----------------------------------------------------------------------------
+
+def r3_nominal(table, tt):
+    """R3 that sets I0 at tt, (VREF - VGS15) / I0."""
+    return (VREF - table.native_vgs(tt, I0)) / I0
+
+
+def bias_current(table, corner, r3, tempco=False):
+    """I0 at a corner, where (VREF - VGS15(I)) / R3 equals I; bisection of 60 steps."""
+    ohm = r3 * table.resistor_factor(corner, RESISTOR_W) * (corner.tempco if tempco else 1.0)
+    low, high = I0 / 4, I0 * 4
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if (VREF - table.native_vgs(corner, middle)) / ohm > middle:
+            low = middle
+        else:
+            high = middle
+    if high >= I0 * 4 * 0.999 or low <= I0 / 4 * 1.001:
+        raise SizingError(f"corner {corner.name}: I0 lies outside 0.25 to 4 times its nominal value")
+    return math.sqrt(low * high)
+
+
+def quiescent(table, corner, r3, tempco=False, load=1e-4):
+    """Branch currents at the load, A, and their total."""
+    bias = bias_current(table, corner, r3, tempco)
+    divider_ohm = DIVIDER_OHM * table.resistor_factor(corner, 1.41) * (corner.tempco if tempco else 1.0)
+    branches = {name: share * bias for name, share in BRANCHES.items() if share}
+    branches["second stage"] = driver_headroom(table, corner, bias, load)["current_2"] / (
+        corner.tempco if tempco else 1.0)
+    branches["divider"] = VOUT / divider_ohm
+    branches["sense branch and its copies"] = load * (16 + 1 + 0.2) / SAMPLE
+    return bias, branches, sum(branches.values())
+
+
+# ----------------------------------------------------------------------------
+# Headroom
+# ----------------------------------------------------------------------------
+
+def _vgs(table, one, corner, current, vds=0.6):
+    return table.mos(one.model, corner, one.l, "vgs", current / one.square, vds)
+
+
+def _quantity(table, one, corner, current, quantity, vds=0.6):
+    return table.mos(one.model, corner, one.l, quantity, current / one.square, vds)
+
+
+def headroom(table, corner, bias, sense):
+    """Tail and pair VSD against VDSAT with SENSE at sense, V."""
+    pair, tail, load = device("M1"), device("M7"), device("M3")
+    vsg_pair = _vgs(table, pair, corner, bias / 2)
+    tail_vsd = sense - VREF - vsg_pair
+    tail_vdsat = _quantity(table, tail, corner, bias, "vdsat")
+    pair_vsd = VREF + vsg_pair - _vgs(table, load, corner, bias / 2)
+    pair_vdsat = _quantity(table, pair, corner, bias / 2, "vdsat")
+    return {"vsg_pair": vsg_pair, "tail_vsd": tail_vsd, "tail_vdsat": tail_vdsat,
+            "tail_margin": tail_vsd - tail_vdsat, "pair_vsd": pair_vsd, "pair_vdsat": pair_vdsat,
+            "pair_margin": pair_vsd - pair_vdsat}
+
+
+def driver_headroom(table, corner, bias, load):
+    """DRIVER's distance below VIN and above M20's VDSAT, V, and the second stage's current."""
+    vsg = table.passing(corner, "vsg", load=load, option=PASS_OPTION)
+    current = vsg / (PULLUP_OHM * table.resistor_factor(corner, RESISTOR_W))
+    vdsat = _quantity(table, device("M20"), corner, current, "vdsat")
+    return {"vsg_pass": vsg, "current_2": current, "driver_v": corner.vdd - vsg,
+            "margin": corner.vdd - vsg - vdsat}
+
+
+# ----------------------------------------------------------------------------
+# Pass device and current limit
+# ----------------------------------------------------------------------------
+
+def drive(table, corner):
+    """Pass current at VSG 1.4 V and 200 mV across the device and its rails, A."""
+    current = table.passing(corner, "id", vsg=1.4, vsd=0.2, option=PASS_OPTION)
+    return current * (DROPOUT - RAIL_OHM * 10e-3) / DROPOUT
+
+
+def leakage(table, corner):
+    return table.passing(corner, "id", vsg=0.0, vsd=round(corner.vdd - VOUT, 6), option=PASS_OPTION)
+
+
+def threshold_ohm():
+    """RTH that puts the limit at ILIM_NOMINAL: the sample IL / 3000 meets VREF / RTH."""
+    return SAMPLE * VREF / ILIM_NOMINAL
+
+
+def current_limit(table, corner, rth, tempco=False):
+    """The limit at OUT of 1.08 V and the short-circuit peak with DS at the equaliser's floor, A.
+
+    In a short every pass finger has VIN across it while the sense fingers
+    keep VIN less the floor, so the pass current runs above the limit by the
+    pass device's own ratio of the two currents at one gate voltage.
+    """
+    ohm = rth * table.resistor_factor(corner, RESISTOR_W) * (corner.tempco if tempco else 1.0)
+    limit = SAMPLE * VREF / ohm
+    return limit, limit * table.short_ratio(corner, limit, option=PASS_OPTION)
+
+
+# ----------------------------------------------------------------------------
+# Error amplifier
+# ----------------------------------------------------------------------------
+
+def _cascoded(table, one, cascode, corner, current):
+    """Output resistance of one device under its cascode, ohm."""
+    gds = _quantity(table, one, corner, current, "gds_over_id") * current
+    gain = _quantity(table, cascode, corner, current, "gm_over_id") / _quantity(table, cascode, corner, current,
+                                                                                "gds_over_id")
+    return (1 + gain) / gds
+
+
+def amplifier(table, corner, bias, load):
+    """Gm1, the resistance at X, the first stage's gain, the second stage's and the total, in dB.
+
+    The second stage is M20 into the pull-up resistor R6 from VIN, so its
+    current is the pass device's VSG over R6 and grows with the load.
+    """
+    pair, driver = device("M1"), device("M20")
+    gm_pair = _quantity(table, pair, corner, bias / 2, "gm_over_id") * bias / 2
+    gm1 = 3 * gm_pair
+    output = 1.5 * bias
+    low = _cascoded(table, device("M6"), device("M36"), corner, output)
+    high = _cascoded(table, device("M10"), device("M38"), corner, output)
+    r_x = low * high / (low + high)
+    first = gm1 * r_x
+
+    room = driver_headroom(table, corner, bias, load)
+    current = room["current_2"]
+    gm20 = _quantity(table, driver, corner, current, "gm_over_id") * current
+    gds20 = _quantity(table, driver, corner, current, "gds_over_id") * current
+    pullup = PULLUP_OHM * table.resistor_factor(corner, RESISTOR_W)
+    r_driver = 1 / (gds20 + 1 / pullup)
+    second = gm20 * r_driver
+    return {"gm_pair": gm_pair, "gm1": gm1, "r_x": r_x, "first_db": 20 * math.log10(first),
+            "gm2": gm20, "r_driver": r_driver, "second_db": 20 * math.log10(second),
+            "total_db": 20 * math.log10(first * second), "current_2": current}
+
+
+# ----------------------------------------------------------------------------
+# Noise and accuracy
+# ----------------------------------------------------------------------------
+
+# Pelgrom threshold constants of the kit's mismatch models, V um, one device
+MISMATCH = {NFET: 5.456e-3, PFET: 10.89e-3}
+DIVIDER_3SIGMA = 0.394      # %, divider_ratio_3sigma of signoff/primitives.toml
+
+
+def input_noise(table, corner, bias):
+    """White input-referred noise density of the pair and its loads, V^2/Hz.
+
+    Each device of the pair and its diode load adds the shot noise 2 q I of
+    its drain current; the loads are referred by their gm over the pair's.
+    """
+    pair, load = device("M1"), device("M3")
+    half = bias / 2
+    gm_pair = _quantity(table, pair, corner, half, "gm_over_id") * half
+    gm_load = _quantity(table, load, corner, half, "gm_over_id") * half
+    return 2 * 2 * CHARGE * half * (1 + gm_load / gm_pair) / gm_pair ** 2
+
+
+def offset_sigma(table, corner, bias):
+    """One sigma of the amplifier's input offset, V, from the pair, its loads and the 3:1 outputs."""
+    pair, load, low, high = device("M1"), device("M3"), device("M6"), device("M10")
+    half = bias / 2
+    gm_pair = _quantity(table, pair, corner, half, "gm_over_id") * half
+
+    def threshold(one):
+        return MISMATCH[one.model] * math.sqrt(2) / math.sqrt(one.area)
+
+    terms = [threshold(pair)]
+    gm_load = _quantity(table, load, corner, half, "gm_over_id") * half
+    terms.append(threshold(load) * gm_load / gm_pair)
+
+    # output devices: their current error at X, referred through Gm1 = 3 gm_pair
+    for one in (low, high):
+        gm = _quantity(table, one, corner, 1.5 * bias, "gm_over_id") * 1.5 * bias
+        terms.append(MISMATCH[one.model] / math.sqrt(one.area) * gm / (3 * gm_pair))
+    return math.sqrt(sum(term * term for term in terms))
+
+
+def out_error_3sigma(offset):
+    """Three sigma of OUT's error, %, from the offset and the divider."""
+    return math.hypot(3 * offset / VREF * 100, DIVIDER_3SIGMA)
+
+
+# ----------------------------------------------------------------------------
+# Choices
+# ----------------------------------------------------------------------------
+
+TAIL_WIDTHS   = (10.0, 20.0, 40.0, 80.0)
+LOAD_WIDTHS   = (4.0, 8.0, 16.0, 24.0, 32.0)
+PULLUP_WIDTHS = (2.0, 5.0, 10.0, 20.0)
+PAIR_MARGIN   = 0.05    # V, least pair and tail VSD over VDSAT
+PAIR_SIZES    = ((12.0, 10.0), (24.0, 10.0), (48.0, 10.0), (12.0, 4.0), (24.0, 4.0), (48.0, 4.0))
+SENSE_LOW     = 1.15    # V, SENSE 50 mV under regulation
+TAIL_TARGET   = 0.060   # V, tail VDSAT at ss_cold, 10 mV under its rule
+
+
+def _set(name, **change):
+    SIZED[name] = replace(SIZED[name], **change)
+
+
+def choose(table, known, r3):
+    """Widths of the tail, the pair's loads and the pull-up, each the smallest that holds its rule."""
+    reasons = {}
+    cold = corner("ss_cold", known)
+    bias = bias_current(table, cold, r3)
+    for width in TAIL_WIDTHS:
+        for name in ("M7", "M8"):
+            _set(name, w=width)
+        if headroom(table, cold, bias, VOUT)["tail_vdsat"] <= TAIL_TARGET:
+            reasons["M7"] = f"the narrowest tail with VDSAT under {TAIL_TARGET * 1e3:g} mV at ss_cold"
+            break
+    else:
+        raise SizingError(f"no tail width up to {TAIL_WIDTHS[-1]:g} um holds VDSAT under {TAIL_TARGET * 1e3:g} mV")
+
+    # pair and loads together: the best of the least headroom margin over the corners
+    best = None
+    for pair_w, pair_l in PAIR_SIZES:
+        for name in ("M1", "M2"):
+            _set(name, w=pair_w, l=pair_l)
+        for width in LOAD_WIDTHS:
+            for name in ("M3", "M4", "M5", "M6"):
+                _set(name, w=width)
+            least = min(min(headroom(table, one, bias_current(table, one, r3), VOUT)["pair_margin"],
+                            headroom(table, one, bias_current(table, one, r3), SENSE_LOW)["tail_margin"])
+                        for one in known)
+            if best is None or least > best[0] + 1e-3:
+                best = (least, pair_w, pair_l, width)
+    least, pair_w, pair_l, width = best
+    if least < PAIR_MARGIN:
+        raise SizingError(f"no pair and load leave {PAIR_MARGIN * 1e3:g} mV of headroom, at best {least * 1e3:.1f} mV")
+    for name in ("M1", "M2"):
+        _set(name, w=pair_w, l=pair_l)
+    for name in ("M3", "M4", "M5", "M6"):
+        _set(name, w=width)
+    reasons["M1"] = (f"the pair and load that leave the most headroom, {least * 1e3:.0f} mV at the worst corner, "
+                     f"over the tail at {SENSE_LOW:g} V and the pair at {VOUT:g} V")
+
+    return reasons
+
+
+# ----------------------------------------------------------------------------
+# Loop, PSRR and noise
+# ----------------------------------------------------------------------------
+# C1 injects into the source of M35, the cascode over M5, whose current runs
+# through the M9 and M10 mirror to X. That node is stiffer than the pair's
+# diode, and the path has a gain of one, so C1 is a third of the plan's.
+
+LOOP_LOADS = (1e-4, 3e-4, 1e-3, 3e-3, 1e-2)
+
+
+def loop_parameters(table, corner, bias, load, esr, c1):
+    amp = amplifier(table, corner, bias, load)
+    cascode = device("M35")
+    current = 1.5 * bias
+    node = _quantity(table, cascode, corner, current, "gm_over_id") * current
+    node_capacitance = _quantity(table, cascode, corner, current, "cgg_per_area") * cascode.area
+
+    def passing(quantity):
+        return table.passing(corner, quantity, load=load, option=PASS_OPTION)
+
+    return loop.LoopParameters(
+        gm_pass=passing("gm"), gds_pass=passing("gds"), cgg_pass=passing("cgg"), cgd_pass=passing("cgd"),
+        load_current=load, beta=BETA, gm1=amp["gm1"], x_resistance=amp["r_x"], x_capacitance=X_CAPACITANCE,
+        mirror_gain=1.0, mirror_conductance=node, mirror_capacitance=node_capacitance, c1=c1, c2=C2,
+        rc_constant=K18 * (corner.temp + 273.15) / 300.15, second_gm=amp["gm2"],
+        second_resistance=amp["r_driver"], esr=esr, divider_resistance=DIVIDER_OHM)
+
+
+def loop_figures(table, corner, bias, load, esr):
+    return loop.loop(loop_parameters(table, corner, bias, load, esr, C1))
+
+
+def psrr_figure(table, corner, bias):
+    return loop.psrr(loop_parameters(table, corner, bias, LOADS[-1], ESRS[0], C1), RIPPLE).rejection
+
+
+def noise_figure(table, corner, bias, load):
+    density = math.sqrt(input_noise(table, corner, bias))
+    return loop.noise(loop_parameters(table, corner, bias, load, ESRS[0], C1), density).rms
+
+
+RIPPLE = 10e3   # Hz
+
+
+# ----------------------------------------------------------------------------
+# Passive sizes
+# ----------------------------------------------------------------------------
+
+def resistor_units(ohm, per_unit=60e3):
+    """Units of W 0.35 um res_xhigh_po and each unit's L on the grid, for ohm in series."""
+    count = max(1, math.ceil(ohm / per_unit))
+    target = ohm / count
+    low, high = 1.0, 200.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        if resistance(RESISTOR_W, middle) < target:
+            low = middle
+        else:
+            high = middle
+    length = round(high / 0.005) * 0.005
+    return count, round(length, 3), count * resistance(RESISTOR_W, length)
+
+
+def mim_units(farad, side=19.25):
+    unit = (side - 0.15) ** 2 * 2.0e-15
+    count = max(1, round(farad / unit))
+    return count, side, count * unit
+
+
+def moscap_area(table, tt, farad):
+    """Gate area in um2 of an nfet held in inversion that gives farad."""
+    density = table.mos(NFET, tt, 10.0, "cgg_per_area", 1e-6)
+    return farad / density, density
+
+
+# ----------------------------------------------------------------------------
+# The whole analysis
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Analysis:
+    corners: list
+    r3: float
+    rth: float
+    reasons: dict
+    rows: dict
+
+
+def analyse(table_path=TABLE, limits=LIMITS):
+    """Every study at every corner, with the sizes that choose() sets."""
+    SIZED.clear()
+    SIZED.update({one.name: one for one in FIRST_CUT})
+    known = corners(limits)
+    table = Devices(table_path)
+    tt = corner("tt", known)
+    r3 = r3_nominal(table, tt)
+    reasons = choose(table, known, r3)
+    rth = threshold_ohm()
+    rows = {key: [] for key in ("bias", "iq", "headroom", "pass", "limit", "gain", "loop", "psrr", "noise")}
+    for one in known:
+        bias = bias_current(table, one, r3)
+        hot = bias_current(table, one, r3, tempco=True)
+        _, branches, total = quiescent(table, one, r3)
+        _, _, total_tempco = quiescent(table, one, r3, tempco=True)
+        rows["bias"].append({"corner": one.name, "i0": bias, "i0_tempco": hot, "factor": bias / I0,
+                             "factor_tempco": hot / I0})
+        rows["iq"].append(dict({"corner": one.name, "total": total, "total_tempco": total_tempco}, **branches))
+        high, low = headroom(table, one, bias, VOUT), headroom(table, one, bias, SENSE_LOW)
+        room = driver_headroom(table, one, bias, LOADS[0])
+        rows["headroom"].append({"corner": one.name, "tail_vdsat": high["tail_vdsat"],
+                                 "tail_margin": high["tail_margin"], "tail_margin_low": low["tail_margin"],
+                                 "pair_margin": high["pair_margin"], "driver_below_vin": room["vsg_pass"],
+                                 "driver_margin": room["margin"]})
+        rows["pass"].append({"corner": one.name, "drive": drive(table, one), "leakage": leakage(table, one)})
+        limit, peak = current_limit(table, one, rth)
+        limit_tempco, peak_tempco = current_limit(table, one, rth, tempco=True)
+        rows["limit"].append({"corner": one.name, "limit": limit, "peak": peak, "limit_tempco": limit_tempco,
+                              "peak_tempco": peak_tempco})
+        light, heavy = amplifier(table, one, bias, LOADS[0]), amplifier(table, one, bias, LOADS[-1])
+        rows["gain"].append({"corner": one.name, "gm1": light["gm1"], "r_x": light["r_x"],
+                             "first_db": min(light["first_db"], heavy["first_db"]),
+                             "second_light": light["second_db"], "second_heavy": heavy["second_db"],
+                             "total": min(light["total_db"], heavy["total_db"])})
+        for load in (LOADS[0], LOADS[1], LOADS[2]):
+            for esr in ESRS:
+                result = loop_figures(table, one, bias, load, esr)
+                rows["loop"].append({"corner": one.name, "load": load, "esr": esr, "pm": result.phase_margin,
+                                     "crossover": result.crossover})
+        rows["psrr"].append({"corner": one.name, "vin": one.vdd, "psrr": psrr_figure(table, one, bias)})
+        offset = offset_sigma(table, one, bias)
+        rows["noise"].append({"corner": one.name, "density": math.sqrt(input_noise(table, one, bias)),
+                              "light": noise_figure(table, one, bias, LOADS[0]),
+                              "heavy": noise_figure(table, one, bias, LOADS[-1]),
+                              "offset": offset, "error": out_error_3sigma(offset)})
+    return Analysis(known, r3, rth, reasons, rows)
+
+
+def verdicts(analysis):
+    """(row, figure, limit, holds) of every limit that the analysis judges, the worst corner each."""
+    rows = analysis.rows
+    iq = worst(rows["iq"], "total_tempco")
+    cold = next(row for row in rows["headroom"] if row["corner"] == "ss_cold")
+    low_limit = worst(rows["limit"], "limit_tempco", largest=False)
+    high_limit = worst(rows["limit"], "limit_tempco")
+    peak = worst(rows["limit"], "peak_tempco")
+    first = worst(rows["gain"], "first_db", largest=False)
+    total = worst(rows["gain"], "total", largest=False)
+    margin = worst(rows["loop"], "pm", largest=False)
+    rejection = worst(rows["psrr"], "psrr", largest=False)
+    noise = worst(rows["noise"], "light")
+    error = worst(rows["noise"], "error")
+    return [
+        ("iq with the coefficient", f"{iq['total_tempco'] * 1e6:.1f} uA at {iq['corner']}", "50 uA",
+         holds_max(iq["total_tempco"], IQ_LIMIT)),
+        ("tail VDSAT at ss_cold", f"{cold['tail_vdsat'] * 1e3:.1f} mV", "70 mV",
+         holds_max(cold["tail_vdsat"], TAIL_VDSAT)),
+        ("current limit with the coefficient", f"{low_limit['limit_tempco'] * 1e3:.1f} mA at {low_limit['corner']} "
+         f"to {high_limit['limit_tempco'] * 1e3:.1f} mA at {high_limit['corner']}", "15 mA to 40 mA",
+         holds_window(low_limit["limit_tempco"], *ILIM_WINDOW) and holds_window(high_limit["limit_tempco"],
+                                                                                *ILIM_WINDOW)),
+        ("short-circuit peak with the coefficient", f"{peak['peak_tempco'] * 1e3:.1f} mA at {peak['corner']}",
+         "40 mA", holds_max(peak["peak_tempco"], ILIM_WINDOW[1])),
+        ("first stage's gain", f"{first['first_db']:.1f} dB at {first['corner']}", "54 dB",
+         holds_min(first["first_db"], FIRST_STAGE)),
+        ("error amplifier's gain", f"{total['total']:.1f} dB at {total['corner']}", "60 dB",
+         holds_min(total["total"], EA_GAIN)),
+        ("phase margin", f"{margin['pm']:.1f} deg at {margin['corner']}, {margin['load'] * 1e3:g} mA",
+         "45 deg", holds_min(margin["pm"], PM_LIMIT)),
+        ("PSRR at 10 kHz and 10 mA", f"{rejection['psrr']:.1f} dB at {rejection['corner']}", "40 dB",
+         holds_min(rejection["psrr"], PSRR_LIMIT)),
+        ("output noise, 10 Hz to 100 kHz", f"{noise['light'] * 1e6:.0f} uVrms at {noise['corner']}",
+         "100 uVrms (stretch)", holds_max(noise["light"], NOISE_LIMIT)),
+        ("three-sigma OUT error", f"{error['error']:.2f} % at {error['corner']}", "1 % (stretch)",
+         holds_max(error["error"], ACCURACY)),
+    ]
+
+
+# ----------------------------------------------------------------------------
+# sizes.toml
+# ----------------------------------------------------------------------------
+
+def _toml_value(value):
+    if isinstance(value, str):
+        return '"' + value.replace('"', "'") + '"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.6g}"
+
+
+def sizes_text(analysis, table):
+    """sizes.toml of the chosen design."""
+    tt = corner("tt", analysis.corners)
+    lines = ["# " + "=" * 76,
+             "# sizes.toml   the regulator's sizes, generated by design/ldo/sizing.py",
+             "# " + "=" * 76,
+             "# Generated, not to be edited by hand. The regulator's cell files read it.",
+             "# Widths and lengths in um, W the whole width over nf fingers, units in",
+             "# parallel for ratios set by count; resistances in ohm, capacitances in F.",
+             "",
+             "[bias]",
+             f"i0_a           = {_toml_value(I0)}",
+             f"vref_v         = {_toml_value(VREF)}",
+             f"sample         = {SAMPLE}",
+             f"fraction       = {FRACTION}",
+             f"ilim_nominal_a = {_toml_value(ILIM_NOMINAL)}",
+             "",
+             "[pass]",
+             f"fingers        = {PASS_OPTION[1]}",
+             f"sense_fingers  = {PASS_OPTION[1] * 16 // 3000}",
+             f"w_finger       = {_toml_value(0.42)}",
+             f"l              = {_toml_value(PASS_OPTION[0])}",
+             ""]
+    for one in sorted(SIZED.values(), key=lambda item: (item.block, int(item.name[1:]) if item.name[1:].isdigit()
+                                                        else 0, item.name)):
+        if one.name in ("MP", "M27"):
+            continue
+        lines += [f"[device.{one.name}]",
+                  f"block          = {_toml_value(one.block)}",
+                  f"model          = {_toml_value(one.model)}",
+                  f"w              = {_toml_value(one.w)}",
+                  f"l              = {_toml_value(one.l)}",
+                  f"nf             = {one.nf}",
+                  f"units          = {one.units}",
+                  f"note           = {_toml_value(one.note)}",
+                  ""]
+    resistors = [("R3", analysis.r3, "bias, I0 = (VREF - VGS15) / R3"),
+                 ("RTH", analysis.rth, "clamp threshold, VREF across it"),
+                 ("R6", PULLUP_OHM, "second stage's pull-up from VIN"),
+                 ("R4", 200e3, "start-up, first cut for the start-up bench"),
+                 ("R5", 400e3, "start-up, first cut for the start-up bench")]
+    for name, ohm, note in resistors:
+        count, length, drawn = resistor_units(ohm)
+        lines += [f"[resistor.{name}]",
+                  f"ohm            = {_toml_value(ohm)}",
+                  f"w              = {_toml_value(RESISTOR_W)}",
+                  f"l              = {_toml_value(length)}",
+                  f"units          = {count}",
+                  f"drawn_ohm      = {_toml_value(drawn)}",
+                  f"note           = {_toml_value(note)}",
+                  ""]
+    lines += ["[resistor.R1_R2]",
+              f"ohm            = {_toml_value(DIVIDER_OHM)}",
+              'cell           = "divider_1to2"',
+              'note           = "feedback divider, SENSE / 3 at the tap"',
+              ""]
+    count, side, farad = mim_units(C1)
+    area, density = moscap_area(table, tt, C2)
+    lines += ["[capacitor.C1]",
+              f"farad          = {_toml_value(C1)}",
+              'model          = "cap_mim_m3_1"',
+              f"side           = {_toml_value(side)}",
+              f"units          = {count}",
+              f"drawn_farad    = {_toml_value(farad)}",
+              'note           = "from SENSE into the source of M35"',
+              "",
+              "[capacitor.C2]",
+              f"farad          = {_toml_value(C2)}",
+              f'model          = "{NFET}"',
+              f"gate_area_um2  = {_toml_value(area)}",
+              f"l              = {_toml_value(10.0)}",
+              'note           = "MOS capacitance at X, in series with M18"',
+              "",
+              "[capacitor.C3]",
+              f"farad          = {_toml_value(1e-12)}",
+              'model          = "cap_mim_m3_1"',
+              'note           = "the clamp\'s Miller capacitor, first cut for the clamp bench"',
+              "",
+              "[compensation]",
+              f"rc_constant_ohm_a = {_toml_value(K18)}",
+              f"x_capacitance_f   = {_toml_value(X_CAPACITANCE)}",
+              ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def _table(sentence, header, rows):
+    lines = [sentence, "", ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def _section(number, title):
+    heading = f"{number} {title}"
+    return [heading, "=" * len(heading), ""]
+
+
+def _study_rows(study):
+    def cell(value):
+        if isinstance(value, float):
+            if math.isinf(value):
+                return "no crossover" if value < 0 else "inf"
+            return f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
+        return str(value)
+    return [list(study.columns)], [[cell(value) for value in row] for row in study.rows]
+
+
+def report_text(analysis, study):
+    rows = analysis.rows
+    names = [one.name for one in analysis.corners]
+    lines = [".. " + "=" * 76,
+             ".. ldo_sizing.rst   the regulator's sizing, generated by design/ldo/sizing.py",
+             ".. " + "=" * 76, "",
+             "================", "Regulator sizing", "================", ""]
+    lines += _section(1, "Run")
+    lines += ["This report and design/ldo/sizes.toml are written together by ``python3 design/ldo/sizing.py``",
+              "from the device table design/ldo/devices.csv, which ``python3 design/ldo/characterise.py``",
+              "writes from one-thread ngspice runs at the six corners of signoff/ldo.limits.toml. The",
+              "figures are the hand analysis's, not a simulation of the regulator. Resistors are taken",
+              "without their temperature coefficient, as ngspice runs them, and also with the factors",
+              "0.76 at 125 C and 1.17 at -40 C where a column says so.", ""]
+    lines += _table("The table below gives each limit that the analysis judges, at its worst corner.",
+                    ["Figure", "Worst", "Limit", "Holds"],
+                    [[name, figure, limit, "yes" if held else "no"] for name, figure, limit, held in verdicts(analysis)])
+
+    lines += _section(2, "Bias")
+    lines += [f"R3 is {analysis.r3 / 1e3:.1f} kohm, which sets I0 to {I0 * 1e6:g} uA at tt with the native M15 of",
+              f"W 4 um and L 0.9 um. The table below gives I0 at each corner and its ratio to the nominal.", ""]
+    lines += _table("", ["Corner", "I0", "ratio", "I0 with the coefficient", "ratio"],
+                    [[row["corner"], f"{row['i0'] * 1e6:.3f} uA", f"{row['factor']:.2f}",
+                      f"{row['i0_tempco'] * 1e6:.3f} uA", f"{row['factor_tempco']:.2f}"] for row in rows["bias"]])[2:]
+
+    lines += _section(3, "Quiescent current")
+    branches = [key for key in rows["iq"][0] if key not in ("corner", "total", "total_tempco")]
+    lines += _table("The table below gives the current of each branch at a load of 0.1 mA, in uA.",
+                    ["Corner"] + branches + ["total", "total with the coefficient"],
+                    [[row["corner"]] + [f"{row[key] * 1e6:.2f}" for key in branches]
+                     + [f"{row['total'] * 1e6:.1f}", f"{row['total_tempco'] * 1e6:.1f}"] for row in rows["iq"]])
+    highest = worst(rows["iq"], "total_tempco")
+    lines += [f"The highest total is {highest['total_tempco'] * 1e6:.1f} uA at {highest['corner']} with the coefficient,",
+              f"which leaves {(IQ_LIMIT - highest['total_tempco']) * 1e6:.1f} uA of the 50 uA limit.", ""]
+
+    lines += _section(4, "Headroom")
+    lines += _table("The table below gives the input stack's margins from SENSE at 1.2 V and 1.15 V, and "
+                    "DRIVER's distance below VIN at 0.1 mA, in mV.",
+                    ["Corner", "tail VDSAT", "tail margin, 1.2 V", "tail margin, 1.15 V", "pair margin",
+                     "DRIVER below VIN", "M20 margin"],
+                    [[row["corner"], f"{row['tail_vdsat'] * 1e3:.1f}", f"{row['tail_margin'] * 1e3:.0f}",
+                      f"{row['tail_margin_low'] * 1e3:.0f}", f"{row['pair_margin'] * 1e3:.0f}",
+                      f"{row['driver_below_vin'] * 1e3:.0f}", f"{row['driver_margin'] * 1e3:.0f}"]
+                     for row in rows["headroom"]])
+    lines += ["R6, a resistor from VIN, pulls DRIVER up, so DRIVER may sit as close to VIN as the pass",
+              "device's leakage asks at ff_hot, where a current-source pull-up would leave saturation.", ""]
+
+    lines += _section(5, "Pass device")
+    lines += [f"The pass device is {PASS_OPTION[1]} fingers of W 0.42 um at L {PASS_OPTION[0]:g} um, the choice of",
+              "section 9, with 32 sense fingers for the same 187.5. The table below gives its drive at",
+              f"VSG 1.4 V with 200 mV across it and the {RAIL_OHM:g} ohm of drawn rails, and its leakage with",
+              "the gate at VIN and the output at 1.2 V, against the 0.1 mA minimum load.", ""]
+    lines += _table("", ["Corner", "drive", "leakage"],
+                    [[row["corner"], f"{row['drive'] * 1e3:.1f} mA", f"{row['leakage'] * 1e6:.2f} uA"]
+                     for row in rows["pass"]])[2:]
+
+    lines += _section(6, "Current limit")
+    lines += [f"RTH is {analysis.rth / 1e3:.2f} kohm, so the sample IL / 3000 meets VREF / RTH at",
+              f"{ILIM_NOMINAL * 1e3:g} mA with nominal resistors. In a short the equaliser holds DS at its floor",
+              "of 0.6 V, and the pass device's own current ratio from the device table lifts the peak. The",
+              "table below gives both in mA.", ""]
+    lines += _table("", ["Corner", "limit", "peak", "limit with the coefficient", "peak with the coefficient"],
+                    [[row["corner"], f"{row['limit'] * 1e3:.1f}", f"{row['peak'] * 1e3:.1f}",
+                      f"{row['limit_tempco'] * 1e3:.1f}", f"{row['peak_tempco'] * 1e3:.1f}"]
+                     for row in rows["limit"]])[2:]
+
+    lines += _section(7, "Error amplifier")
+    lines += _table("The table below gives Gm1, the resistance at X, the first stage's gain, the second "
+                    "stage's at 0.1 mA and 10 mA and the least total.",
+                    ["Corner", "Gm1", "R at X", "first stage", "second, 0.1 mA", "second, 10 mA", "total"],
+                    [[row["corner"], f"{row['gm1'] * 1e6:.1f} uS", f"{row['r_x'] / 1e6:.0f} Mohm",
+                      f"{row['first_db']:.1f} dB", f"{row['second_light']:.1f} dB", f"{row['second_heavy']:.1f} dB",
+                      f"{row['total']:.1f} dB"] for row in rows["gain"]])
+    lines += ["Cascodes over both 3:1 outputs carry the first stage past 54 dB, so the error amplifier keeps",
+              "60 dB at ff_hot and 0.1 mA, where the second stage gives almost nothing.", ""]
+
+    lines += _section(8, "Loop")
+    lines += [f"C1 of {C1 * 1e12:g} pF injects SENSE's current into the source of M35, the cascode over M5, whose",
+              "current reaches X through M9 and M10 with a gain of one. That node is stiffer than the pair's",
+              f"diode. C2 is {C2 * 1e12:g} pF of MOS capacitance and R18 is {K18:g} ohm A over IL at 27 C,",
+              "following absolute temperature. The table below gives the phase margin and crossover.", ""]
+    header = ["Corner"] + [f"{load * 1e3:g} mA, ESR {0 if esr < 1e-3 else esr:g}" for load in LOADS for esr in ESRS]
+    body = []
+    for name in names:
+        cells = [name]
+        for load in LOADS:
+            for esr in ESRS:
+                row = next(one for one in rows["loop"] if one["corner"] == name and one["load"] == load
+                           and one["esr"] == esr)
+                cells.append(f"{row['pm']:.1f} deg, {row['crossover'] / 1e3:.0f} kHz")
+        body.append(cells)
+    lines += _table("", header, body)[2:]
+    margins = study["margins"]
+    lines += [f"The loop model, design/ldo/loop.py, reproduces the plan's macro-model first. {margins.title},",
+              "in the table below, with the model's fitted 0.2 pF at X and without it.", ""]
+    head, body = _study_rows(margins)
+    lines += _table("", head[0], body)[2:]
+
+    lines += _section(9, "PSRR")
+    lines += _table("The table below gives the chosen design's rejection at 10 kHz and 10 mA.",
+                    ["Corner", "VIN", "PSRR"],
+                    [[row["corner"], f"{row['vin']:g} V", f"{row['psrr']:.1f} dB"] for row in rows["psrr"]])
+    for key in ("attempts", "attempt_margins", "feedforward"):
+        one = study[key]
+        head, body = _study_rows(one)
+        title = one.title if one.title[1:2].isupper() else one.title[0].lower() + one.title[1:]
+        lines += _table(f"The next table gives {title}.", head[0], body)
+    lines += ["The attempts share the plan's macro-model. A larger and longer pass device, 6000 fingers at",
+              "L 1.0 um, lifts tt to 40 dB, keeps its leakage under the 3000-finger device's and costs the",
+              "least margin, so the design takes it. A second stage biased from the sample lifts the 1.4 V",
+              "corners to 40 dB only with Gm1 raised, which the mirror node's pole turns unstable at light",
+              "load. The feed-forward of VIN into DRIVER needs a gain that differs by corner. The 1.4 V",
+              "corners stay under 40 dB, with the figures of the first table as their best.", ""]
+
+    lines += _section(10, "Noise and accuracy")
+    lines += _table("The table below gives the pair's input noise density, the output noise from 10 Hz to "
+                    "100 kHz at 0.1 mA and 10 mA, the offset's sigma and the three-sigma error of OUT with "
+                    f"the divider's {DIVIDER_3SIGMA} %.",
+                    ["Corner", "input density", "noise, 0.1 mA", "noise, 10 mA", "offset sigma", "OUT error"],
+                    [[row["corner"], f"{row['density'] * 1e9:.0f} nV/rtHz", f"{row['light'] * 1e6:.0f} uVrms",
+                      f"{row['heavy'] * 1e6:.0f} uVrms", f"{row['offset'] * 1e3:.2f} mV", f"{row['error']:.2f} %"]
+                     for row in rows["noise"]])
+
+    lines += _section(11, "Sizes")
+    lines += ["Each device's size, with the reason of those that the script chooses, is in sizes.toml. The",
+              "script chooses the widths below, and the first cut holds the rest.", ""]
+    lines += _table("", ["Device", "Size", "Reason"],
+                    [[name, f"W {device(name).w:g} um, L {device(name).l:g} um", reason]
+                     for name, reason in sorted(analysis.reasons.items())])[2:]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sizing")
+    parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--sizes", default=str(SIZES))
+    parser.add_argument("--report", default=str(REPORT))
+    args = parser.parse_args(argv)
+    if loop is None:
+        print("sizing: design/ldo/loop.py is missing", file=sys.stderr)
+        return 2
+    try:
+        analysis = analyse(args.table, args.limits)
+        table = Devices(args.table)
+        sizes = sizes_text(analysis, table)
+        report = report_text(analysis, loop.study())
+    except (SizingError, loop.LoopError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 2
+    Path(args.sizes).write_text(sizes)
+    Path(args.report).write_text(report)
+    for name, figure, limit, held in verdicts(analysis):
+        print(f"{'holds' if held else 'MISS '} {name}: {figure}, limit {limit}")
+    print(f"sizing: wrote {args.sizes} and {args.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

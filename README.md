@@ -43,6 +43,7 @@ make signoff          # signoff run signoff/primitives.toml
 make extract          # signoff's extracted netlists into build/extracted/
 make check-layout     # the compiler's own layout check of every built cell
 make rails            # rail budget of the pass and sense array from its drawn metal
+make sizing           # the regulator's hand analysis into design/ldo/sizes.toml and doc/ldo_sizing.rst
 ```
 
 `make cells` also writes Magic's merged extraction of the pass and sense array into
@@ -57,7 +58,8 @@ those resistances added. It exits non-zero when a figure fails or cannot be comp
 
 The folders follow the plan. `arctiler/` is the compiler, `cells/` holds one cell a file, each
 declaring as `KIND` the array kind whose rules the layout check applies to it,
-`benches/` the ngspice decks, `signoff/` the configurations, the locked limits files and the
+`benches/` the ngspice decks, `design/` the studies (the pass array's sense study and the
+regulator's sizing with its device table and loop model), `signoff/` the configurations, the locked limits files and the
 pending list, `doc/` the datasheets and the review table, and `tests/` the pytest tests with
 their own inputs in `tests/cases/`. The limits files in `signoff/` are exact copies of the
 locked specification and are never edited here.
@@ -65,5 +67,6 @@ locked specification and are never edited here.
 ## 4 Continuous integration
 
 `.ci/run` installs what it uses, builds every cell from source, runs `make test`, the layout
-check and the rail budget, runs `signoff run signoff/primitives.toml` and fails when any of
+check, the rail budget and `make sizing-check`, which holds the committed sizes and sizing
+report to a fresh run, runs `signoff run signoff/primitives.toml` and fails when any of
 them fails, then prints `signoff/pending` and its own run time.
