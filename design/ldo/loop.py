@@ -983,15 +983,17 @@ def study(points=None, mirror=None):
     return tables
 
 
+def cell(value, failed="fails"):
+    """Text of one study value; a loop that fails to cross shows as failed, never as a margin."""
+    if isinstance(value, float):
+        if math.isinf(value):
+            return failed if value < 0 else "inf"
+        return f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
+    return str(value)
+
+
 def format_table(table):
     """Aligned text of one StudyTable."""
-    def cell(value):
-        if isinstance(value, float):
-            if math.isinf(value):
-                return "fails" if value < 0 else "inf"
-            return f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
-        return str(value)
-
     cells = [list(table.columns)] + [[cell(value) for value in row] for row in table.rows]
     widths = [max(len(row[column]) for row in cells) for column in range(len(table.columns))]
     lines = [table.title]

@@ -5,7 +5,6 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -14,6 +13,7 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT))
 
+import characterise  # noqa: E402
 import table as device_table  # noqa: E402
 try:
     import loop  # noqa: E402
@@ -61,48 +61,25 @@ BOLTZMANN     = 1.380649e-23
 CHARGE        = 1.602176634e-19
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
-    cap: str
+def thermal(corner):
+    """kT/q at the corner's temperature, V."""
+    return BOLTZMANN * (corner.temp + 273.15) / CHARGE
 
-    @property
-    def thermal(self):
-        return BOLTZMANN * (self.temp + 273.15) / CHARGE
 
-    @property
-    def tempco(self):
-        try:
-            return TEMPCO[int(self.temp)]
-        except KeyError:
-            raise SizingError(f"corner {self.name}: no resistor temperature factor for {self.temp} C") from None
+def tempco(corner):
+    """Silicon's factor of res_xhigh_po at the corner's temperature."""
+    try:
+        return TEMPCO[int(corner.temp)]
+    except KeyError:
+        raise SizingError(f"corner {corner.name}: no resistor temperature factor for {corner.temp} C") from None
 
 
 def corners(path=LIMITS):
     """The corners of the regulator's limits file, refusing another kit."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"no limits file at {path}")
     try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path} is not readable TOML ({error})") from None
-    if data.get("kit") != KIT:
-        raise SizingError(f"{path} names the kit {data.get('kit')!r}; the sizing knows only {KIT}")
-    found = []
-    for entry in data.get("corner", []):
-        try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                entry.get("res", "nom"), entry.get("cap", "nom")))
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"{path}: a corner lacks or garbles {error}") from None
-    if not found:
-        raise SizingError(f"{path} lists no corner")
-    return found
+        return list(characterise.read_corners(path).values())
+    except characterise.CharacteriseError as error:
+        raise SizingError(str(error)) from None
 
 
 def corner(name, known):
@@ -363,9 +340,9 @@ def r3_nominal(table, tt):
     return (VREF - table.native_vgs(tt, I0)) / I0
 
 
-def bias_current(table, corner, r3, tempco=False):
+def bias_current(table, corner, r3, with_tempco=False):
     """I0 at a corner, where (VREF - VGS15(I)) / R3 equals I; bisection of 60 steps."""
-    ohm = r3 * table.resistor_factor(corner, RESISTOR_W) * (corner.tempco if tempco else 1.0)
+    ohm = r3 * table.resistor_factor(corner, RESISTOR_W) * (tempco(corner) if with_tempco else 1.0)
     low, high = I0 / 4, I0 * 4
     for _ in range(60):
         middle = math.sqrt(low * high)
@@ -378,13 +355,13 @@ def bias_current(table, corner, r3, tempco=False):
     return math.sqrt(low * high)
 
 
-def quiescent(table, corner, r3, tempco=False, load=1e-4):
+def quiescent(table, corner, r3, with_tempco=False, load=1e-4):
     """Branch currents at the load, A, and their total."""
-    bias = bias_current(table, corner, r3, tempco)
-    divider_ohm = DIVIDER_OHM * table.resistor_factor(corner, 1.41) * (corner.tempco if tempco else 1.0)
+    bias = bias_current(table, corner, r3, with_tempco)
+    divider_ohm = DIVIDER_OHM * table.resistor_factor(corner, 1.41) * (tempco(corner) if with_tempco else 1.0)
     branches = {name: share * bias for name, share in BRANCHES.items() if share}
     branches["second stage"] = driver_headroom(table, corner, bias, load)["current_2"] / (
-        corner.tempco if tempco else 1.0)
+        tempco(corner) if with_tempco else 1.0)
     branches["divider"] = VOUT / divider_ohm
     branches["sense branch and its copies"] = load * (16 + 1 + 0.2) / SAMPLE
     return bias, branches, sum(branches.values())
@@ -443,14 +420,14 @@ def threshold_ohm():
     return SAMPLE * VREF / ILIM_NOMINAL
 
 
-def current_limit(table, corner, rth, tempco=False):
+def current_limit(table, corner, rth, with_tempco=False):
     """The limit at OUT of 1.08 V and the short-circuit peak with DS at the equaliser's floor, A.
 
     In a short every pass finger has VIN across it while the sense fingers
     keep VIN less the floor, so the pass current runs above the limit by the
     pass device's own ratio of the two currents at one gate voltage.
     """
-    ohm = rth * table.resistor_factor(corner, RESISTOR_W) * (corner.tempco if tempco else 1.0)
+    ohm = rth * table.resistor_factor(corner, RESISTOR_W) * (tempco(corner) if with_tempco else 1.0)
     limit = SAMPLE * VREF / ohm
     return limit, limit * table.short_ratio(corner, limit, option=PASS_OPTION)
 
@@ -699,9 +676,9 @@ def analyse(table_path=TABLE, limits=LIMITS):
     rows = {key: [] for key in ("bias", "iq", "headroom", "pass", "limit", "gain", "loop", "psrr", "noise")}
     for one in known:
         bias = bias_current(table, one, r3)
-        hot = bias_current(table, one, r3, tempco=True)
+        hot = bias_current(table, one, r3, with_tempco=True)
         _, branches, total = quiescent(table, one, r3)
-        _, _, total_tempco = quiescent(table, one, r3, tempco=True)
+        _, _, total_tempco = quiescent(table, one, r3, with_tempco=True)
         rows["bias"].append({"corner": one.name, "i0": bias, "i0_tempco": hot, "factor": bias / I0,
                              "factor_tempco": hot / I0})
         rows["iq"].append(dict({"corner": one.name, "total": total, "total_tempco": total_tempco}, **branches))
@@ -713,7 +690,7 @@ def analyse(table_path=TABLE, limits=LIMITS):
                                  "driver_margin": room["margin"]})
         rows["pass"].append({"corner": one.name, "drive": drive(table, one), "leakage": leakage(table, one)})
         limit, peak = current_limit(table, one, rth)
-        limit_tempco, peak_tempco = current_limit(table, one, rth, tempco=True)
+        limit_tempco, peak_tempco = current_limit(table, one, rth, with_tempco=True)
         rows["limit"].append({"corner": one.name, "limit": limit, "peak": peak, "limit_tempco": limit_tempco,
                               "peak_tempco": peak_tempco})
         light, heavy = amplifier(table, one, bias, LOADS[0]), amplifier(table, one, bias, LOADS[-1])
@@ -892,13 +869,7 @@ def _section(number, title):
 
 
 def _study_rows(study):
-    def cell(value):
-        if isinstance(value, float):
-            if math.isinf(value):
-                return "no crossover" if value < 0 else "inf"
-            return f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
-        return str(value)
-    return [list(study.columns)], [[cell(value) for value in row] for row in study.rows]
+    return [list(study.columns)], [[loop.cell(value, "no crossover") for value in row] for row in study.rows]
 
 
 def report_text(analysis, study):
