@@ -712,7 +712,7 @@ def write_fixtures(decks=DECKS, points=POINTS, mirror=MIRROR_POINTS):
 # copies' drains give, brings its whole margin table within 1.5 deg; with none
 # the margins at 0.1 mA and 1 mA come out up to 30 deg higher.
 X_CAPACITANCE       = 0.2e-12
-REFERENCE_GM1       = 40e-6     # S, the plan's pair at 0.5 uA a device
+REFERENCE_GM1       = 40e-6     # S, Gm1 of a pair at 0.5 uA a device
 SECOND_CURRENT      = 12e-6     # A, second stage of the current budget, at 300 kohm
 SECOND_RESISTANCE   = 300e3
 ADAPTIVE_GAIN       = 20        # second stage at HEAVY_LOAD biased from the sample
@@ -773,12 +773,12 @@ SPEC_CORNERS = [("tt",         "tt",      1.6),
                 ("ff_cold",    "ff_cold", 1.8),
                 ("ff_hot",     "ff_hot",  1.8),
                 ("ff_hot_low", "ff_hot",  1.4)]
-# the plan's margin table: (deck corner, VIN, ESR) and (deg, Hz) at LOADS
+# macro-model margins to reproduce: (deck corner, VIN, ESR) and (deg, Hz) at LOADS
 PLAN_MARGINS = [(("tt",      1.4, 0.0), [(103, 105e3), (101, 179e3), (82, 31e3)]),
                 (("ss_hot",  1.4, 0.0), [(105, 83e3),  (105, 138e3), (78, 24e3)]),
                 (("ff_hot",  1.8, 0.1), [(109, 79e3),  (109, 161e3), (88, 48e3)]),
                 (("ss_cold", 1.4, 0.1), [(103, 142e3), (104, 248e3), (86, 37e3)])]
-# the plan's PSRR table in dB at 1.4 V, 1.6 V and 1.8 V
+# macro-model PSRR to reproduce, dB at 1.4 V, 1.6 V and 1.8 V
 PLAN_PSRR    = [((3000, 0.7), "tt",     (18, 35, 47)),
                 ((3000, 0.7), "ss_hot", (15, 31, 44)),
                 ((6000, 1.0), "tt",     (21, 41, 52)),

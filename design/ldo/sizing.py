@@ -580,7 +580,8 @@ def choose(table, known, r3):
 # ----------------------------------------------------------------------------
 # C1 injects into the source of M35, the cascode over M5, whose current runs
 # through the M9 and M10 mirror to X. That node is stiffer than the pair's
-# diode, and the path has a gain of one, so C1 is a third of the plan's.
+# diode, and the path has a gain of one, so 8 pF does what about 24 pF
+# would into a 3:1 mirror.
 
 LOOP_LOADS = (1e-4, 3e-4, 1e-3, 3e-3, 1e-2)
 
