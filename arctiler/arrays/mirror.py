@@ -7,9 +7,8 @@ from fractions import Fraction
 
 from .. import tech
 from ..cell import Cell, DesignError, need
-from ..devices.mos import Offset, Row, draw_row, unit_params
+from ..devices.mos import Offset, Row, draw_row, strap_rows, unit_params
 from ..tech import dbu, rule
-from .pair import _via1
 
 ROW_GAP     = 0.4     # um, between the drawn extents of two rows
 STRAP_SPACE = 0.34    # um, between met2 straps and from the rails' ends
@@ -213,21 +212,7 @@ def mirror_rows(name, params, source=""):
         offset += pitch_y
 
     # met2 straps beside the rows join each net's rails
-    nets = [rail, "IN", *outputs]
-    strap = dbu(rule("via_size")) + 2 * dbu(rule("met2_enclose_via"))
-    space = dbu(STRAP_SPACE)
-    start = max(box.right for box in row_boxes[0].values()) + space
-    end = start + len(nets) * (strap + space)
-    for boxes in row_boxes:
-        for box in boxes.values():
-            cell.box("met1", box.right, box.bottom, end, box.top)
-    for index, net in enumerate(nets):
-        x0 = start + index * (strap + space)
-        lower, upper = row_boxes[0][net], row_boxes[-1][net]
-        cell.box("met2", x0, lower.bottom, x0 + strap, upper.top)
-        for boxes in row_boxes:
-            box = boxes[net]
-            _via1(cell, x0 + strap // 2, (box.bottom + box.top) // 2 // tech.GRID * tech.GRID)
+    strap_rows(cell, row_boxes, [rail, "IN", *outputs], dbu(STRAP_SPACE), dbu(STRAP_SPACE))
 
     # one n-well under every p row, and the thick-oxide markers as one box over all
     if spec.polarity == "p":

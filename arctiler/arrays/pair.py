@@ -4,7 +4,7 @@
 
 from ..cell import Cell, need
 from ..devices.guard_ring import guard_ring
-from ..devices.mos import Offset, Row, draw_row, unit_params
+from ..devices.mos import Offset, Row, draw_row, strap_rows, unit_params
 from ..tech import dbu, rule, pitch
 
 PATTERN = ("ABBA", "BAAB")
@@ -27,11 +27,6 @@ def _row(pattern, nf, dummies):
     return gates, regions
 
 
-def _via1(cell, x, y):
-    size = dbu(rule("via_size"))
-    cell.box("via", x - size // 2, y - size // 2, x + size // 2, y + size // 2)
-
-
 def pair(name, params, source=""):
     """Two rows, ABBA over BAAB, dummies at both ends, in an n+ ring for a pfet or a p+ ring for an nfet."""
     device, w, l, nf, spec = unit_params(name, params, even=True)
@@ -52,19 +47,7 @@ def pair(name, params, source=""):
         offset = max(box.top for box in boxes.values()) + dbu(1.0) + (offset - low)
 
     # vertical met2 straps join each net's rails in both rows
-    strap = dbu(rule("via_size")) + 2 * dbu(rule("met2_enclose_via"))
-    space = dbu(0.34)
-    start = max(box.right for box in rails[0].values()) + dbu(0.5)
-    end = start + len(STRAP_NETS) * (strap + space)
-    for row_rails in rails:
-        for box in row_rails.values():
-            cell.box("met1", box.right, box.bottom, end, box.top)
-    for index, net in enumerate(STRAP_NETS):
-        x0 = start + index * (strap + space)
-        lower, upper = rails[0][net], rails[1][net]
-        cell.box("met2", x0, lower.bottom, x0 + strap, upper.top)
-        for box in (lower, upper):
-            _via1(cell, x0 + strap // 2, (box.bottom + box.top) // 2)
+    strap_rows(cell, rails, STRAP_NETS, dbu(0.5), dbu(0.34))
 
     # thick-oxide and native markers over both rows as one box
     if spec.thick:

@@ -254,3 +254,29 @@ def tile(name, params, source=""):
     cell.add_device("M1", spec.model, ("D", "G", "S", "B"), w=w, l=l, nf=nf)
     cell.normalise()
     return cell
+
+
+# ----------------------------------------------------------------------------
+# Straps across rows
+# ----------------------------------------------------------------------------
+
+def strap_rows(cell, rows, nets, gap, space):
+    """A vertical met2 strap beside the rows for each net, joining that net's met1 rail in every row.
+
+    rows holds each row's boxes by net, lowest row first; gap is from the
+    rails' right end to the first strap and space between straps, in dbu.
+    """
+    strap = dbu(rule("via_size")) + 2 * dbu(rule("met2_enclose_via"))
+    via = dbu(rule("via_size")) // 2
+    start = max(box.right for box in rows[0].values()) + gap
+    end = start + len(nets) * (strap + space)
+    for boxes in rows:
+        for box in boxes.values():
+            cell.box("met1", box.right, box.bottom, end, box.top)
+    for index, net in enumerate(nets):
+        x0 = start + index * (strap + space)
+        cell.box("met2", x0, rows[0][net].bottom, x0 + strap, rows[-1][net].top)
+        x = x0 + strap // 2
+        for boxes in rows:
+            y = (boxes[net].bottom + boxes[net].top) // 2 // tech.GRID * tech.GRID
+            cell.box("via", x - via, y - via, x + via, y + via)
