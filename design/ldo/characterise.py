@@ -196,25 +196,26 @@ def control(lines):
             "option numdgt=10", *lines, ".endc", ".end"]
 
 
-def simulate(text, folder, stem, where):
-    """Run one deck in folder; its wrdata files are read by the caller."""
+def simulate(text, folder, stem, where, trouble=TROUBLE, timeout=TIMEOUT):
+    """Run one deck in folder and return ngspice's output; its wrdata files are read by the caller."""
     deck = Path(folder) / f"{stem}.sp"
     deck.write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT, env=environment)
+                                text=True, timeout=timeout, env=environment)
     except OSError as error:
         raise CharacteriseError(f"ngspice did not start for {where}: {error}") from None
     except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"ngspice did not finish {where} in {TIMEOUT} s") from None
+        raise CharacteriseError(f"ngspice did not finish {where} in {timeout} s") from None
     if result.returncode != 0:
         raise CharacteriseError(f"ngspice exited with {result.returncode} for {where}")
 
     # ngspice exits 0 after most errors, so its messages decide
     for line in (result.stdout + "\n" + result.stderr).splitlines():
-        if any(marker in line.lower() for marker in TROUBLE):
-            raise CharacteriseError(f"ngspice for {where}: {line.strip()}")
+        if any(marker in line.lower() for marker in trouble):
+            raise CharacteriseError(f"ngspice reported for {where}: {line.strip()}")
+    return result.stdout
 
 
 def columns(folder, name, count, where):

@@ -7,13 +7,15 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
 
 ROOT         = Path(__file__).resolve().parents[2]
 POINTS       = ROOT / "tests" / "cases" / "ldo_pass_points.csv"
@@ -448,21 +450,10 @@ def model_library():
 def run_deck(text, where):
     """ngspice's output of one deck; a failed, silent or complaining run raises."""
     with tempfile.TemporaryDirectory() as folder:
-        deck = Path(folder) / "deck.sp"
-        deck.write_text(text)
         try:
-            result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                                    timeout=TIMEOUT, cwd=folder)
-        except OSError as error:
-            raise LoopError(f"ngspice did not start for {where}: {error}") from error
-        except subprocess.TimeoutExpired:
-            raise LoopError(f"ngspice did not finish {where} in {TIMEOUT} s") from None
-    if result.returncode != 0:
-        raise LoopError(f"ngspice exited with {result.returncode} for {where}")
-    complaint = re.search(r"^.*\berror\b.*$", result.stdout + result.stderr, re.M | re.I)
-    if complaint:
-        raise LoopError(f"ngspice reported for {where}: {complaint.group(0).strip()}")
-    return result.stdout
+            return characterise.simulate(text, folder, "deck", where, trouble=("error",), timeout=TIMEOUT)
+        except characterise.CharacteriseError as error:
+            raise LoopError(str(error)) from None
 
 
 def _number(text, where):
