@@ -6,17 +6,19 @@ from arctiler.arrays.finger_array import finger_array
 
 KIND = "fingers"
 
-# 3000 pass fingers and 16 sense fingers of pfet_01v8_lvt W 0.42 um at
-# L 0.7 um, 29 rows of 104 columns. The sense fingers stand in parallel in
-# four groups of four, so the array ratio is 3000:16 by count at every
-# corner and load.
+# 6000 pass fingers and 32 sense fingers of pfet_01v8_lvt W 0.42 um at
+# L 1.0 um, 29 rows of 208 columns. The regulator's PSRR study took this
+# larger, longer device over 3000 fingers at L 0.7 um, for its rejection at
+# tt and a leakage below the smaller one's. The sense fingers stand in
+# parallel in four groups of eight, so the ratio stays 6000:32, 187.5 by
+# count, at every corner and load.
 PARAMS = {
     "device":  "pfet_01v8_lvt",
     "w":       0.42,
-    "l":       0.7,
-    "columns": 104,
+    "l":       1.0,
+    "columns": 208,
     "rows":    29,
-    "sense":   16,
+    "sense":   32,
 }
 
 

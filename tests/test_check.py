@@ -341,8 +341,8 @@ def _pass_array_with(built, tmp_path, old, new):
 
 
 def test_sense_fingers_moved_to_the_pass_device_fail(built, tmp_path):
-    lines = _pass_array_with(built, tmp_path, "w=6.72 l=0.7 nf=16", "w=5.88 l=0.7 nf=14")
-    assert lines and lines[0].startswith("rule unit_count: fingers drawn") and "gate G between DS and VIN: 14" in lines[0]
+    lines = _pass_array_with(built, tmp_path, "w=13.44 l=1 nf=32", "w=12.6 l=1 nf=30")
+    assert lines and lines[0].startswith("rule unit_count: fingers drawn") and "gate G between DS and VIN: 30" in lines[0]
 
 
 def test_missing_dsense_link_fails(built, tmp_path):

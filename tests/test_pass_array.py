@@ -23,8 +23,8 @@ def test_pass_and_sense_counts_in_the_gds(drawing):
     fingers = found.fingers()
     passes = [one for one in fingers if one.gate == "G" and {one.left, one.right} == {"D", "VIN"}]
     sense = [one for one in fingers if one.gate == "G" and {one.left, one.right} == {"DS", "VIN"}]
-    assert (len(passes), len(sense)) == (3000, 16)
-    assert len(fingers) == 3000 + 16 + 58
+    assert (len(passes), len(sense)) == (6000, 32)
+    assert len(fingers) == 6000 + 32 + 58
     assert check.unit_count(found, check.read_netlist(out / "spice" / "pass_array.spice")) == []
 
 
@@ -39,9 +39,9 @@ def test_sense_groups_centre_on_the_array(drawing):
         y = sum(point.y for point in chosen) / len(chosen)
         assert abs(x - middle.x) <= tech.GRID and abs(y - middle.y) <= tech.GRID, (x, y, middle)
 
-    # four groups of four, two rows below the middle and two above
+    # four groups of eight, two rows below the middle and two above
     rows = sorted({point.y for point in sense})
-    assert len(rows) == 4 and all(sum(point.y == row for point in sense) == 4 for row in rows)
+    assert len(rows) == 4 and all(sum(point.y == row for point in sense) == 8 for row in rows)
     assert rows[0] < rows[1] < middle.y < rows[2] < rows[3]
 
 
@@ -51,14 +51,14 @@ def test_dsense_joins_d_through_four_metal_resistors(drawing):
     assert len(links) == 4 and all(one.nets == ("D", "DSENSE") for one in links)
 
 
-def test_netlist_of_2999_pass_fingers_fails(drawing, tmp_path):
+def test_netlist_of_5999_pass_fingers_fails(drawing, tmp_path):
     out, found = drawing
     text = (out / "spice" / "pass_array.spice").read_text()
     wrong = tmp_path / "pass_array.spice"
-    wrong.write_text(text.replace("w=1260 l=0.7 nf=3000", "w=1259.58 l=0.7 nf=2999"))
-    assert "nf=2999" in wrong.read_text()
+    wrong.write_text(text.replace("w=2520 l=1 nf=6000", "w=2519.58 l=1 nf=5999"))
+    assert "nf=5999" in wrong.read_text()
     problems = check.unit_count(found, check.read_netlist(wrong))
-    assert problems and "gate G between D and VIN: 2999" in problems[0]
+    assert problems and "gate G between D and VIN: 5999" in problems[0]
 
 
 def _total_width(path):
@@ -78,20 +78,20 @@ def test_merged_netlist_keeps_the_total_width(built, tmp_path):
         shutil.copy(out / kind / f"pass_array.{kind}", tmp_path / kind)
     flat = extract.merged("pass_array", tmp_path, merge=False)
     merged = extract.merged("pass_array", tmp_path)
-    assert sum(1 for line in flat.read_text().splitlines() if line.startswith("X")) == 3000 + 16 + 58
+    assert sum(1 for line in flat.read_text().splitlines() if line.startswith("X")) == 6000 + 32 + 58
     assert sum(1 for line in merged.read_text().splitlines() if line.startswith("X")) == 3
     assert sum(1 for line in merged.read_text().splitlines() if line.startswith("R")) == 4
     assert _total_width(merged) == pytest.approx(_total_width(flat), rel=1e-3)
-    assert _total_width(flat) == pytest.approx(0.42 * (3000 + 16 + 58), rel=1e-6)
+    assert _total_width(flat) == pytest.approx(0.42 * (6000 + 32 + 58), rel=1e-6)
 
 
 def test_plan_places_the_sense_groups_about_the_middle():
-    kinds, rows, first = plan(104, 29, 16)
-    assert rows == [11, 13, 15, 17] and first == 51
+    kinds, rows, first = plan(208, 29, 32)
+    assert rows == [11, 13, 15, 17] and first == 101
     for row in rows:
-        assert kinds[row][51:56] == ["S", "DS", "S", "DS", "S"]
-    assert sum(kind == "DS" for strips in kinds for kind in strips) == 8
-    assert kinds[14][51:56] == ["S", "D", "S", "D", "S"]
+        assert kinds[row][101:110] == ["S", "DS", "S", "DS", "S", "DS", "S", "DS", "S"]
+    assert sum(kind == "DS" for strips in kinds for kind in strips) == 16
+    assert kinds[14][101:110] == ["S", "D", "S", "D", "S", "D", "S", "D", "S"]
 
 
 def test_plan_refuses_an_array_too_narrow_for_straps():
