@@ -76,8 +76,8 @@ the fix, the test or run that will cover it, and its status.
      - pm_mc, ilim_mc and sense_ratio_mc rows of ``signoff/ldo.toml``, and the mirror and
        divider three-sigma rows of ``signoff/primitives.toml``. The last two are built and
        printed by every sign-off run. The divider meets its row and the mirror, at its first-cut
-       size, does not. The array's 16 parallel sense fingers give a ratio of 187.5 by count at
-       every corner and a sigma of 1.45 % at 10 mA under mismatch (doc/pass_array.rst), which
+       size, does not. The array's 32 parallel sense fingers give a ratio of 187.5 by count at
+       every corner and a sigma of 1.16 % at 10 mA under mismatch (doc/pass_array.rst), which
        the array's own sense_ratio_mc row of ``signoff/primitives.toml`` reads.
      - open until the regulator's rows run
    * - R6 Ideal load sink in start-up and limit benches
@@ -167,7 +167,7 @@ covers any of them yet.
      - A drain-sense port DSENSE on the pass drain rails beside the sense groups, carrying no
        current, is the equaliser's reference. Both rail differences held under 1 mV at 10 mA.
      - ``make rails`` in every CI run, which holds the array's rail resistance to 3 ohm and both
-       differences to 1 mV from the GDS (1.035 ohm, +0.285 mV and +0.308 mV,
+       differences to 1 mV from the GDS (0.519 ohm, +0.216 mV and +0.281 mV,
        doc/pass_array.rst), and the sense_rails row of ``signoff/ldo.toml``.
      - closed for the array, open until sense_rails runs on the regulator
    * - R13 Clamp margin read where the clamp is off or weakest

@@ -10,9 +10,11 @@ Pass and sense finger array
 ===========
 
 pass_array holds the regulator's pass device Mp and sense device M27 in one finger array of
-pfet_01v8_lvt fingers of W 0.42 um and L 0.7 um. Its ports are VIN, G, D (the pass drain, OUT
+pfet_01v8_lvt fingers of W 0.42 um and L 1.0 um. Its ports are VIN, G, D (the pass drain, OUT
 in the regulator), DS (the sense drain) and DSENSE (a tap of the pass drain rails that carries
-no current). The table below gives its make-up.
+no current). The regulator's sizing chose 6000 pass fingers at L 1.0 um over 3000 at L 0.7 um
+for a better PSRR at tt and a lower leakage (doc/ldo_sizing.rst, section 9), with 32 sense
+fingers for the same ratio of 187.5. The table below gives the array's make-up.
 
 .. list-table::
    :header-rows: 1
@@ -20,26 +22,27 @@ no current). The table below gives its make-up.
    * - Item
      - Value
    * - rows by active columns
-     - 29 by 104
+     - 29 by 208
    * - pass fingers
-     - 3000
+     - 6000
    * - sense fingers
-     - 16 in parallel, four groups of four
+     - 32 in parallel, four groups of eight
    * - dummy fingers
      - 58, one at each end of every row
-   * - size and area in the sign-off run
-     - 114.69 um by 59.775 um, 6855.6 um2
+   * - size and area in the signoff run of signoff/primitives.toml
+     - 284.81 um by 59.775 um, 17025 um2
 
 Each gate column is one poly line through all 29 rows into a single gate strap at the top. A
 met2 rail under each row takes its sources and one over it takes its drains, so the rails run
-S, D, S, D up the array. Each sense group stands on active columns 51 to 54, the middle four
-of 104, in rows 12, 14, 16 and 18, which are two and four rows below and above the middle
-row 15. Every sense finger therefore shares its gate column, its source rail and its row with
-pass fingers, and the centroid of the 16 sense fingers lies on the centre of the diffusion, as
-that of the pass fingers does. The drain strips of a group go up to a piece cut out of its
-row's drain rail, and a met3 line joins the four pieces to the DS pin above the gate strap.
+S, D, S, D up the array. Each sense group stands on active columns 101 to 108, the middle
+eight of 208, in rows 12, 14, 16 and 18, which are two and four rows below and above the
+middle row 15. Every sense finger therefore shares its gate column, its source rail and its
+row with pass fingers, and the centroid of the 32 sense fingers lies on the centre of the
+diffusion, as that of the pass fingers does. The drain strips of a group go up to a piece cut
+out of its row's drain rail, and a met3 line joins the four pieces to the DS pin above the gate
+strap.
 
-24 met3 straps 1 um wide cross the rails on every fourth gate column outside the middle 14
+48 met3 straps 1 um wide cross the rails on every fourth gate column outside the middle 18
 columns, alternately D and VIN, mirrored about the middle. Each strap takes two via2 on every
 rail of its own net and ends in a met4 bar 4 um tall, the VIN bar over the lowest rows and the
 D bar over the highest. The two bars are the VIN and D pins, so the level above joins each
@@ -58,22 +61,57 @@ takes the drain rails' own drop out of the sense ratio (design review finding R1
 The generator takes an even number of columns, an odd number of rows of at least 7 and a
 multiple of 16 sense fingers. It refuses a column count that would put a source strip off the
 group's middle, and an array too narrow for a VIN and a D strap on each side of the lines.
+208 columns by 29 rows hold 6032 fingers, exactly the 6000 pass and 32 sense fingers.
 
 2 Sense ratio at the corners
 ============================
 
 benches/sense.sp holds the pass drain at 1.2 V and the sense drain at DSENSE, sweeps the gate
 and prints the pass current over the sense current where the pass device carries 1 mA and
-10 mA. The ratio is 3000:16 by count, 187.5. In ``signoff run signoff/primitives.toml`` the
-ratio was 187.50 at 1 mA and at 10 mA at all six corners, with an error under 1e-5 %, which is
-the interpolation of the bench's measure. The project's rows sense_ratio_1ma and
-sense_ratio_10ma hold the error within 2 % at every corner.
+10 mA. The ratio is 6000:32 by count, 187.5. The project's rows sense_ratio_1ma and
+sense_ratio_10ma hold its error within 2 % at every corner. The table below gives the ratios of
+the signoff run of signoff/primitives.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ratio at 1 mA
+     - ratio at 10 mA
+     - error at both
+   * - tt
+     - 187.50
+     - 187.50
+     - 6.25e-6 %
+   * - ss_hot
+     - 187.50
+     - 187.50
+     - 6.25e-6 %
+   * - ss_cold
+     - 187.50
+     - 187.50
+     - 6.25e-6 %
+   * - ff_cold
+     - 187.50
+     - 187.50
+     - 6.25e-6 %
+   * - ff_hot
+     - 187.50
+     - 187.50
+     - 6.25e-6 %
+   * - ff_hot_low
+     - 187.50
+     - 187.50
+     - 6.25e-6 %
+
+The error is the interpolation of the bench's measure, and both rows pass.
 
 3 Sense ratio under mismatch
 ============================
 
-Mismatch of the 16 sense fingers is what moves the ratio. The table below gives the figures
-of ``signoff sim signoff/primitives.toml sense --samples 30`` and ``--samples 300`` at tt.
+Mismatch of the 32 sense fingers is what moves the ratio. The table below gives the figures of
+``signoff sim signoff/primitives.toml sense --samples 30`` and ``--samples 300`` at tt. The
+30 samples are those of the signoff run, which gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -82,18 +120,24 @@ of ``signoff sim signoff/primitives.toml sense --samples 30`` and ``--samples 30
      - ratio at 1 mA
      - ratio at 10 mA
    * - 30
-     - 171.0 to 209.0, sigma 4.79 %
-     - 182.3 to 193.7, sigma 1.45 %
+     - 175.9 to 201.9, sigma 3.29 %
+     - 183.3 to 192.4, sigma 1.15 %
    * - 300
-     - 164.4 to 213.5, sigma 4.8 %
-     - 180.1 to 195.0, sigma 1.45 %
+     - 171.1 to 204.8, sigma 3.29 %
+     - 181.5 to 193.4, sigma 1.16 %
 
-The sigma of 1.45 % at 10 mA is near the 1.3 % that the plan expected for 16 fingers. The
-project's row sense_ratio_mc asks every one of 30 samples to stay within 2 % at 10 mA, and the
-array misses it, from -2.76 % to 3.33 %. A sample falls outside 2 % with a chance of about
-17 % at this sigma, so about five of 30 do. Three attempts were run on arrays drawn by the same
-generator in the same 104 by 29 array, with the bench's ratio changed to the count of each,
-and the table below gives their ratio errors at 10 mA.
+The project's row sense_ratio_mc asks every one of 30 samples to stay within 2 % at 10 mA. The
+array misses it, from -2.23 % to 2.63 % with two samples outside, and in 300 samples 23 fall
+outside, from -3.18 % to 3.15 %. The row stands in the pending list with its figure. This
+sigma suits the regulator's own sense_ratio_mc window of 2700 to 3300, 10 % either way.
+
+At 10 mA each finger carries 1.67 uA, half the current of a finger of the earlier 3000-finger
+drawing at L 0.7 um, and it works deeper in weak inversion, where a threshold offset moves the
+current further. The longer finger's smaller threshold mismatch does not make up for that, so
+the 32 fingers spread a little more than 32 fingers did in that drawing. The table below gives
+the attempts run on the earlier 3000-finger drawing, 104 columns by 29 rows at L 0.7 um, with
+the bench's ratio changed to the count of each, and their ratio errors at 10 mA in
+``signoff sim signoff/primitives.toml sense`` at 30 and 300 samples.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +146,7 @@ and the table below gives their ratio errors at 10 mA.
      - Pass fingers
      - 30 samples
      - 300 samples
-   * - 16, as built
+   * - 16, the earlier drawing as built
      - 3000
      - -2.76 % to 3.33 %
      - sigma 1.45 %
@@ -115,10 +159,8 @@ and the table below gives their ratio errors at 10 mA.
      - -0.98 % to 2.02 %
      - sigma 0.69 %
 
-Even 64 fingers leave one of 30 samples past 2 %, and each step changes the sample mirror's
-division and the equaliser's current. The array keeps the plan's 16 fingers, whose sigma
-suits the regulator's own sense_ratio_mc window of 2700 to 3300, and the row stands in the
-pending list with its figure.
+Even 64 fingers left one of 30 samples past 2 %, and each step changes the sample mirror's
+division and the equaliser's current.
 
 4 Rail budget
 =============
@@ -138,25 +180,26 @@ for the array as built.
      - Value
      - Limit
    * - rail resistance, VIN pin through the array to the D pin
-     - 1.035 ohm (0.516 source side, 0.519 drain side)
+     - 0.519 ohm (0.259 source side, 0.260 drain side)
      - 3 ohm
    * - average pass source less average sense source, at 10 mA
-     - +0.285 mV
+     - +0.216 mV
      - 1 mV either way
    * - average sense drain with DS held at DSENSE less average pass drain, at 10 mA
-     - +0.308 mV
+     - +0.281 mV
      - 1 mV either way
    * - worst pass finger, source drop and drain rise
-     - 5.75 mV in the top row and 5.61 mV in the bottom row, both in the middle column
+     - 2.98 mV in the top row and 2.86 mV in the bottom row, both at column 106, beside the middle
      -
 
-The licons take 0.80 ohm of the 1.035 ohm, a single licon of 600 ohm on each strip, and the
-met3 straps 0.11 ohm. The same licon drop lies under every pass and every sense drain, so the
+The licons take 0.399 ohm of the 0.519 ohm, a single licon of 600 ohm on each strip, and the
+met3 straps 0.058 ohm. The same licon drop lies under every pass and every sense drain, so the
 drain figure compares the sense drains with DS held at DSENSE, not DSENSE itself. DSENSE alone
-sits 4.31 mV below the average pass drain, which is that licon drop. The command also writes
-build/rails/pass_array.spice, the merged netlist with a T network of resistors on each side
-that gives the average pass and sense finger these drops, for the regulator's dropout, sense
-and ilim rows with rails.
+sits 2.13 mV below the average pass drain, which is that licon drop. The earlier 3000-finger
+drawing had half the strips and gave 1.035 ohm, +0.285 mV and +0.308 mV. The command also
+writes build/rails/pass_array.spice, the merged netlist with a T network of resistors on each
+side that gives the average pass and sense finger these drops, for the regulator's dropout,
+sense and ilim rows with rails.
 
 tests/test_rails.py holds the computation to a hand calculation of one met2 rail fed at one
 end with fingers along it, within 1 %, and to cases just past 3 ohm and 1 mV on each side. As
@@ -172,32 +215,32 @@ netlist and on the copy with the rails. The table below gives the ratios of that
      - with the rails, 10 mA
    * - tt
      - 187.50
-     - 187.57
-     - 187.84
+     - 187.56
+     - 187.79
    * - ss_hot
      - 187.50
-     - 187.58
-     - 188.08
+     - 187.56
+     - 187.98
    * - ss_cold
      - 187.50
-     - 187.59
-     - 188.08
+     - 187.58
+     - 187.98
    * - ff_cold
      - 187.50
-     - 187.58
-     - 187.83
+     - 187.57
+     - 187.79
    * - ff_hot
      - 187.50
-     - 187.57
-     - 187.76
+     - 187.55
+     - 187.73
    * - ff_hot_low
      - 187.50
-     - 187.57
-     - 188.09
+     - 187.56
+     - 187.98
 
-The rails raise the ratio by at most 0.32 %, at the corners where the pass device is in triode
+The rails raise the ratio by at most 0.26 %, at the corners where the pass device is in triode
 at 1.4 V. The plan's sensitivities of 0.4 % to 0.65 % a millivolt on the source side and 0.35 %
-to 0.41 % a millivolt on the drain side give 0.22 % to 0.31 % for the two differences above.
+to 0.41 % a millivolt on the drain side give 0.18 % to 0.26 % for the two differences above.
 
 The computation uses nominal sheet and cut resistances at 27 C, leaves out the p+ diffusion
 between the channel and its licon, spreads no current across a rectangle's width and gives
@@ -219,27 +262,27 @@ aggressive``) into build/merged/.
      - MOS lines
      - Of which
    * - build/flat/pass_array.spice
-     - 3074
-     - one a finger, and the four DSENSE links
+     - 6090
+     - one a finger, beside the four DSENSE links
    * - build/merged/pass_array.spice
      - 3
-     - the pass device with M=3000, the sense device with M=16, the dummies with M=58, and the
-       four links
+     - the pass device with M=6000, the sense device with M=32, the dummies with M=58, beside
+       the four links
 
 signoff keeps the fingers apart, so the array is signed off on the merged netlist, named by
-``extracted`` in its ``[[cell]]``, which signoff's lvs and pex accepted in the sign-off run.
-The merged netlist gives each merged device ``mult`` beside ``M``, because the kit's threshold
-mismatch divides by the square root of mult and not of M. It ties Magic's substrate node to
-ground, as signoff's own extraction does. Magic gives the metal of each link a node that no
-device reaches, which made ngspice's operating point singular, so the 19 capacitors of those
-nodes, 0.53 fF in all, are left out and a comment line says so.
+``extracted`` in its ``[[cell]]``, which signoff's lvs and pex accepted in the signoff run of
+signoff/primitives.toml. The merged netlist gives each merged device ``mult`` beside ``M``,
+because the kit's threshold mismatch divides by the square root of mult and not of M. It ties
+Magic's substrate node to ground, as signoff's own extraction does. Magic gives the metal of
+each link a node that no device reaches, which made ngspice's operating point singular, so the
+19 capacitors of those nodes, 0.53 fF in all, are left out and a comment line says so.
 
 ``benches/time_array.sh build/merged/pass_array.spice`` runs benches/array_ac.sp (1 Hz to
 100 MHz, 10 points a decade) and benches/array_tran.sp (50 us with a gate step into 120 ohm and
 1 uF) once each at one thread with the kit's typical models. On this machine, with 8 cores, the
-AC run took 4.2 s and the transient 3.7 s, with a transconductance of 25.025 mS at 1 kHz and
-0.5109 V at 50 us, the same figures as the array with the 4 by 4 stack gave. The flat netlist
-was not timed again. With the stack it took 187.5 s and 298.2 s for the same two runs.
+AC run took 5.9 s and the transient 4.9 s, with a transconductance of 35.05 mS at 1 kHz and
+0.6294 V at 50 us. The flat netlist was not timed again. With the 4 by 4 stack of section 6
+and 3000 pass fingers it took 187.5 s and 298.2 s for the same two runs.
 
 6 The series stack that it replaced
 ===================================

@@ -77,9 +77,9 @@ devices and the areas that ``signoff run signoff/primitives.toml`` reported.
      - 1824 um2
    * - pass_array
      - pfet_01v8_lvt
-     - 0.42 um / 0.7 um, 3000 pass and 16 sense fingers
-     - D DS G VIN
-     - 6798 um2
+     - 0.42 um / 1.0 um, 6000 pass and 32 sense fingers
+     - D DS DSENSE G VIN
+     - 17025 um2
    * - sample_mirror
      - nfet_01v8_lvt
      - 0.84 um / 10 um / 2, 80 diode, 5 clamp and 1 compensation sub-units
@@ -517,10 +517,11 @@ ratios, and the table below gives it at tt from
      -
 
 COMP is a single sub-unit against CLAMP's five, so its ratio spreads more than twice as far. At
-0.53 uA the sub-units run in weak inversion, where the ratio's sigma is near 2 %. The 16 sense
-fingers alone spread near 7 % there, so a tighter mirror at light load would buy nothing. gm/Id
-is highest at ff_cold, 8.79 /V against 6.93 /V at tt, so mismatch there would spread the ratio
-by about a quarter more than the samples at tt show.
+0.53 uA the sub-units run in weak inversion, where the ratio's sigma is near 2 %. The 32 sense
+fingers alone spread with a sigma of 3.29 % already at 1 mA of load (doc/pass_array.rst,
+section 3), so a tighter mirror at light load would buy nothing. gm/Id is highest at ff_cold,
+8.79 /V against 6.93 /V at tt, so mismatch there would spread the ratio by about a quarter more
+than the samples at tt show.
 
 The cell takes 8860 um2, about 18 % of the regulator's 0.05 mm2 area goal, because each row of
 0.42 um fingers carries about 3.8 um of rails, tap and gap. Rows mirrored in pairs about a
