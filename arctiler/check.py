@@ -245,7 +245,7 @@ def _netlist_elements(devices):
     for model, nets, params in devices:
         if re.search(r"[np]fet", model):
             finger = ("finger", (("gate", nets[1]), ("side", nets[0]), ("side", nets[2])))
-            elements += [finger] * int(params.get("nf", 1))
+            elements += [finger] * int(params.get("nf", 1)) * int(params.get("m", 1))
         elif model in tech.METAL_RESISTORS.values():
             elements.append(("link", (("end", nets[0]), ("end", nets[1]))))
         elif "res_" in model:

@@ -341,7 +341,7 @@ def _pass_array_with(built, tmp_path, old, new):
 
 
 def test_sense_fingers_moved_to_the_pass_device_fail(built, tmp_path):
-    lines = _pass_array_with(built, tmp_path, "w=13.44 l=1 nf=32", "w=12.6 l=1 nf=30")
+    lines = _pass_array_with(built, tmp_path, "w=0.42 l=1 nf=1 m=32", "w=0.42 l=1 nf=1 m=30")
     assert lines and lines[0].startswith("rule unit_count: fingers drawn") and "gate G between DS and VIN: 30" in lines[0]
 
 

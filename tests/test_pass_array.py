@@ -55,8 +55,8 @@ def test_netlist_of_5999_pass_fingers_fails(drawing, tmp_path):
     out, found = drawing
     text = (out / "spice" / "pass_array.spice").read_text()
     wrong = tmp_path / "pass_array.spice"
-    wrong.write_text(text.replace("w=2520 l=1 nf=6000", "w=2519.58 l=1 nf=5999"))
-    assert "nf=5999" in wrong.read_text()
+    wrong.write_text(text.replace("w=0.42 l=1 nf=1 m=6000", "w=0.42 l=1 nf=1 m=5999"))
+    assert "m=5999" in wrong.read_text()
     problems = check.unit_count(found, check.read_netlist(wrong))
     assert problems and "gate G between D and VIN: 5999" in problems[0]
 

@@ -347,9 +347,11 @@ def finger_array(name, params, source=""):
     cell.pin("G", "met1", gate_rail)
 
     # netlist: pass, sense and dummy fingers, and the DSENSE links
-    cell.add_device("MPASS", spec.model, ("D", "G", "VIN", "VIN"), "pass", w=round(w * passes, 6), l=l, nf=passes)
-    cell.add_device("MSENSE", spec.model, ("DS", "G", "VIN", "VIN"), "sense", w=round(w * sense, 6), l=l, nf=sense)
-    cell.add_device("MDUM", spec.model, ("VIN", "VIN", "VIN", "VIN"), "dummy", w=round(w * 2 * rows, 6), l=l, nf=2 * rows)
+    # Each is one finger with m, as the merged extraction writes it, because
+    # the kit's models refuse a device of more than 1010 um in all.
+    cell.add_device("MPASS", spec.model, ("D", "G", "VIN", "VIN"), "pass", w=w, l=l, nf=1, m=passes)
+    cell.add_device("MSENSE", spec.model, ("DS", "G", "VIN", "VIN"), "sense", w=w, l=l, nf=1, m=sense)
+    cell.add_device("MDUM", spec.model, ("VIN", "VIN", "VIN", "VIN"), "dummy", w=w, l=l, nf=1, m=2 * rows)
     for index in range(len(sense_pieces)):
         cell.add_device(f"LINK{index + 1}", tech.METAL_RESISTORS["met3"], ("D", "DSENSE"), "link", w=LINE, l=LINK)
     cell.normalise()
