@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import check, extract, lef, netlist, rails
+from . import check, extract, lef, netlist, rails, schematic
 from .cell import Cell, DesignError
 from .tech import TechError
 
@@ -25,15 +25,17 @@ def load(path):
     if not hasattr(module, "build"):
         raise DesignError(f"{path} has no build() function")
     cell = module.build()
-    if not isinstance(cell, Cell):
-        raise DesignError(f"{path}: build() returned {type(cell).__name__}, not a Cell")
+    if not isinstance(cell, (Cell, schematic.Schematic)):
+        raise DesignError(f"{path}: build() returned {type(cell).__name__}, not a Cell or a Schematic")
     if cell.name != path.stem:
         raise DesignError(f"{path}: the cell is named {cell.name}, the file {path.stem}")
     return cell
 
 
 def views(cell):
-    """Every view as bytes or text, made before anything is written."""
+    """Every view as bytes or text, made before anything is written; a schematic has its netlist only."""
+    if isinstance(cell, schematic.Schematic):
+        return {"spice": schematic.write(cell)}
     with tempfile.TemporaryDirectory() as folder:
         gds = Path(folder) / "cell.gds"
         cell.layout.write(str(gds))
@@ -98,5 +100,8 @@ def main(argv=None):
         return 2
     for cell, _ in made:
         write(cell, args.out)
-        print(f"built {cell.name}: {len(cell.devices)} devices, {len(cell.pins)} pins")
+        if isinstance(cell, schematic.Schematic):
+            print(f"built {cell.name}: {len(cell.devices)} devices, {len(cell.instances)} instances, netlist only")
+        else:
+            print(f"built {cell.name}: {len(cell.devices)} devices, {len(cell.pins)} pins")
     return 0
