@@ -134,16 +134,27 @@ def test_first_stage_gain_by_hand(devices, known, analysis):
     tt = sizing.corner("tt", known)
     bias = sizing.bias_current(devices, tt, analysis.r3)
 
-    def figure(name, current, quantity):
+    def figure(name, current, quantity, vds=0.6):
         one = sizing.device(name)
-        return devices.mos(one.model, tt, one.l, quantity, current / one.square)
+        return devices.mos(one.model, tt, one.l, quantity, current / one.square, vds)
 
-    gm = figure("M1", bias / 2, "gm_over_id") * bias / 2
+    def gds(name, current, vds):
+        low = max(at for at in (0.2, 0.3, 0.4, 0.6) if at <= max(vds, 0.2))
+        high = min(at for at in (0.2, 0.3, 0.4, 0.6) if at >= min(vds, 0.6))
+        if low == high:
+            return figure(name, current, "gds_over_id", low) * current
+        share = (vds - low) / (high - low)
+        return math.exp((1 - share) * math.log(figure(name, current, "gds_over_id", low))
+                        + share * math.log(figure(name, current, "gds_over_id", high))) * current
+
+    # drain voltages from the cascode gates and X, then the cascoded resistances
     output = 1.5 * bias
-    low = figure("M36", output, "gm_over_id") / figure("M36", output, "gds_over_id") / (
-        figure("M6", output, "gds_over_id") * output)
-    high = figure("M38", output, "gm_over_id") / figure("M38", output, "gds_over_id") / (
-        figure("M10", output, "gds_over_id") * output)
+    x = figure("M20", sizing.driver_headroom(devices, tt, bias, 1e-4)["current_2"], "vgs")
+    m6 = figure("M39", bias / 2, "vgs") - figure("M36", output, "vgs")
+    m10 = figure("M42", bias / 2, "vgs") - figure("M38", output, "vgs")
+    gm = figure("M1", bias / 2, "gm_over_id") * bias / 2
+    low = figure("M36", output, "gm_over_id") * output / gds("M36", output, x - m6) / gds("M6", output, m6)
+    high = figure("M38", output, "gm_over_id") * output / gds("M38", output, 1.2 - m10 - x) / gds("M10", output, m10)
     hand = 20 * math.log10(3 * gm * low * high / (low + high))
     assert sizing.amplifier(devices, tt, bias, 1e-4)["first_db"] == pytest.approx(hand, abs=0.5)
 

@@ -38,7 +38,7 @@ SPREADS   = {"nom": "typical", "low": "low", "high": "high"}
 LVT          = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 LVT_W        = 2.0
 LVT_LENGTHS  = (0.5, 1.0, 2.0, 4.0, 10.0)
-LVT_BIASES   = (0.6, 0.2)
+LVT_BIASES   = (0.6, 0.4, 0.3, 0.2)
 LVT_SWEEP    = (-0.6, 1.8, 0.001)     # V, start, stop, step of the gate drive
 
 # Drain current per square, three points a decade. The grid starts at 1e-10 A
@@ -46,8 +46,9 @@ LVT_SWEEP    = (-0.6, 1.8, 0.001)     # V, start, stop, step of the gate drive
 # each grid stops at the last point that a gate drive of 1.8 V reaches at every
 # corner and length (ss_hot, L 0.5 um), short of 1e-4 A for both devices.
 GRID_BOTTOM = -30
-GRID_TOP    = {("nfet_01v8_lvt", 0.6): -13, ("nfet_01v8_lvt", 0.2): -14,
-               ("pfet_01v8_lvt", 0.6): -14, ("pfet_01v8_lvt", 0.2): -15}
+GRID_TOP    = {("nfet_01v8_lvt", 0.6): -13, ("nfet_01v8_lvt", 0.4): -14, ("nfet_01v8_lvt", 0.3): -14,
+               ("nfet_01v8_lvt", 0.2): -14, ("pfet_01v8_lvt", 0.6): -14, ("pfet_01v8_lvt", 0.4): -15,
+               ("pfet_01v8_lvt", 0.3): -15, ("pfet_01v8_lvt", 0.2): -15}
 
 NATIVE          = "nfet_03v3_nvt"
 NATIVE_W        = 4.0

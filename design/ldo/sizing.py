@@ -52,7 +52,7 @@ PSRR_LIMIT    = 40.0         # dB at 10 kHz and 10 mA
 NOISE_LIMIT   = 100e-6       # Vrms, 10 Hz to 100 kHz
 ACCURACY      = 1.0          # %, three sigma of OUT
 DROPOUT       = 0.2          # V at 10 mA
-RAIL_OHM      = 1.035        # VIN pin to D pin of the drawn array, make rails
+RAIL_OHM      = 0.519        # VIN pin to D pin of the drawn array, make rails
 
 # Silicon's temperature factor of res_xhigh_po, which ngspice leaves out
 TEMPCO        = {-40: 1.17, 27: 1.0, 125: 0.76}
@@ -104,8 +104,10 @@ BRANCHES = {
     "first stage":                4.0,    # tail of 1 and two 3:1 outputs of 1.5
     "drain equaliser":            1.0,
     "over-current clamp bias":    1.0,
-    "start-up after release":     0.2,
+    "start-up after release":     0.2,    # M26, with M22's own current on top
 }
+
+THRESHOLD_SCALE = 4     # the clamp's threshold current runs at a quarter, M44 copies it four times
 
 
 @dataclass(frozen=True)
@@ -144,8 +146,8 @@ FIRST_CUT = [
 
     # first stage
     Device("M7",  "first stage", PFET, 20.0, 1.0, nf=2, note="tail from SENSE, 1:1 with M8"),
-    Device("M1",  "first stage", PFET, 24.0, 10.0, nf=4, note="input pair, VREF side"),
-    Device("M2",  "first stage", PFET, 24.0, 10.0, nf=4, note="input pair, SENSE / 3 side"),
+    Device("M1",  "first stage", PFET, 24.0, 10.0, nf=4, note="input pair, SENSE / 3 side"),
+    Device("M2",  "first stage", PFET, 24.0, 10.0, nf=4, note="input pair, VREF side"),
     Device("M3",  "first stage", NFET, 8.0, 10.0, nf=2, note="diode load of M1"),
     Device("M4",  "first stage", NFET, 8.0, 10.0, nf=2, note="diode load of M2"),
     Device("M5",  "first stage", NFET, 8.0, 10.0, nf=2, units=3, note="3:1 copy of M3 into M9"),
@@ -156,26 +158,24 @@ FIRST_CUT = [
     Device("M36", "first stage", NFET, 8.0, 2.0, nf=2, note="cascode of M6 at X"),
     Device("M37", "first stage", PFET, 8.0, 2.0, nf=2, note="cascode of M9"),
     Device("M38", "first stage", PFET, 8.0, 2.0, nf=2, note="cascode of M10 at X"),
-    Device("M39", "first stage", NFET, 2.0, 4.0, note="diode stack of the nfet cascodes' gate"),
-    Device("M40", "first stage", NFET, 2.0, 4.0, note="diode stack of the nfet cascodes' gate"),
-    Device("M41", "first stage", PFET, 2.0, 4.0, note="diode stack of the pfet cascodes' gate"),
-    Device("M42", "first stage", PFET, 2.0, 4.0, note="diode stack of the pfet cascodes' gate"),
+    Device("M39", "first stage", NFET, 0.7, 4.0, note="diode that sets the nfet cascodes' gate"),
+    Device("M40", "first stage", NFET, 2.0, 4.0, note="half an I0 from M42, copy of M12"),
+    Device("M41", "first stage", PFET, 5.0, 1.0, note="half an I0 into M39, copy of M8"),
+    Device("M42", "first stage", PFET, 0.42, 4.0, note="diode that sets the pfet cascodes' gate"),
 
     # dynamic compensation
-    Device("M16", "dynamic compensation", PFET, 2.0, 4.0, note="copy that biases M17's source"),
-    Device("M17", "dynamic compensation", NFET, 2.0, 2.0, note="diode of the COMP copy, sets M18's gate"),
-    Device("M18", "dynamic compensation", NFET, 0.84, 2.0, note="subthreshold resistor in series with C2"),
-    Device("M19", "dynamic compensation", NFET, 0.84, 10.0, nf=2, note="COMP copy of the sample mirror"),
+    Device("M19", "dynamic compensation", NFET, 0.84, 10.0, nf=2,
+           note="COMP copy of the sample mirror at zero drain voltage, the resistor in series with C2"),
 
     # second stage
-    Device("M20", "second stage", NFET, 4.0, 1.0, nf=2, note="inverting driver, gate at X, R6 its pull-up"),
+    Device("M20", "second stage", NFET, 8.0, 1.0, note="inverting driver, gate at X, R6 its pull-up"),
 
     # start-up
-    Device("M22", "start-up", PFET, 0.42, 10.0, note="weak pull-up of the start-up node from VIN"),
-    Device("M23", "start-up", NFET, 2.0, 1.0, note="senses SENSE, releases the start-up"),
-    Device("M24", "start-up", NFET, 1.0, 4.0, note="current-limited pull-down of DRIVER"),
-    Device("M25", "start-up", NFET, 2.0, 1.0, note="turns M24 off once SENSE regulates"),
-    Device("M26", "start-up", PFET, 2.0, 4.0, note="0.2 I0 copy that holds the released state"),
+    Device("M22", "start-up", PFET, 0.42, 10.0, note="pull-up of the start-up node through R4 while SENSE is low"),
+    Device("M23", "start-up", NFET, 2.0, 1.0, note="releases the start-up as SENSE nears regulation, R5 under it"),
+    Device("M24", "start-up", NFET, 2.0, 4.0, note="pull-down of DRIVER, its long gate limits the current"),
+    Device("M25", "start-up", NFET, 0.42, 10.0, note="holds the start-up node low with SENSE in regulation"),
+    Device("M26", "start-up", PFET, 2.0, 1.0, note="0.2 I0 pull-up of the start-up node, copy of M14"),
 
     # pass and sense, drain equaliser, sample mirror, clamp
     Device("MP",  "pass and sense", PFET, 1260.0, 0.7, nf=3000, note="pass device, pass_array"),
@@ -185,8 +185,15 @@ FIRST_CUT = [
     Device("M30", "drain equaliser", NFET, 4.0, 4.0, note="I0 bias of the equaliser"),
     Device("M31", "sample mirror", NFET, 0.84, 10.0, nf=2, units=80, note="diode of the sample mirror"),
     Device("M34", "over-current clamp", NFET, 0.84, 10.0, nf=2, units=5, note="CLAMP copy of the sample mirror"),
-    Device("M32", "over-current clamp", PFET, 10.0, 1.0, nf=2, note="I0 bias of the clamp, copy of M14"),
+    Device("M32", "over-current clamp", PFET, 10.0, 1.0, nf=2, note="I0 tail of the threshold amplifier, copy of M14"),
     Device("M33", "over-current clamp", PFET, 8.0, 0.5, nf=2, note="pulls DRIVER up above the threshold"),
+    Device("M43", "over-current clamp", PFET, 2.5, 1.0, note="diode of the threshold current through RTH"),
+    Device("M44", "over-current clamp", PFET, 10.0, 1.0, nf=2, note="four copies of M43 against M34"),
+    Device("M45", "over-current clamp", PFET, 4.0, 2.0, note="threshold amplifier, VREF side"),
+    Device("M46", "over-current clamp", PFET, 4.0, 2.0, note="threshold amplifier, RTH side"),
+    Device("M47", "over-current clamp", NFET, 2.0, 4.0, note="load of M46, output to M49's gate"),
+    Device("M48", "over-current clamp", NFET, 2.0, 4.0, note="diode load of M45"),
+    Device("M49", "over-current clamp", NATIVE, 4.0, 0.9, note="native follower that holds VREF across RTH"),
 ]
 
 SIZED = {one.name: one for one in FIRST_CUT}
@@ -197,11 +204,13 @@ DIVIDER_OHM     = 600e3         # divider_1to2, 12 units of 50 kohm
 ILIM_NOMINAL    = 21.5e-3       # A, the nominal limit of finding R14
 SAMPLE          = 3000          # IL over Is, by count
 C1              = 8e-12         # F, MIM from SENSE into the source of M35
+C1_ARRAY        = (4, 3)        # columns and rows of C1's units
+C3              = 1e-12         # F, MIM across M33, the clamp's Miller capacitor
 PASS_OPTION     = (1.0, 6000)   # L in um and fingers, from the PSRR study
 X_CAPACITANCE   = 0.2e-12       # F at X besides C2, M20's gate and the drains
 PULLUP_OHM      = 50e3          # R6, the second stage's pull-up from VIN
 C2              = 50e-12        # F, MOS capacitance at X
-K18             = 1000.0        # ohm A, R18 = K18 / IL at tt
+K18             = 388.0         # ohm A, M19 at IL / 15000 in weak inversion gives kT/q over that
 FRACTION        = 5             # COMP is Is / FRACTION
 
 
@@ -363,6 +372,8 @@ def quiescent(table, corner, r3, with_tempco=False, load=1e-4):
     branches["second stage"] = driver_headroom(table, corner, bias, load)["current_2"] / (
         tempco(corner) if with_tempco else 1.0)
     branches["divider"] = VOUT / divider_ohm
+    branches["clamp threshold"] = VREF / (THRESHOLD_SCALE * threshold_ohm() * table.resistor_factor(corner, RESISTOR_W)
+                                          * (tempco(corner) if with_tempco else 1.0))
     branches["sense branch and its copies"] = load * (16 + 1 + 0.2) / SAMPLE
     return bias, branches, sum(branches.values())
 
@@ -436,12 +447,36 @@ def current_limit(table, corner, rth, with_tempco=False):
 # Error amplifier
 # ----------------------------------------------------------------------------
 
-def _cascoded(table, one, cascode, corner, current):
-    """Output resistance of one device under its cascode, ohm."""
-    gds = _quantity(table, one, corner, current, "gds_over_id") * current
-    gain = _quantity(table, cascode, corner, current, "gm_over_id") / _quantity(table, cascode, corner, current,
-                                                                                "gds_over_id")
+DRAIN_POINTS = (0.2, 0.3, 0.4, 0.6)    # V, drain voltages of the device table
+
+
+def _conductance(table, one, corner, current, vds):
+    """gds of one device at its drain voltage, interpolated in the table, clamped to its range."""
+    vds = min(max(vds, DRAIN_POINTS[0]), DRAIN_POINTS[-1])
+    points = [(at, math.log(_quantity(table, one, corner, current, "gds_over_id", at))) for at in DRAIN_POINTS]
+    return math.exp(_between(points, vds)) * current
+
+
+def _cascoded(table, one, cascode, corner, current, low_vds, cascode_vds):
+    """Output resistance of one device under its cascode at their drain voltages, ohm."""
+    gds = _conductance(table, one, corner, current, low_vds)
+    gain = _quantity(table, cascode, corner, current, "gm_over_id", 0.6) * current / _conductance(
+        table, cascode, corner, current, cascode_vds)
     return (1 + gain) / gds
+
+
+def stack(table, corner, bias, load):
+    """Drain voltages of the 3:1 outputs and their cascodes, V, from the cascode gates and X.
+
+    The nfet cascodes' gate is M39's VGS at half an I0, the pfet cascodes'
+    is M42's VSG below SENSE, and X sits at M20's VGS at its current.
+    """
+    output = 1.5 * bias
+    room = driver_headroom(table, corner, bias, load)
+    x = _vgs(table, device("M20"), corner, room["current_2"])
+    low = _vgs(table, device("M39"), corner, bias / 2) - _vgs(table, device("M36"), corner, output)
+    high = _vgs(table, device("M42"), corner, bias / 2) - _vgs(table, device("M38"), corner, output)
+    return {"x": x, "m6": low, "m36": x - low, "m10": high, "m38": VOUT - high - x}
 
 
 def amplifier(table, corner, bias, load):
@@ -454,8 +489,9 @@ def amplifier(table, corner, bias, load):
     gm_pair = _quantity(table, pair, corner, bias / 2, "gm_over_id") * bias / 2
     gm1 = 3 * gm_pair
     output = 1.5 * bias
-    low = _cascoded(table, device("M6"), device("M36"), corner, output)
-    high = _cascoded(table, device("M10"), device("M38"), corner, output)
+    drains = stack(table, corner, bias, load)
+    low = _cascoded(table, device("M6"), device("M36"), corner, output, drains["m6"], drains["m36"])
+    high = _cascoded(table, device("M10"), device("M38"), corner, output, drains["m10"], drains["m38"])
     r_x = low * high / (low + high)
     first = gm1 * r_x
 
@@ -639,10 +675,11 @@ def resistor_units(ohm, per_unit=60e3):
     return count, round(length, 3), count * resistance(RESISTOR_W, length)
 
 
-def mim_units(farad, side=19.25):
-    unit = (side - 0.15) ** 2 * 2.0e-15
-    count = max(1, round(farad / unit))
-    return count, side, count * unit
+def mim_units(farad, columns=4, rows=3):
+    """Side of square cap_mim_m3_1 units on the grid that fill columns x rows with farad."""
+    count = columns * rows
+    side = round((math.sqrt(farad / count / 2.0e-15) + 0.15) / 0.01) * 0.01
+    return count, round(side, 2), count * (side - 0.15) ** 2 * 2.0e-15
 
 
 def moscap_area(table, tt, farad):
@@ -698,7 +735,8 @@ def analyse(table_path=TABLE, limits=LIMITS):
         rows["gain"].append({"corner": one.name, "gm1": light["gm1"], "r_x": light["r_x"],
                              "first_db": min(light["first_db"], heavy["first_db"]),
                              "second_light": light["second_db"], "second_heavy": heavy["second_db"],
-                             "total": min(light["total_db"], heavy["total_db"])})
+                             "total": min(light["total_db"], heavy["total_db"]),
+                             "total_light": light["total_db"], "total_heavy": heavy["total_db"]})
         for load in (LOADS[0], LOADS[1], LOADS[2]):
             for esr in ESRS:
                 result = loop_figures(table, one, bias, load, esr)
@@ -804,10 +842,10 @@ def sizes_text(analysis, table):
                   f"note           = {_toml_value(one.note)}",
                   ""]
     resistors = [("R3", analysis.r3, "bias, I0 = (VREF - VGS15) / R3"),
-                 ("RTH", analysis.rth, "clamp threshold, VREF across it"),
+                 ("RTH", THRESHOLD_SCALE * analysis.rth, "clamp threshold, VREF across it, copied four times by M44"),
                  ("R6", PULLUP_OHM, "second stage's pull-up from VIN"),
-                 ("R4", 200e3, "start-up, first cut for the start-up bench"),
-                 ("R5", 400e3, "start-up, first cut for the start-up bench")]
+                 ("R4", 200e3, "limits the start-up node's pull-up through M22"),
+                 ("R5", 2e6, "sets the start-up's release near SENSE of 1 V")]
     for name, ohm, note in resistors:
         count, length, drawn = resistor_units(ohm)
         lines += [f"[resistor.{name}]",
@@ -823,32 +861,46 @@ def sizes_text(analysis, table):
               'cell           = "divider_1to2"',
               'note           = "feedback divider, SENSE / 3 at the tap"',
               ""]
-    count, side, farad = mim_units(C1)
+    count, side, farad = mim_units(C1, *C1_ARRAY)
+    c3_count, c3_side, c3_farad = mim_units(C3, 1, 1)
     area, density = moscap_area(table, tt, C2)
     lines += ["[capacitor.C1]",
               f"farad          = {_toml_value(C1)}",
               'model          = "cap_mim_m3_1"',
               f"side           = {_toml_value(side)}",
               f"units          = {count}",
+              f"columns        = {C1_ARRAY[0]}",
+              f"rows           = {C1_ARRAY[1]}",
               f"drawn_farad    = {_toml_value(farad)}",
               'note           = "from SENSE into the source of M35"',
               "",
               "[capacitor.C2]",
               f"farad          = {_toml_value(C2)}",
-              f'model          = "{NFET}"',
+              f'model          = "{PFET}"',
               f"gate_area_um2  = {_toml_value(area)}",
               f"l              = {_toml_value(10.0)}",
-              'note           = "MOS capacitance at X, in series with M18"',
+              'note           = "accumulation MOS capacitance, gate at X and well at M19\'s drain"',
               "",
               "[capacitor.C3]",
-              f"farad          = {_toml_value(1e-12)}",
+              f"farad          = {_toml_value(C3)}",
               'model          = "cap_mim_m3_1"',
+              f"side           = {_toml_value(c3_side)}",
+              f"units          = {c3_count}",
+              f"drawn_farad    = {_toml_value(c3_farad)}",
               'note           = "the clamp\'s Miller capacitor, first cut for the clamp bench"',
               "",
               "[compensation]",
               f"rc_constant_ohm_a = {_toml_value(K18)}",
               f"x_capacitance_f   = {_toml_value(X_CAPACITANCE)}",
               ""]
+
+    # predictions that the schematic's op and ea runs are held to
+    for gain, quiescent in zip(analysis.rows["gain"], analysis.rows["iq"]):
+        lines += [f"[prediction.{gain['corner']}]",
+                  f"iq_ua            = {_toml_value(round(quiescent['total'] * 1e6, 3))}",
+                  f"ea_gain_100u_db  = {_toml_value(round(gain['total_light'], 2))}",
+                  f"ea_gain_10m_db   = {_toml_value(round(gain['total_heavy'], 2))}",
+                  ""]
     return "\n".join(lines)
 
 
@@ -952,8 +1004,10 @@ def report_text(analysis, study):
     lines += _section(8, "Loop")
     lines += [f"C1 of {C1 * 1e12:g} pF injects SENSE's current into the source of M35, the cascode over M5, whose",
               "current reaches X through M9 and M10 with a gain of one. That node is stiffer than the pair's",
-              f"diode. C2 is {C2 * 1e12:g} pF of MOS capacitance and R18 is {K18:g} ohm A over IL at 27 C,",
-              "following absolute temperature. The table below gives the phase margin and crossover.", ""]
+              f"diode. C2 is {C2 * 1e12:g} pF of accumulation MOS capacitance from X to the drain of M19, the",
+              f"sample mirror's COMP copy, whose channel at zero drain voltage is the resistor R18 of {K18:g} ohm A",
+              "over IL at 27 C, following absolute temperature. The table below gives the phase margin and",
+              "crossover.", ""]
     header = ["Corner"] + [f"{load * 1e3:g} mA, ESR {0 if esr < 1e-3 else esr:g}" for load in LOADS for esr in ESRS]
     body = []
     for name in names:
