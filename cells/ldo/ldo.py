@@ -1,0 +1,140 @@
+# ============================================================================
+# ldo.py   the 1.2 V regulator's schematic from its sizes
+# ============================================================================
+
+import math
+from pathlib import Path
+
+from arctiler import sizes
+from arctiler.cli import load
+from arctiler.schematic import Schematic
+from arctiler.tech import CAP_MIM
+
+KIND = "schematic"
+
+CELLS = Path(__file__).resolve().parents[1]
+KIT = "sky130_fd_pr__"
+
+# C2 is split into gates of at most 256 um, since the kit's models stop at
+# 1010 um of total width per device. Its well sits at 0 V, under a gate at X,
+# so it works in accumulation.
+C2_UNIT_WIDTH = 256.0
+RESISTOR = KIT + "res_xhigh_po"
+
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+def transistor(ldo, table, name, drain, gate, source, body):
+    one = sizes.device(table, name)
+    nets = (drain, gate, source, body)
+    if one["units"] == 1:
+        ldo.add_device(name, KIT + one["model"], nets, w=one["w"], l=one["l"], nf=one["nf"])
+        return
+    for unit in range(1, one["units"] + 1):
+        ldo.add_device(f"{name}_{unit}", KIT + one["model"], nets, w=one["w"], l=one["l"], nf=one["nf"])
+
+
+def resistor(ldo, table, name, top, bottom):
+    """Series units of res_xhigh_po from top to bottom, bodies on VSS."""
+    one = sizes.entry(table, "resistor", name, ("w", "l", "units"))
+    count = one["units"]
+    nets = [top] + [f"{name}_{index}" for index in range(1, count)] + [bottom]
+    for index in range(count):
+        label = name if count == 1 else f"{name}_{index + 1}"
+        ldo.add_device(label, RESISTOR, (nets[index], nets[index + 1], "VSS"), w=one["w"], l=one["l"])
+
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+
+def build():
+    table = sizes.load()
+    ldo = Schematic("ldo", ["VIN", "OUT", "SENSE", "VREF", "VSS"], "cells/ldo/ldo.py")
+    cell = {name: load(CELLS / f"{name}.py") for name in
+            ("ldo_pair", "ldo_mirror", "ldo_c1", "divider_1to2", "pass_array", "sample_mirror")}
+
+    # bias, I0 = (VREF - VGS15) / R3
+    transistor(ldo, table, "M15", "N14", "VREF", "NR3", "VSS")
+    resistor(ldo, table, "R3", "NR3", "VSS")
+    transistor(ldo, table, "M14", "N14", "N14", "VIN", "VIN")
+    transistor(ldo, table, "M11", "N12", "N14", "VIN", "VIN")
+    transistor(ldo, table, "M12", "N12", "N12", "VSS", "VSS")
+    transistor(ldo, table, "M13", "N8", "N12", "VSS", "VSS")
+    transistor(ldo, table, "M8", "N8", "N8", "SENSE", "SENSE")
+
+    # first stage, supplied from SENSE
+    transistor(ldo, table, "M7", "TAIL", "N8", "SENSE", "SENSE")
+    ldo.add_instance("M1_M2", cell["ldo_pair"], ("FB", "VREF", "A1", "A2", "TAIL", "TAIL"))
+    ldo.add_instance("M3_M5", cell["ldo_mirror"], ("A1", "C5", "VSS"))
+    ldo.add_instance("M4_M6", cell["ldo_mirror"], ("A2", "C6", "VSS"))
+    transistor(ldo, table, "M35", "C9", "NCAS", "C5", "VSS")
+    transistor(ldo, table, "M37", "C9", "PCAS", "P9", "SENSE")
+    transistor(ldo, table, "M9", "P9", "C9", "SENSE", "SENSE")
+    transistor(ldo, table, "M10", "P10", "C9", "SENSE", "SENSE")
+    transistor(ldo, table, "M38", "X", "PCAS", "P10", "SENSE")
+    transistor(ldo, table, "M36", "X", "NCAS", "C6", "VSS")
+
+    # cascode gates
+    transistor(ldo, table, "M41", "NCAS", "N8", "SENSE", "SENSE")
+    transistor(ldo, table, "M39", "NCAS", "NCAS", "VSS", "VSS")
+    transistor(ldo, table, "M42", "PCAS", "PCAS", "SENSE", "SENSE")
+    transistor(ldo, table, "M40", "PCAS", "N12", "VSS", "VSS")
+
+    # Miller capacitor into the source of M35
+    ldo.add_instance("C1", cell["ldo_c1"], ("SENSE", "C5"))
+
+    # dynamic compensation: M19's channel at zero drain voltage is R18, which
+    # goes as 1 / IL, in series with C2 from X to ground
+    c2 = sizes.entry(table, "capacitor", "C2", ("model", "gate_area_um2", "l"))
+    units = math.ceil(c2["gate_area_um2"] / c2["l"] / C2_UNIT_WIDTH)
+    width = round(c2["gate_area_um2"] / c2["l"] / units, 2)
+    for unit in range(1, units + 1):
+        ldo.add_device(f"C2_{unit}", KIT + c2["model"], ("RC", "X", "RC", "RC"), w=width, l=c2["l"],
+                       nf=max(1, round(width / 4)))
+
+    # second stage
+    transistor(ldo, table, "M20", "DRIVER", "X", "VSS", "VSS")
+    resistor(ldo, table, "R6", "VIN", "DRIVER")
+
+    # pass and sense array
+    ldo.add_instance("MP_M27", cell["pass_array"], ("OUT", "DS", "DSENSE", "DRIVER", "VIN"))
+
+    # drain equaliser, DS held at DSENSE
+    transistor(ldo, table, "M28", "NE", "NE", "DSENSE", "VIN")
+    transistor(ldo, table, "M30", "NE", "N12", "VSS", "VSS")
+    transistor(ldo, table, "M29", "ISAMP", "NE", "DS", "VIN")
+
+    # sample mirror M31 with M34 into the clamp and M19 under C2
+    ldo.add_instance("M31_M34_M19", cell["sample_mirror"], ("ISAMP", "CL", "RC", "VSS"))
+
+    # clamp threshold, VREF across RTH
+    transistor(ldo, table, "M32", "TT", "N14", "VIN", "VIN")
+    transistor(ldo, table, "M45", "TD", "VREF", "TT", "TT")
+    transistor(ldo, table, "M46", "TG", "NT", "TT", "TT")
+    transistor(ldo, table, "M48", "TD", "TD", "VSS", "VSS")
+    transistor(ldo, table, "M47", "TG", "TD", "VSS", "VSS")
+    transistor(ldo, table, "M49", "PD", "TG", "NT", "VSS")
+    resistor(ldo, table, "RTH", "NT", "VSS")
+    transistor(ldo, table, "M43", "PD", "PD", "VIN", "VIN")
+
+    # clamp
+    transistor(ldo, table, "M44", "CL", "PD", "VIN", "VIN")
+    transistor(ldo, table, "M33", "DRIVER", "CL", "VIN", "VIN")
+    c3 = sizes.entry(table, "capacitor", "C3", ("side",))
+    ldo.add_device("C3", CAP_MIM["model"], ("CL", "DRIVER"), w=c3["side"], l=c3["side"])
+
+    # start-up
+    transistor(ldo, table, "M22", "N22", "SENSE", "VIN", "VIN")
+    resistor(ldo, table, "R4", "N22", "SU")
+    transistor(ldo, table, "M26", "SU", "N14", "VIN", "VIN")
+    transistor(ldo, table, "M23", "SU", "SENSE", "NR5", "VSS")
+    resistor(ldo, table, "R5", "NR5", "VSS")
+    transistor(ldo, table, "M25", "SU", "SENSE", "VSS", "VSS")
+    transistor(ldo, table, "M24", "DRIVER", "SU", "VSS", "VSS")
+
+    # divider, SENSE / 3 at FB
+    ldo.add_instance("R1_R2", cell["divider_1to2"], ("SENSE", "FB", "VSS"))
+    return ldo
