@@ -139,8 +139,9 @@ def test_first_stage_gain_by_hand(devices, known, analysis):
         return devices.mos(one.model, tt, one.l, quantity, current / one.square, vds)
 
     def gds(name, current, vds):
-        low = max(at for at in (0.2, 0.3, 0.4, 0.6) if at <= max(vds, 0.2))
-        high = min(at for at in (0.2, 0.3, 0.4, 0.6) if at >= min(vds, 0.6))
+        points = (0.1, 0.2, 0.3, 0.4, 0.6)
+        low = max(at for at in points if at <= max(vds, 0.1))
+        high = min(at for at in points if at >= min(vds, 0.6))
         if low == high:
             return figure(name, current, "gds_over_id", low) * current
         share = (vds - low) / (high - low)

@@ -38,7 +38,7 @@ SPREADS   = {"nom": "typical", "low": "low", "high": "high"}
 LVT          = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 LVT_W        = 2.0
 LVT_LENGTHS  = (0.5, 1.0, 2.0, 4.0, 10.0)
-LVT_BIASES   = (0.6, 0.4, 0.3, 0.2)
+LVT_BIASES   = (0.6, 0.4, 0.3, 0.2, 0.1)
 LVT_SWEEP    = (-0.6, 1.8, 0.001)     # V, start, stop, step of the gate drive
 
 # Drain current per square, three points a decade. The grid starts at 1e-10 A
@@ -48,7 +48,8 @@ LVT_SWEEP    = (-0.6, 1.8, 0.001)     # V, start, stop, step of the gate drive
 GRID_BOTTOM = -30
 GRID_TOP    = {("nfet_01v8_lvt", 0.6): -13, ("nfet_01v8_lvt", 0.4): -14, ("nfet_01v8_lvt", 0.3): -14,
                ("nfet_01v8_lvt", 0.2): -14, ("pfet_01v8_lvt", 0.6): -14, ("pfet_01v8_lvt", 0.4): -15,
-               ("pfet_01v8_lvt", 0.3): -15, ("pfet_01v8_lvt", 0.2): -15}
+               ("pfet_01v8_lvt", 0.3): -15, ("pfet_01v8_lvt", 0.2): -15, ("nfet_01v8_lvt", 0.1): -15,
+               ("pfet_01v8_lvt", 0.1): -16}
 
 NATIVE          = "nfet_03v3_nvt"
 NATIVE_W        = 4.0

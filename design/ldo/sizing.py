@@ -138,8 +138,8 @@ NFET, PFET, NATIVE = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt"
 FIRST_CUT = [
     # bias
     Device("M15", "bias", NATIVE, 4.0, 0.9, note="native follower of VREF onto R3"),
-    Device("M14", "bias", PFET, 10.0, 1.0, nf=2, note="diode at VIN taking I0 from M15"),
-    Device("M11", "bias", PFET, 10.0, 1.0, nf=2, note="copy of M14 into M12"),
+    Device("M14", "bias", PFET, 40.0, 4.0, nf=4, note="diode at VIN taking I0 from M15"),
+    Device("M11", "bias", PFET, 40.0, 4.0, nf=4, note="copy of M14 into M12"),
     Device("M12", "bias", NFET, 4.0, 4.0, note="nfet diode of the bias"),
     Device("M13", "bias", NFET, 4.0, 4.0, note="copy of M12 that pulls I0 from M8"),
     Device("M8",  "bias", PFET, 20.0, 1.0, nf=2, note="diode at SENSE, the tail's reference"),
@@ -175,7 +175,7 @@ FIRST_CUT = [
     Device("M23", "start-up", NFET, 2.0, 1.0, note="releases the start-up as SENSE nears regulation, R5 under it"),
     Device("M24", "start-up", NFET, 2.0, 4.0, note="pull-down of DRIVER, its long gate limits the current"),
     Device("M25", "start-up", NFET, 0.42, 10.0, note="holds the start-up node low with SENSE in regulation"),
-    Device("M26", "start-up", PFET, 2.0, 1.0, note="0.2 I0 pull-up of the start-up node, copy of M14"),
+    Device("M26", "start-up", PFET, 8.0, 4.0, note="0.2 I0 pull-up of the start-up node, copy of M14"),
 
     # pass and sense, drain equaliser, sample mirror, clamp
     Device("MP",  "pass and sense", PFET, 1260.0, 0.7, nf=3000, note="pass device, pass_array"),
@@ -185,10 +185,10 @@ FIRST_CUT = [
     Device("M30", "drain equaliser", NFET, 4.0, 4.0, note="I0 bias of the equaliser"),
     Device("M31", "sample mirror", NFET, 0.84, 10.0, nf=2, units=80, note="diode of the sample mirror"),
     Device("M34", "over-current clamp", NFET, 0.84, 10.0, nf=2, units=5, note="CLAMP copy of the sample mirror"),
-    Device("M32", "over-current clamp", PFET, 10.0, 1.0, nf=2, note="I0 tail of the threshold amplifier, copy of M14"),
+    Device("M32", "over-current clamp", PFET, 40.0, 4.0, nf=4, note="I0 tail of the threshold amplifier, copy of M14"),
     Device("M33", "over-current clamp", PFET, 8.0, 0.5, nf=2, note="pulls DRIVER up above the threshold"),
-    Device("M43", "over-current clamp", PFET, 2.5, 1.0, note="diode of the threshold current through RTH"),
-    Device("M44", "over-current clamp", PFET, 10.0, 1.0, nf=2, note="four copies of M43 against M34"),
+    Device("M43", "over-current clamp", PFET, 10.0, 4.0, nf=2, note="diode of the threshold current through RTH"),
+    Device("M44", "over-current clamp", PFET, 40.0, 4.0, nf=8, note="four copies of M43 against M34"),
     Device("M45", "over-current clamp", PFET, 4.0, 2.0, note="threshold amplifier, VREF side"),
     Device("M46", "over-current clamp", PFET, 4.0, 2.0, note="threshold amplifier, RTH side"),
     Device("M47", "over-current clamp", NFET, 2.0, 4.0, note="load of M46, output to M49's gate"),
@@ -447,7 +447,7 @@ def current_limit(table, corner, rth, with_tempco=False):
 # Error amplifier
 # ----------------------------------------------------------------------------
 
-DRAIN_POINTS = (0.2, 0.3, 0.4, 0.6)    # V, drain voltages of the device table
+DRAIN_POINTS = (0.1, 0.2, 0.3, 0.4, 0.6)    # V, drain voltages of the device table
 
 
 def _conductance(table, one, corner, current, vds):
@@ -908,6 +908,23 @@ def sizes_text(analysis, table):
 # Report
 # ----------------------------------------------------------------------------
 
+# Attempts made on the schematic, each with the sign-off run that decided it.
+SCHEMATIC_ATTEMPTS = [
+    ["1", "M17 referred M18's gate to X and M19 took M17's current back out of X",
+     "the two currents' mismatch closed a loop through the pass current, ea gain near 20 dB at tt"],
+    ["2", "M19 at zero drain voltage is R18, in series with C2 from X, C2 an nfet with its gate at X",
+     "its gate-to-substrate capacitance put a pole at X near 1 kHz, phase margin 6 deg at tt"],
+    ["3", "C2 an accumulation pfet with its gate at X and its well on M19's drain",
+     "phase margin 61 deg to 83 deg at tt, at least 59 deg at six corners"],
+    ["4", "M20 at W 16 um, M39 at W 0.42 um",
+     "M36 left with 60 mV, ea gain 55.6 dB at ff_hot and 0.1 mA, PSRR 31.2 dB at ss_cold"],
+    ["5", "M20 at W 4 um, M39 at W 1 um", "ea gain 57.2 dB at ff_hot, PSRR 25.8 dB at ss_cold"],
+    ["6", "M20 at W 8 um, M39 at W 0.7 um", "ea gain 60.7 dB at ff_hot, PSRR 29.3 dB at ss_cold"],
+    ["7", "copies of I0 from VIN at L 4 um in place of 1 um",
+     "iq at ff_hot and 1.8 V from 28.2 uA to 24.6 uA, ea gain 61.8 dB and PSRR 28.9 dB at ss_cold"],
+]
+
+
 def _table(sentence, header, rows):
     lines = [sentence, "", ".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
@@ -1056,6 +1073,17 @@ def report_text(analysis, study):
     lines += _table("", ["Device", "Size", "Reason"],
                     [[name, f"W {device(name).w:g} um, L {device(name).l:g} um", reason]
                      for name, reason in sorted(analysis.reasons.items())])[2:]
+
+    lines += _section(12, "Schematic")
+    lines += ["Runs of the schematic, cells/ldo/ldo.py, with signoff run signoff/ldo.toml changed the first",
+              "cut where the analysis above had missed a mechanism. These attempts are recorded here, because",
+              "the sizes that they chose are the script's. The table below gives each change and the figure",
+              "that decided it.", ""]
+    lines += _table("", ["Attempt", "Change", "Figure of the schematic"], SCHEMATIC_ATTEMPTS)[2:]
+    lines += ["The PSRR row stays unmet at the 1.4 V corners. The schematic's best figure is 31.2 dB at",
+              "ss_cold, with M20 at W 16 um, which costs the error amplifier's gain at ff_hot. The drain",
+              "equaliser's error and the mirror node's pole are not in the loop model, and the loop gain at",
+              "10 kHz is the lever left.", ""]
     return "\n".join(lines).rstrip() + "\n"
 
 
