@@ -8,8 +8,9 @@ CELLS   := $(wildcard cells/*.py)
 NAMES   := $(notdir $(basename $(CELLS)))
 GDS     := $(NAMES:%=build/gds/%.gds)
 MERGED  := build/merged/pass_array.spice
+LDO     := build/spice/ldo.spice
 
-.PHONY: all setup cells test check-layout rails sizing sizing-check signoff extract clean
+.PHONY: all setup cells test check-layout rails sizing sizing-check signoff signoff-ldo agreement extract clean
 
 all: setup cells
 
@@ -28,9 +29,13 @@ $(VENV): requirements.txt
 # Cells
 # ----------------------------------------------------------------------------
 
-cells: $(GDS) $(MERGED)
+cells: $(GDS) $(MERGED) $(LDO)
 
 build/gds/%.gds: cells/%.py $(wildcard arctiler/*.py arctiler/*/*.py) | $(VENV)
+	$(PYTHON) -m arctiler build $< --out build
+
+# the regulator's schematic, a netlist of kit devices and the cells above
+$(LDO): cells/ldo/ldo.py design/ldo/sizes.toml $(CELLS) $(wildcard arctiler/*.py arctiler/*/*.py) | $(VENV)
 	$(PYTHON) -m arctiler build $< --out build
 
 # Magic's merged extraction, the netlist that the array is signed off on
@@ -64,6 +69,13 @@ sizing-check: | $(VENV)
 
 signoff: cells
 	signoff run signoff/primitives.toml
+
+signoff-ldo: cells
+	signoff run signoff/ldo.toml
+
+# the sizing's iq and error-amplifier gain against the last ldo sign-off run
+agreement: | $(VENV)
+	$(PYTHON) design/ldo/agreement.py
 
 extract: cells
 	signoff extract signoff/primitives.toml >/dev/null

@@ -1,0 +1,225 @@
+# ============================================================================
+# test_ldo_schematic.py   the regulator's netlist from its cell files
+# ============================================================================
+
+import re
+
+import pytest
+
+from arctiler import schematic, sizes
+from arctiler.cell import DesignError
+from arctiler.cli import load
+from conftest import ROOT
+
+KIT = "sky130_fd_pr__"
+NFET, PFET, NATIVE = KIT + "nfet_01v8_lvt", KIT + "pfet_01v8_lvt", KIT + "nfet_03v3_nvt"
+RESISTOR, MIM = KIT + "res_xhigh_po", KIT + "cap_mim_m3_1"
+
+
+@pytest.fixture(scope="module")
+def text():
+    return schematic.write(load(ROOT / "cells" / "ldo" / "ldo.py"))
+
+
+def _subcircuits(text):
+    """Element lines of every subcircuit, by name."""
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = {"ports": words[2:], "lines": []}
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name:
+            found[name]["lines"].append(words)
+    return found
+
+
+def _element(text, name):
+    """Words of one element line of the ldo subcircuit, by its instance name."""
+    for words in _subcircuits(text)["ldo"]["lines"]:
+        if words[0] == name:
+            return words
+    raise AssertionError(f"no element {name} in the ldo subcircuit")
+
+
+def _kit_model(words):
+    return [word for word in words if word.startswith(KIT)][0]
+
+
+# ----------------------------------------------------------------------------
+# Ports and structure
+# ----------------------------------------------------------------------------
+
+def test_ports_are_the_plans(text):
+    assert _subcircuits(text)["ldo"]["ports"] == ["VIN", "OUT", "SENSE", "VREF", "VSS"]
+
+
+def test_every_used_cell_is_in_the_file(text):
+    found = _subcircuits(text)
+    for words in found["ldo"]["lines"]:
+        if not any(word.startswith(KIT) for word in words):
+            assert words[-1] in found, f"{words[0]} uses {words[-1]}, which the file lacks"
+
+
+def test_no_multiplier_on_an_own_subcircuit(text):
+    found = _subcircuits(text)
+    for cell, body in found.items():
+        for words in body["lines"]:
+            if not any(word.startswith(KIT) for word in words):
+                assert not any(re.match(r"(?i)(m|mult)=", word) for word in words), f"{cell}: {words}"
+
+
+def _not_kit(text):
+    """Elements of any subcircuit that are neither a kit device nor a cell."""
+    found = []
+    for cell, body in _subcircuits(text).items():
+        for words in body["lines"]:
+            if words[0][0] == "X":
+                continue
+            if words[0][0] == "R" and words[3].startswith(KIT + "res_generic_m"):
+                continue
+            found.append((cell, words[0]))
+    return found
+
+
+def test_no_ideal_element_in_any_subcircuit(text):
+    assert _not_kit(text) == []
+
+
+def test_an_ideal_source_or_resistor_is_found():
+    text = ("* case\n.subckt ldo VIN OUT SENSE VREF VSS\nVbias N1 VSS 0.4\nRload OUT VSS 1k\n"
+            "XM1 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n.ends ldo\n")
+    assert _not_kit(text) == [("ldo", "Vbias"), ("ldo", "Rload")]
+
+
+def test_an_own_cell_with_a_multiplier_is_refused():
+    from arctiler import netlist
+    from arctiler.cell import Device
+
+    owner = schematic.Schematic("case", ["A"])
+    with pytest.raises(DesignError, match="repeat the instance"):
+        netlist.device_line(owner, Device("X1", "ldo_mirror", ("A", "B", "C"), {"m": 3}))
+
+
+def test_an_instance_with_the_wrong_net_count_is_refused():
+    owner = schematic.Schematic("case", ["A"])
+    mirror = load(ROOT / "cells" / "ldo_mirror.py")
+    with pytest.raises(DesignError, match="gives 2 nets"):
+        owner.add_instance("M3_M5", mirror, ("A", "B"))
+
+
+def test_a_missing_sizes_file_is_refused(tmp_path):
+    with pytest.raises(DesignError, match="no sizes file"):
+        sizes.load(tmp_path / "sizes.toml")
+
+
+def test_a_garbled_sizes_file_is_refused(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("[bias\ni0_a = 1e-6\n")
+    with pytest.raises(DesignError):
+        sizes.load(path)
+
+
+# ----------------------------------------------------------------------------
+# Blocks, each by its devices' names and types
+# ----------------------------------------------------------------------------
+
+def _check(text, name, model, nets=None):
+    words = _element(text, name)
+    assert _kit_model(words) == model, f"{name} is {_kit_model(words)}"
+    if nets is not None:
+        assert words[1:1 + len(nets)] == list(nets), f"{name} has nets {words[1:1 + len(nets)]}"
+
+
+def test_bias(text):
+    _check(text, "XM15", NATIVE, ("N14", "VREF", "NR3", "VSS"))
+    _check(text, "XR3_1", RESISTOR)
+    for name in ("XM14", "XM11", "XM8"):
+        _check(text, name, PFET)
+    for name in ("XM12", "XM13"):
+        _check(text, name, NFET)
+
+
+def test_first_stage(text):
+    assert _element(text, "XM1_M2")[-1] == "ldo_pair"
+    assert _element(text, "XM1_M2")[1:3] == ["FB", "VREF"]
+    assert _element(text, "XM3_M5")[-1] == _element(text, "XM4_M6")[-1] == "ldo_mirror"
+    pair = _subcircuits(text)["ldo_pair"]["lines"]
+    assert {_kit_model(words) for words in pair} == {PFET}
+    mirror = _subcircuits(text)["ldo_mirror"]["lines"]
+    assert sum(1 for words in mirror if words[0].startswith("XMOUT")) == 3
+    _check(text, "XM7", PFET, ("TAIL",))
+    for name in ("XM9", "XM10", "XM37", "XM38", "XM41", "XM42"):
+        _check(text, name, PFET)
+    for name in ("XM35", "XM36", "XM39", "XM40"):
+        _check(text, name, NFET)
+
+
+def test_dynamic_compensation(text):
+    assert _element(text, "XM31_M34_M19")[1:4] == ["ISAMP", "CL", "RC"]
+    comp = [words for words in _subcircuits(text)["sample_mirror"]["lines"] if words[0].startswith("XMCOMP")]
+    assert len(comp) == 1 and _kit_model(comp[0]) == NFET
+    _check(text, "XC2_1", PFET, ("RC", "X", "RC", "RC"))
+
+
+def test_second_stage(text):
+    _check(text, "XM20", NFET, ("DRIVER", "X", "VSS"))
+    _check(text, "XR6", RESISTOR, ("VIN", "DRIVER"))
+
+
+def test_miller_capacitor(text):
+    assert _element(text, "XC1")[1:] == ["SENSE", "C5", "ldo_c1"]
+    assert {_kit_model(words) for words in _subcircuits(text)["ldo_c1"]["lines"]} == {MIM}
+
+
+def test_start_up(text):
+    for name in ("XM22", "XM26"):
+        _check(text, name, PFET)
+    for name in ("XM23", "XM25"):
+        _check(text, name, NFET)
+    _check(text, "XM24", NFET, ("DRIVER", "SU"))
+    _check(text, "XR4_1", RESISTOR)
+    _check(text, "XR5_1", RESISTOR)
+
+
+def test_pass_and_sense(text):
+    table = sizes.load()
+    assert _element(text, "XMP_M27")[1:] == ["OUT", "DS", "DSENSE", "DRIVER", "VIN", "pass_array"]
+    array = {words[0]: words for words in _subcircuits(text)["pass_array"]["lines"]}
+    assert f"m={table['pass']['fingers']}" in array["XMPASS"]
+    assert f"m={table['pass']['sense_fingers']}" in array["XMSENSE"]
+
+
+def test_drain_equaliser(text):
+    _check(text, "XM28", PFET, ("NE", "NE", "DSENSE"))
+    _check(text, "XM29", PFET, ("ISAMP", "NE", "DS"))
+    _check(text, "XM30", NFET, ("NE",))
+
+
+def test_sample_mirror(text):
+    mirror = _subcircuits(text)["sample_mirror"]["lines"]
+    assert sum(1 for words in mirror if words[0].startswith("XMIN")) == 80
+    assert sum(1 for words in mirror if words[0].startswith("XMCLAMP")) == 5
+
+
+def test_clamp(text):
+    _check(text, "XM33", PFET, ("DRIVER", "CL", "VIN"))
+    _check(text, "XM32", PFET)
+    _check(text, "XM44", PFET, ("CL",))
+    _check(text, "XM49", NATIVE, ("PD", "TG", "NT"))
+    _check(text, "XRTH_1", RESISTOR)
+    _check(text, "XC3", MIM, ("CL", "DRIVER"))
+    for name in ("XM43", "XM45", "XM46"):
+        _check(text, name, PFET)
+    for name in ("XM47", "XM48"):
+        _check(text, name, NFET)
+
+
+def test_divider(text):
+    assert _element(text, "XR1_R2")[1:] == ["SENSE", "FB", "VSS", "divider_1to2"]
+    strips = _subcircuits(text)["divider_1to2"]["lines"]
+    assert {_kit_model(words) for words in strips} == {RESISTOR}
