@@ -1,0 +1,213 @@
+.. ============================================================================
+.. ldo_schematic.rst   the regulator's schematic and its sign-off figures
+.. ============================================================================
+
+=====================
+Regulator schematic
+=====================
+
+1 Cell
+======
+
+The ldo cell is the 1.2 V regulator with the ports VIN, OUT, SENSE, VREF and VSS. Its
+netlist, build/spice/ldo.spice, is written by ``make cells`` from cells/ldo/ldo.py, which
+reads every size from design/ldo/sizes.toml. The file holds the ldo subcircuit and the
+subcircuits of the drawn cells that it uses. Every element is a device of the kit or one of
+those cells, and the benches hold every source, load and probe. The cell has no layout yet.
+
+2 Blocks
+========
+
+The table below names each block's devices as the netlist does. A name joined by an
+underscore, such as M1_M2, is an instance of a drawn cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Function
+   * - bias
+     - M15 (native), R3, M14, M11, M12, M13, M8
+     - I0 = (VREF minus VGS15) / R3, copied to SENSE through M12 and M13
+   * - first stage
+     - M1_M2 (ldo_pair), M3_M5 and M4_M6 (ldo_mirror), M7, M9, M10, M35 to M38
+     - tail from SENSE, pair at FB and VREF, 3:1 outputs under cascodes into X
+   * - cascode gates
+     - M39 to M42
+     - one diode a gate, each fed half an I0
+   * - Miller capacitor
+     - C1 (ldo_c1), 12 units of cap_mim_m3_1, 8.0 pF
+     - from SENSE into the source of M35
+   * - dynamic compensation
+     - M19 in M31_M34_M19, C2
+     - series RC from X to ground, R18 the channel of M19
+   * - second stage
+     - M20, R6
+     - inverting driver of DRIVER with a resistor pull-up from VIN
+   * - pass and sense
+     - MP_M27 (pass_array)
+     - 6000 pass and 32 sense fingers
+   * - drain equaliser
+     - M28, M29, M30
+     - holds DS at DSENSE and passes the sense current to M31
+   * - sample mirror
+     - M31_M34_M19 (sample_mirror)
+     - diode of 80 units, CLAMP of 5 and COMP of 1
+   * - over-current clamp
+     - M32, M33, M43 to M49, RTH, C3
+     - threshold current VREF / RTH compared with the sample at CL
+   * - start-up
+     - M22 to M26, R4, R5
+     - pulls DRIVER low while SENSE is below about 1 V
+   * - divider
+     - R1_R2 (divider_1to2)
+     - SENSE / 3 at FB
+
+3 Departures from the plan
+==========================
+
+The plan's blocks are all present, with the changes below. Each was decided by a run of the
+schematic, and doc/ldo_sizing.rst, section 12 records the attempts.
+
+The second stage's pull-up M21 is the resistor R6, which the sizing chose so that DRIVER may
+sit as close to VIN as the pass device's leakage asks at ff_hot.
+
+The dynamic compensation is a series RC from X to ground. Its resistor is M19, the sample
+mirror's COMP copy, held at zero drain voltage, so that its channel conductance follows IL in
+weak inversion. C2 is an accumulation pfet with its gate at X and its well on M19's drain. An
+earlier form biased M18 from X through M17 and took M17's current back out of X through M19,
+and the mismatch of the two currents closed a loop through the pass current that held the
+error amplifier's gain near 20 dB. M16 to M18 are therefore not in the netlist.
+
+The clamp's threshold is VREF across RTH, held there by an amplifier of M45 to M48 and the
+native follower M49, with the threshold current copied four times by M44 against the CLAMP
+copy M34. M32 is that amplifier's tail.
+
+The pair takes FB on M1, the input whose path through M5, M9 and M10 pulls X up, so that the
+first stage inverts from FB to X, as the loop needs with an inverting second stage and a pfet
+pass device.
+
+4 Operating point
+=================
+
+A direct operating point of the regulator lands in the start-up state at some corners and
+loads, because ngspice's search from a guess leaves the high-gain loop. Each bench therefore
+runs through benches/settle.sh, which lets the circuit settle for 500 us from
+benches/ldo_start.ic in a first ngspice run, writes the node voltages, and runs the deck with
+them as .nodeset lines. A bench run that falls back to ngspice's transient operating point,
+meets an error or fails a measure exits non-zero, and signoff counts it as a run with no value.
+The LC break of the ea bench is shorted while the circuit settles.
+
+5 Figures on the schematic
+==========================
+
+The table below gives each row of the specification that the schematic's benches measure,
+from the signoff run of signoff/ldo.toml that tests/cases/ldo_values.csv keeps. Binding rows
+are judged on the schematic until the layout exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Holds
+   * - ea_gain
+     - at least 60 dB
+     - 61.8 dB
+     - ff_hot, 0.1 mA
+     - yes
+   * - pm
+     - at least 45 deg
+     - 59.4 deg
+     - ff_hot_low, 10 mA, no ESR
+     - yes
+   * - pm_mc, 30 samples
+     - at least 45 deg
+     - 76.8 deg
+     - tt, 0.1 mA
+     - yes
+   * - pm_agreement
+     - at most 5 deg
+     - 0.002 deg
+     - ff_hot, 0.1 mA
+     - yes
+   * - psrr
+     - at least 40 dB
+     - 28.9 dB
+     - ss_cold, 10 mA
+     - no
+   * - iq
+     - at most 50 uA
+     - 26.9 uA
+     - ss_hot, 1.8 V
+     - yes
+   * - regulates
+     - 1
+     - 1
+     - every corner, load and supply
+     - yes
+   * - cmrr (stretch)
+     - at least 60 dB
+     - 46.4 dB
+     - ff_hot, 10 mA
+     - no
+   * - vout_3sigma (stretch)
+     - at most 1 %
+     - 1.21 %
+     - tt, 1 mA, 30 samples
+     - no
+   * - vout_error (stretch)
+     - within 1 %
+     - 0.061 %
+     - ss_hot, 10 mA
+     - yes
+
+The next table gives the error amplifier's gain and the PSRR at each corner from the same
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ea gain, 0.1 mA
+     - ea gain, 10 mA
+     - PSRR, 10 mA
+   * - tt
+     - 80.0 dB
+     - 83.1 dB
+     - 46.8 dB
+   * - ss_hot
+     - 74.8 dB
+     - 73.5 dB
+     - 29.8 dB
+   * - ss_cold
+     - 86.4 dB
+     - 88.3 dB
+     - 28.9 dB
+   * - ff_cold
+     - 80.8 dB
+     - 84.6 dB
+     - 50.0 dB
+   * - ff_hot
+     - 61.8 dB
+     - 70.5 dB
+     - 55.1 dB
+   * - ff_hot_low
+     - 63.7 dB
+     - 75.5 dB
+     - 30.9 dB
+
+The PSRR row misses at the three corners at 1.4 V, where the pass device is in triode, and
+stays on the pending list with these figures.
+
+6 Sizing against the schematic
+==============================
+
+``make agreement`` holds the sizing's predictions of the quiescent current and of the error
+amplifier's gain (design/ldo/sizes.toml, sections prediction) to the run, within 30% as linear
+quantities. All 12 quiescent-current figures and 10 of the 12 gains agree. The gain at
+ss_hot is predicted 4.6 dB to 5.5 dB low, because the sizing leaves out the body effect of the
+pfet cascodes, and it stands on the pending list.

@@ -10,7 +10,8 @@ blocks, a 1.2 V LDO regulator fed from 1.4 V to 1.8 V and a 0 dB to 31 dB step a
 that rail. The primitive library holds unit MOS, native, resistor and MIM tiles, guard rings,
 the 1:3 mirror, the 1:2 divider, the 12 pF C1 array, the common-centroid input pair, the
 pass and sense finger array and the 16:1 sample mirror, each signed off in
-`signoff/primitives.toml`.
+`signoff/primitives.toml`. The regulator's schematic is held to its specification in
+`signoff/ldo.toml`.
 
 ## 1 Set-up
 
@@ -44,7 +45,14 @@ make extract          # signoff's extracted netlists into build/extracted/
 make check-layout     # the compiler's own layout check of every built cell
 make rails            # rail budget of the pass and sense array from its drawn metal
 make sizing           # the regulator's hand analysis into design/ldo/sizes.toml and doc/ldo_sizing.rst
+make signoff-ldo      # signoff run signoff/ldo.toml, the regulator's schematic until its layout exists
+make agreement        # the sizing's iq and error-amplifier gain against the last ldo sign-off run
 ```
+
+`make cells` also writes the regulator's schematic, `build/spice/ldo.spice`, from
+`cells/ldo/ldo.py`, which reads `design/ldo/sizes.toml`. The regulator has no layout yet.
+Its benches run through `benches/settle.sh`, which first lets the circuit settle and then
+runs the deck from that state (doc/ldo_schematic.rst, section 4).
 
 `make cells` also writes Magic's merged extraction of the pass and sense array into
 `build/merged/`, and the array is signed off on that netlist.
@@ -68,5 +76,6 @@ locked specification and are never edited here.
 
 `.ci/run` installs what it uses, builds every cell from source, runs `make test`, the layout
 check, the rail budget and `make sizing-check`, which holds the committed sizes and sizing
-report to a fresh run, runs `signoff run signoff/primitives.toml` and fails when any of
-them fails, then prints `signoff/pending` and its own run time.
+report to a fresh run, runs `signoff run signoff/primitives.toml`, `signoff run
+signoff/ldo.toml` and `make agreement`, and fails when any of them fails, then prints
+`signoff/pending` and its own run time.
