@@ -29,14 +29,7 @@ def load(path=SIZES):
 
 def device(sizes, name):
     """One transistor's record, refusing a missing key."""
-    try:
-        one = sizes["device"][name]
-    except KeyError:
-        raise DesignError(f"the sizes have no device {name}") from None
-    missing = [key for key in DEVICE_KEYS if key not in one]
-    if missing:
-        raise DesignError(f"the sizes of {name} have no {', '.join(missing)}")
-    return one
+    return entry(sizes, "device", name, DEVICE_KEYS)
 
 
 def entry(sizes, kind, name, keys):

@@ -6,7 +6,8 @@
 # lets the circuit settle for 500 us from benches/ldo_start.ic and writes its
 # node voltages; the second runs the deck with those as .nodeset lines.
 # ngspice's own search from a guess lands in the start-up state at some
-# corners, which a direct operating point of the deck cannot tell apart.
+# corners, or ends in its transient fallback, so the deck is never run from
+# a guess alone.
 
 set -euo pipefail
 deck=${1:?usage: settle.sh DECK}

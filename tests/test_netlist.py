@@ -43,10 +43,30 @@ def test_every_device_has_a_kit_name(built):
                 assert re.search(r" sky130_fd_pr__([np]fet_01v8_lvt|nfet_03v3_nvt|res_xhigh_po|cap_mim_m3_1) ", line), line
 
 
-def test_no_multiplier_on_any_line(built):
+def _multiplied(text):
+    """Instance lines that carry a multiplier, with whether their model is the kit's."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("X") and re.search(r"\b(m|mult)=", line, re.IGNORECASE):
+            found.append((line.split()[0], " sky130_fd_pr__" in line))
+    return found
+
+
+def test_multiplier_only_on_the_finger_arrays_kit_devices(built):
+    """The finger array writes each of its devices as one finger with m, as
+    the merged extraction does; no other line carries a multiplier."""
     out, _ = built
     for path in (out / "spice").glob("*.spice"):
-        assert not re.search(r"\bm=|\bmult=", path.read_text())
+        found = _multiplied(path.read_text())
+        if path.stem == "pass_array":
+            assert sorted(found) == [("XMDUM", True), ("XMPASS", True), ("XMSENSE", True)]
+        else:
+            assert found == [], path.name
+
+
+def test_a_multiplier_on_an_own_subcircuit_line_is_seen():
+    text = "XM3_M5 A1 C5 VSS ldo_mirror m=3\nXM1 D G S B sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=2\n"
+    assert _multiplied(text) == [("XM3_M5", False), ("XM1", True)]
 
 
 def test_multiplier_on_an_own_subcircuit_is_refused():

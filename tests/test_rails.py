@@ -212,7 +212,7 @@ def test_built_array_fingers(built):
     out, cells = built
 
     def fingers(role):
-        return sum(one.params["nf"] for one in cells["pass_array"].devices if one.role == role)
+        return sum(one.params["nf"] * one.params.get("m", 1) for one in cells["pass_array"].devices if one.role == role)
 
     found = rails.solve(out / "gds" / "pass_array.gds")
     assert sum(one.series for one in found.pass_fingers) == fingers("pass")

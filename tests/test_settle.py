@@ -1,0 +1,67 @@
+# ============================================================================
+# test_settle.py   the regulator's bench runner from a settled state
+# ============================================================================
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "design" / "ldo"))
+import characterise  # noqa: E402
+
+SETTLE = ROOT / "benches" / "settle.sh"
+
+
+@pytest.fixture(scope="module")
+def setting(tmp_path_factory):
+    """The environment that signoff gives a command, at tt, with the built schematic."""
+    netlist = ROOT / "build" / "spice" / "ldo.spice"
+    if not netlist.is_file():
+        pytest.fail("build/spice/ldo.spice is missing; make cells writes it")
+    folder = tmp_path_factory.mktemp("settle")
+    corner = characterise.read_corners(ROOT / "signoff" / "ldo.limits.toml")["tt"]
+    header = folder / "header.spice"
+    lines = characterise.header(corner)
+    header.write_text((lines if isinstance(lines, str) else "\n".join(lines)) + "\n")
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_VDD": "1.6", "SIGNOFF_ILOAD": "1m", "SIGNOFF_CORNER": "tt"}
+
+
+def _run(deck, setting, **change):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(setting)
+    environment.update(change)
+    return subprocess.run(["bash", str(SETTLE), str(deck)], env=environment, capture_output=True, text=True,
+                          timeout=300)
+
+
+def test_op_regulates_from_the_settled_state(setting):
+    done = _run(ROOT / "benches" / "op.sp", setting)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert figures["regulated"].strip() == "1"
+    assert abs(float(figures["vout_v"]) - 1.2) < 0.01
+
+
+def test_a_failed_measure_fails_the_run(setting, tmp_path):
+    deck = tmp_path / "broken.sp"
+    text = (ROOT / "benches" / "psrr.sp").read_text()
+    deck.write_text(text.replace("at=10k", "at=10meg"))
+    done = _run(deck, setting)
+    assert done.returncode == 1 and "measure" in done.stderr
+
+
+def test_a_missing_deck_fails(setting, tmp_path):
+    done = _run(tmp_path / "none.sp", setting)
+    assert done.returncode == 2 and "no deck" in done.stderr
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"])
+def test_a_missing_setting_fails(setting, name):
+    kept = {key: value for key, value in setting.items() if key != name}
+    done = _run(ROOT / "benches" / "op.sp", kept)
+    assert done.returncode != 0 and name in done.stderr
