@@ -61,6 +61,12 @@ ngspice -b settle.sp > settle.log 2>&1 || { echo "settle.sh: the settling run fa
 [ -s settled.ic ] || { echo "settle.sh: the settling run wrote no node voltages" >&2; exit 1; }
 grep '^\.ic' settled.ic | sed 's/^\.ic/.nodeset/' > settled.nodeset
 
+# a run that settled out of regulation would hand the deck the wrong state
+out=$(awk '$1 == ".ic" && $2 == "v(out)" { print $4 }' settled.ic)
+[ -n "$out" ] || { echo "settle.sh: the settling run wrote no v(out)" >&2; exit 1; }
+awk -v out="$out" 'BEGIN { exit !(out > 1.14 && out < 1.26) }' || {
+  echo "settle.sh: OUT settled at $out V, outside 5 % of 1.2 V" >&2; exit 1; }
+
 # ----------------------------------------------------------------------------
 # Bench run
 # ----------------------------------------------------------------------------

@@ -95,8 +95,9 @@ A direct operating point of the regulator lands in the start-up state at some co
 loads, because ngspice's search from a guess leaves the high-gain loop. Each bench therefore
 runs through benches/settle.sh, which lets the circuit settle for 500 us from
 benches/ldo_start.ic in a first ngspice run, writes the node voltages, and runs the deck with
-them as .nodeset lines. A bench run that falls back to ngspice's transient operating point,
-meets an error or fails a measure exits non-zero, and signoff counts it as a run with no value.
+them as .nodeset lines. A run whose OUT settles outside 5% of 1.2 V, or whose bench run falls
+back to ngspice's transient operating point, meets an error or fails a measure, exits
+non-zero, and signoff counts it as a run with no value.
 The LC break of the ea bench is shorted while the circuit settles.
 
 5 Figures on the schematic

@@ -65,3 +65,12 @@ def test_a_missing_setting_fails(setting, name):
     kept = {key: value for key, value in setting.items() if key != name}
     done = _run(ROOT / "benches" / "op.sp", kept)
     assert done.returncode != 0 and name in done.stderr
+
+
+def test_a_run_that_settles_out_of_regulation_fails(setting, tmp_path):
+    deck = tmp_path / "low_reference.sp"
+    text = (ROOT / "benches" / "op.sp").read_text()
+    assert "Vref     vref    0       0.4" in text
+    deck.write_text(text.replace("Vref     vref    0       0.4", "Vref     vref    0       0.3"))
+    done = _run(deck, setting)
+    assert done.returncode == 1 and "outside 5 % of 1.2 V" in done.stderr
