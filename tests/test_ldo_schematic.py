@@ -144,6 +144,13 @@ def test_bias(text):
         _check(text, name, NFET)
 
 
+def test_one_cell_serves_both_sides_of_the_first_stage():
+    table = sizes.load()
+    for one, other in (("M1", "M2"), ("M3", "M4"), ("M5", "M6")):
+        keys = ("model", "w", "l", "nf", "units")
+        assert [sizes.device(table, one)[key] for key in keys] == [sizes.device(table, other)[key] for key in keys]
+
+
 def test_first_stage(text):
     assert _element(text, "XM1_M2")[-1] == "ldo_pair"
     assert _element(text, "XM1_M2")[1:3] == ["FB", "VREF"]
@@ -192,6 +199,7 @@ def test_pass_and_sense(text):
     array = {words[0]: words for words in _subcircuits(text)["pass_array"]["lines"]}
     assert f"m={table['pass']['fingers']}" in array["XMPASS"]
     assert f"m={table['pass']['sense_fingers']}" in array["XMSENSE"]
+    assert f"l={table['pass']['l']:g}" in array["XMPASS"] and f"w={table['pass']['w_finger']:g}" in array["XMPASS"]
 
 
 def test_drain_equaliser(text):
@@ -201,9 +209,14 @@ def test_drain_equaliser(text):
 
 
 def test_sample_mirror(text):
+    table = sizes.load()
     mirror = _subcircuits(text)["sample_mirror"]["lines"]
-    assert sum(1 for words in mirror if words[0].startswith("XMIN")) == 80
-    assert sum(1 for words in mirror if words[0].startswith("XMCLAMP")) == 5
+    for prefix, name in (("XMIN", "M31"), ("XMCLAMP", "M34"), ("XMCOMP", "M19")):
+        one = sizes.device(table, name)
+        units = [words for words in mirror if words[0].startswith(prefix)]
+        assert len(units) == one["units"], name
+        assert all(f"w={one['w']:g}" in words and f"l={one['l']:g}" in words and f"nf={one['nf']}" in words
+                   for words in units), name
 
 
 def test_clamp(text):

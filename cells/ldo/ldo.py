@@ -15,11 +15,12 @@ KIND = "schematic"
 CELLS = Path(__file__).resolve().parents[1]
 KIT = "sky130_fd_pr__"
 
+RESISTOR = KIT + "res_xhigh_po"
+
 # C2 is split into gates of at most 256 um, since the kit's models stop at
 # 1010 um of total width per device. Its well sits at 0 V, under a gate at X,
 # so it works in accumulation.
 C2_UNIT_WIDTH = 256.0
-RESISTOR = KIT + "res_xhigh_po"
 
 
 # ----------------------------------------------------------------------------
