@@ -104,7 +104,7 @@ The LC break of the ea bench is shorted while the circuit settles.
 ==========================
 
 The table below gives each row of the specification that the schematic's benches measure,
-from the signoff run of signoff/ldo.toml that tests/cases/ldo_values.csv keeps. Binding rows
+from the signoff run of signoff/ldo.toml whose values tests/cases/ldo_values.csv keeps. Binding rows
 are judged on the schematic until the layout exists.
 
 .. list-table::
@@ -150,6 +150,16 @@ are judged on the schematic until the layout exists.
      - 1
      - every corner, load and supply
      - yes
+   * - sense_ratio
+     - 2700 to 3300
+     - 2452
+     - ff_cold, 1 mA
+     - no
+   * - sense_ratio_mc, 30 samples
+     - 2700 to 3300
+     - 3587
+     - tt, 10 mA
+     - no
    * - cmrr (stretch)
      - at least 60 dB
      - 46.4 dB
@@ -202,7 +212,10 @@ run.
      - 30.9 dB
 
 The PSRR row misses at the three corners at 1.4 V, where the pass device is in triode, and
-stays on the pending list with these figures.
+stays on the pending list with these figures. The sense ratio misses at 1 mA at every corner,
+because the equaliser's M29 runs at a lower current density than M28 there and DS falls below
+DSENSE. The sense bench, benches/ldo_sense.sp, reads Is as the current of the five CLAMP units
+by their names in the schematic, which an extracted netlist renames.
 
 6 Sizing against the schematic
 ==============================
