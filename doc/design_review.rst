@@ -49,8 +49,8 @@ the fix, the test or run that will cover it, and its status.
      - Clamp threshold from VREF across a res_xhigh_po. Budget stated at the high-bias corner.
      - ilim, ilim_mc and iq rows of ``signoff/ldo.toml`` at six corners, and sizing-script tests
        just outside 15 mA and 40 mA.
-     - open, the sizing-script tests of 14.9 mA and 40.1 mA exist (tests/test_ldo_sizing.py) and the
-       rows wait for the regulator
+     - open, the sizing-script tests of 14.9 mA and 40.1 mA exist (tests/test_ldo_sizing.py), the
+       schematic's iq is 26.9 uA at most (signoff run of signoff/ldo.toml), and the ilim rows wait for their bench
    * - R3 Corners missed the bias extremes
      - Pairing high resistance with hot and low with cold never ran the lowest or highest I0.
      - high
@@ -66,8 +66,8 @@ the fix, the test or run that will cover it, and its status.
      - ff_hot at 1.8 V and 125 C, a binding regulates row, DRIVER headroom reported, first stage
        at 54 dB or more.
      - ea_gain, regulates and iq rows of ``signoff/ldo.toml`` at ff_hot.
-     - open, the sizing predicts 80.3 dB at ff_hot with the first stage at 78.9 dB or more
-       (doc/ldo_sizing.rst, section 7), and the rows wait for the regulator
+     - open until the layout's rows run; the schematic gives 61.8 dB at ff_hot and 0.1 mA,
+       regulates at every corner, and draws 24.6 uA at ff_hot and 1.8 V (signoff run of signoff/ldo.toml)
    * - R5 One sense finger
      - A single sense finger gives a sense-ratio sigma of 9.4% at 10 mA against a 10% window.
      - medium-high
@@ -96,15 +96,16 @@ the fix, the test or run that will cover it, and its status.
      - PSRR study from tt and 1.6 V. A corner out of reach after three recorded attempts stays
        unmet with its best figure.
      - psrr row of ``signoff/ldo.toml`` and the study's report of its attempts.
-     - open, the attempts are recorded (doc/ldo_sizing.rst, section 9) and the 1.4 V corners are
-       predicted to miss at 21.5 dB to 30.2 dB
+     - open, the attempts are recorded (doc/ldo_sizing.rst, sections 9 and 12); the schematic
+       gives 46.8 dB at tt and misses at the 1.4 V corners with 28.9 dB to 30.9 dB (signoff run of signoff/ldo.toml)
    * - R8 Compensation model and budget disagree
      - The margin table assumed Gm1 of 10 uS while the budgeted pair gives 27 to 45 uS.
      - high
      - One operating point for the pair with C1 scaled to it. C2 as MOS capacitance.
      - pm rows of ``signoff/ldo.toml``, and the sizing script against the operating-point run.
-     - open, the loop study predicts 52.4 deg or more (doc/ldo_sizing.rst, section 8), and the
-       comparison with the operating-point run waits for the schematic
+     - open until the layout's rows run; the schematic's margin is 59.4 deg or more at every
+       corner, load and ESR (signoff run of signoff/ldo.toml), where the loop study predicts 33.1 deg at ff_cold and 10 mA,
+       and make agreement holds the sizing's iq and gain to the schematic's runs
    * - R9 Attenuator alone under the minimum load
      - The attenuator draws no DC current, so pass leakage at ff, 125 C lifts OUT towards VIN.
      - medium
