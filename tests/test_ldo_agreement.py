@@ -126,3 +126,11 @@ def test_the_committed_run_against_the_sizes():
                                     agreement.read_corners())
     unlisted, stale = agreement.verdict(comparisons, agreement.read_listed())
     assert (unlisted, stale) == ([], [])
+
+
+def test_a_limits_file_of_another_kit_fails(tmp_path):
+    path = tmp_path / "ldo.limits.toml"
+    path.write_text((ROOT / "signoff" / "ldo.limits.toml").read_text().replace('kit  = "sky130"', 'kit  = "nokit"'))
+    assert "nokit" in path.read_text()
+    with pytest.raises(agreement.AgreementError, match="nokit"):
+        agreement.read_corners(path)

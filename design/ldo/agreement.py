@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import characterise
+
 ROOT = Path(__file__).resolve().parents[2]
 SIZES = ROOT / "design" / "ldo" / "sizes.toml"
 VALUES = ROOT / "build" / "signoff" / "ldo" / "spec" / "values.csv"
@@ -71,11 +73,14 @@ def _toml(path):
 
 
 def read_corners(path=LIMITS):
-    """The corner names of the limits file."""
-    corners = _toml(path).get("corner")
+    """The corner names of the limits file, through the characterisation's reader."""
+    try:
+        corners = characterise.read_corners(path)
+    except characterise.CharacteriseError as error:
+        raise AgreementError(str(error)) from None
     if not corners:
         raise AgreementError(f"{path} has no [[corner]]")
-    return [one["name"] for one in corners]
+    return list(corners)
 
 
 def read_predictions(path=SIZES):
