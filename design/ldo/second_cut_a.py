@@ -132,11 +132,16 @@ LIMITED_DRIVER = {**resized("M20", NFET, "DRIVER", "X", "N20", "VSS", 32, 1, nf=
                   **resized("M58", NFET, "OD", "X", "VSS", "VSS", 8, 1)}
 DRIVER_LIMITER = device("M20L", NFET, "N20", "N12", "VSS", "VSS", 300, 1, nf=60)
 
+# M33 four times wider, so the clamp still outpulls the fourfold M20 with X at its rail
+WIDE_CLAMP = resized("M33", PFET, "DRIVER", "CL", "VIN", "VIN", 32, 0.5, nf=8)
+
 # recorded attempts
 ATTEMPTS = {
     "a1_diode":  merge(gate_diode(4)),
     "a2_cancel": merge(gate_diode(4), HALF_PULL_UP, WIDE_DRIVER, cancel(18, 24)),
     "a3_copies": merge(gate_diode(2), HALF_PULL_UP, WIDE_DRIVER,
+                       first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
+    "a4_clamp":  merge(gate_diode(2), HALF_PULL_UP, WIDE_DRIVER, WIDE_CLAMP,
                        first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
 }
 
@@ -172,6 +177,9 @@ ATTEMPTS.update({
                                       first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
     "drawn_m20_copies":         merge(gate_diode(2), HALF_PULL_UP,
                                       resized("M58", NFET, "OD", "X", "VSS", "VSS", 2, 1),
+                                      first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
+    "eightfold_clamp":          merge(gate_diode(2), HALF_PULL_UP, WIDE_DRIVER,
+                                      resized("M33", PFET, "DRIVER", "CL", "VIN", "VIN", 64, 0.5, nf=16),
                                       first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
 })
 
