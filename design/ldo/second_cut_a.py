@@ -132,8 +132,8 @@ LIMITED_DRIVER = {**resized("M20", NFET, "DRIVER", "X", "N20", "VSS", 32, 1, nf=
                   **resized("M58", NFET, "OD", "X", "VSS", "VSS", 8, 1)}
 DRIVER_LIMITER = device("M20L", NFET, "N20", "N12", "VSS", "VSS", 300, 1, nf=60)
 
-# M33 four times wider, so the clamp still outpulls the fourfold M20 with X at its rail
-WIDE_CLAMP = resized("M33", PFET, "DRIVER", "CL", "VIN", "VIN", 32, 0.5, nf=8)
+# M33 eight times wider, so the clamp still outpulls the fourfold M20 with X at its rail
+WIDE_CLAMP = resized("M33", PFET, "DRIVER", "CL", "VIN", "VIN", 64, 0.5, nf=16)
 
 # recorded attempts
 ATTEMPTS = {
@@ -178,8 +178,8 @@ ATTEMPTS.update({
     "drawn_m20_copies":         merge(gate_diode(2), HALF_PULL_UP,
                                       resized("M58", NFET, "OD", "X", "VSS", "VSS", 2, 1),
                                       first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
-    "eightfold_clamp":          merge(gate_diode(2), HALF_PULL_UP, WIDE_DRIVER,
-                                      resized("M33", PFET, "DRIVER", "CL", "VIN", "VIN", 64, 0.5, nf=16),
+    "fourfold_clamp":           merge(gate_diode(2), HALF_PULL_UP, WIDE_DRIVER,
+                                      resized("M33", PFET, "DRIVER", "CL", "VIN", "VIN", 32, 0.5, nf=8),
                                       first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
 })
 
