@@ -2,9 +2,9 @@
 # ============================================================================
 # rails.sh   regulator deck with the pass array's drawn rails
 # ============================================================================
-# The deck runs on a copy of the netlist whose pass_array is the merged
+# The deck runs on a copy of the netlist whose pass_wide is the merged
 # extraction with the rail resistances of its drawn metal, which make rails
-# writes into build/rails/pass_array.spice (.ci/run runs make rails before
+# writes into build/rails/pass_wide.spice (.ci/run runs make rails before
 # the sign-off). settle.sh writes fixed file names, so the deck runs in a
 # folder of its own under $SIGNOFF_DIR.
 
@@ -14,7 +14,7 @@ held=${2:-}
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(dirname "$here")
 python=${PYTHON:-$root/.venv/bin/python}
-rails=${RAILS_NETLIST:-$root/build/rails/pass_array.spice}
+rails=${RAILS_NETLIST:-$root/build/rails/pass_wide.spice}
 folder=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 : "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
@@ -28,7 +28,7 @@ netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 # ----------------------------------------------------------------------------
 
 copy=$folder/ldo_rails.spice
-PYTHONPATH=$root "$python" -m arctiler.netcopy rails "$netlist" "$copy" --rails "$rails" --subckt pass_array
+PYTHONPATH=$root "$python" -m arctiler.netcopy rails "$netlist" "$copy" --rails "$rails" --subckt pass_wide
 
 # ----------------------------------------------------------------------------
 # Bench run

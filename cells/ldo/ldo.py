@@ -55,7 +55,7 @@ def build():
     table = sizes.load()
     ldo = Schematic("ldo", ["VIN", "OUT", "SENSE", "VREF", "VSS"], "cells/ldo/ldo.py")
     cell = {name: load(CELLS / f"{name}.py") for name in
-            ("ldo_pair", "ldo_mirror", "ldo_c1", "divider_1to2", "pass_array", "sample_mirror")}
+            ("ldo_pair", "ldo_mirror", "ldo_c1", "divider_1to2", "pass_wide", "sample_mirror")}
 
     # bias, I0 = (VREF - VGS15) / R3
     transistor(ldo, table, "M15", "N14", "VREF", "NR3", "VSS")
@@ -96,12 +96,29 @@ def build():
         ldo.add_device(f"C2_{unit}", KIT + c2["model"], ("RC", "X", "RC", "RC"), w=width, l=c2["l"],
                        nf=max(1, round(width / 4)))
 
-    # second stage
+    # second stage, R6 for the leakage and M62 a diode that follows the pass current
     transistor(ldo, table, "M20", "DRIVER", "X", "VSS", "VSS")
     resistor(ldo, table, "R6", "VIN", "DRIVER")
+    transistor(ldo, table, "M62", "DRIVER", "DRIVER", "VIN", "VIN")
 
     # pass and sense array
-    ldo.add_instance("MP_M27", cell["pass_array"], ("OUT", "DS", "DSENSE", "DRIVER", "VIN"))
+    ldo.add_instance("MP_M27", cell["pass_wide"], ("OUT", "DS", "DSENSE", "DRIVER", "VIN"))
+
+    # sample copies through a low-pass near 14 kHz, which keeps them out of the loop's band
+    resistor(ldo, table, "R7", "ISAMP", "NSG")
+    transistor(ldo, table, "C4", "VSS", "NSG", "VSS", "VSS")
+    transistor(ldo, table, "M63", "NS", "NSG", "VSS", "VSS")
+    transistor(ldo, table, "M64", "NS", "NS", "SENSE", "SENSE")
+
+    # tail copy and M39's copy, each on a limiter at its source
+    transistor(ldo, table, "M65", "NTL", "N8", "SENSE", "SENSE")
+    transistor(ldo, table, "M66", "TAIL", "NS", "NTL", "SENSE")
+    transistor(ldo, table, "M67", "NCL", "N8", "SENSE", "SENSE")
+    transistor(ldo, table, "M68", "NCAS", "NS", "NCL", "SENSE")
+
+    # M42's copy
+    transistor(ldo, table, "M69", "PCAS", "NSG", "NPL", "VSS")
+    transistor(ldo, table, "M70", "NPL", "N12", "VSS", "VSS")
 
     # drain equaliser, DS held at DSENSE
     transistor(ldo, table, "M28", "NE", "NE", "DSENSE", "VIN")

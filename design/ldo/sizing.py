@@ -169,7 +169,20 @@ FIRST_CUT = [
            note="COMP copy of the sample mirror at zero drain voltage, the resistor in series with C2"),
 
     # second stage
-    Device("M20", "second stage", NFET, 8.0, 1.0, note="inverting driver, gate at X, R6 its pull-up"),
+    Device("M20", "second stage", NFET, 32.0, 1.0, nf=4, note="inverting driver, gate at X, R6 and M62 its pull-up"),
+    Device("M62", "second stage", PFET, 5.0, 1.0, units=2,
+           note="two pass_wide fingers as a diode from VIN, the pull-up that follows the load"),
+
+    # copies of the sample into the first stage, each under a limiter at twice its bias
+    Device("C4",  "sample copies", NFET, 120.0, 10.0, nf=24, note="gate capacitor of the copies' low-pass under R7"),
+    Device("M63", "sample copies", NFET, 0.84, 10.0, nf=2, note="one unit's copy of the sample, Is / 80"),
+    Device("M64", "sample copies", PFET, 2.0, 1.0, note="diode at SENSE of M63's copy"),
+    Device("M65", "sample copies", PFET, 20.0, 1.0, nf=4, note="limiter of the tail's copy, twice M7"),
+    Device("M66", "sample copies", PFET, 6.0, 1.0, note="tail's copy, three times M64"),
+    Device("M67", "sample copies", PFET, 10.0, 1.0, nf=2, note="limiter of M39's copy, twice M41"),
+    Device("M68", "sample copies", PFET, 1.2, 1.0, note="M39's copy, 0.6 times M64"),
+    Device("M69", "sample copies", NFET, 0.84, 10.0, nf=2, units=2, note="M42's copy, two units of the sample"),
+    Device("M70", "sample copies", NFET, 4.0, 4.0, note="limiter of M42's copy, twice M40"),
 
     # start-up
     Device("M23", "start-up", NFET, 2.0, 1.0, note="releases the start-up as SENSE nears regulation, R5 under it"),
@@ -181,21 +194,21 @@ FIRST_CUT = [
     Device("M57", "start-up", NFET, 0.42, 1.0, note="switch under M25, on once the start-up has let go"),
 
     # overshoot discharge
-    Device("M58", "overshoot discharge", NFET, 0.5, 1.0, note="M20 at a sixteenth, senses X"),
+    Device("M58", "overshoot discharge", NFET, 8.0, 1.0, note="M20 at a quarter, senses X"),
     Device("M59", "overshoot discharge", PFET, 0.84, 4.0, note="0.021 I0 against M58, copy of M14"),
     Device("M60", "overshoot discharge", NFET, 8.0, 0.5, note="pulls OUT down while the pass device is off"),
     Device("M61", "overshoot discharge", NFET, 0.42, 1.0, note="holds M60 off while the start-up drives DRIVER"),
 
     # pass and sense, drain equaliser, sample mirror, clamp
-    Device("MP",  "pass and sense", PFET, 1260.0, 0.7, nf=3000, note="pass device, pass_array"),
-    Device("M27", "pass and sense", PFET, 6.72, 0.7, nf=16, note="sense device, 16 fingers of the array"),
+    Device("MP",  "pass and sense", PFET, 15000.0, 1.0, nf=3000, note="pass device, pass_wide"),
+    Device("M27", "pass and sense", PFET, 80.0, 1.0, nf=16, note="sense device, 16 fingers of the array"),
     Device("M28", "drain equaliser", PFET, 4.0, 1.0, nf=2, note="equaliser's reference side at DSENSE"),
     Device("M29", "drain equaliser", PFET, 40.0, 0.5, nf=8, note="passes the sense current to M31"),
     Device("M30", "drain equaliser", NFET, 4.0, 4.0, note="I0 bias of the equaliser"),
     Device("M31", "sample mirror", NFET, 0.84, 10.0, nf=2, units=80, note="diode of the sample mirror"),
     Device("M34", "over-current clamp", NFET, 0.84, 10.0, nf=2, units=5, note="CLAMP copy of the sample mirror"),
     Device("M32", "over-current clamp", PFET, 40.0, 4.0, nf=4, note="I0 tail of the threshold amplifier, copy of M14"),
-    Device("M33", "over-current clamp", PFET, 8.0, 0.5, nf=2, note="pulls DRIVER up above the threshold"),
+    Device("M33", "over-current clamp", PFET, 64.0, 0.5, nf=16, note="pulls DRIVER up above the threshold"),
     Device("M43", "over-current clamp", PFET, 10.0, 4.0, nf=2, note="diode of the threshold current through RTH"),
     Device("M44", "over-current clamp", PFET, 40.0, 4.0, nf=8, note="four copies of M43 against M34"),
     Device("M45", "over-current clamp", PFET, 4.0, 2.0, note="threshold amplifier, VREF side"),
@@ -217,10 +230,12 @@ C1_ARRAY        = (4, 3)        # columns and rows of C1's units
 C3              = 3e-12         # F, MIM across M33, the clamp's Miller capacitor
 PASS_OPTION     = (1.0, 6000)   # L in um and fingers, from the PSRR study
 X_CAPACITANCE   = 0.2e-12       # F at X besides C2, M20's gate and the drains
-PULLUP_OHM      = 50e3          # R6, the second stage's pull-up from VIN
+PULLUP_OHM      = 25e3          # R6, the second stage's pull-up from VIN
+FILTER_OHM      = 1.46e6        # R7, the copies' low-pass from ISAMP
+PASS_DRAWN      = (5.0, 1.0, 3000)  # pass_wide's finger W and L in um, and pass fingers
 RELEASE_OHM     = 2.2e6         # R5, under the start-up's release device M23
 RELEASE_TARGET  = (0.85, 1.1)   # V of SENSE at which the start-up lets go
-DETECTOR_SCALE  = 16            # M20 over M58 by width
+DETECTOR_SCALE  = 4             # M20 over M58 by width
 C2              = 50e-12        # F, MOS capacitance at X
 K18             = 388.0         # ohm A, M19 at IL / 15000 in weak inversion gives kT/q over that
 FRACTION        = 5             # COMP is Is / FRACTION
@@ -865,10 +880,11 @@ def sizes_text(analysis, table):
              f"ilim_nominal_a = {_toml_value(ILIM_NOMINAL)}",
              "",
              "[pass]",
-             f"fingers        = {PASS_OPTION[1]}",
-             f"sense_fingers  = {PASS_OPTION[1] * 16 // 3000}",
-             f"w_finger       = {_toml_value(0.42)}",
-             f"l              = {_toml_value(PASS_OPTION[0])}",
+             'cell           = "pass_wide"',
+             f"fingers        = {PASS_DRAWN[2]}",
+             f"sense_fingers  = {PASS_DRAWN[2] * 16 // 3000}",
+             f"w_finger       = {_toml_value(PASS_DRAWN[0])}",
+             f"l              = {_toml_value(PASS_DRAWN[1])}",
              ""]
     for one in sorted(SIZED.values(), key=lambda item: (item.block, int(item.name[1:]) if item.name[1:].isdigit()
                                                         else 0, item.name)):
@@ -886,7 +902,8 @@ def sizes_text(analysis, table):
     resistors = [("R3", analysis.r3, "bias, I0 = (VREF - VGS15) / R3"),
                  ("RTH", THRESHOLD_SCALE * analysis.rth, "clamp threshold, VREF across it, copied four times by M44"),
                  ("R6", PULLUP_OHM, "second stage's pull-up from VIN"),
-                 ("R5", RELEASE_OHM, "sets the start-up's release near SENSE of 1 V")]
+                 ("R5", RELEASE_OHM, "sets the start-up's release near SENSE of 1 V"),
+                 ("R7", FILTER_OHM, "low-pass of the sample copies' gates from ISAMP, into C4")]
     for name, ohm, note in resistors:
         count, length, drawn = resistor_units(ohm)
         lines += [f"[resistor.{name}]",
