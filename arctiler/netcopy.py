@@ -230,12 +230,26 @@ TEMPERATURE_FACTORS = {
 }
 
 # The kit's model takes l into its body alone: two heads of 188.2 / (weff
-# + 1.41) ohm stay, and the body counts l less 0.0592 um. For the
-# regulator's units, w 0.35 um and l 6.81 um to 8.09 um, the heads are 0.38 %
-# to 0.45 % of the resistor, and l scaled by 0.76 or 1.17 moves the whole
-# resistor by 0.7590 to 0.7592 or 1.1705 to 1.1707, within 0.14 % of the
-# factor at every res corner; the divider's units, w 2.85 um, come within
-# 0.03 %. So l takes the factor itself.
+# + 1.41) ohm stay, and the body counts l less 0.0592 um. Scaling l itself
+# left a 25 kohm strip of l 3.42 um at 0.758 of its resistance for a factor
+# of 0.76, so the copy solves for the l whose whole resistor, heads and
+# offset included, takes the factor at the nominal sheet resistance. The
+# sheet's spread over the res corners moves the result by under 0.05 %.
+XHIGH_SHEET    = 2000.0     # ohm a square, nominal
+XHIGH_OFFSET   = 0.0592     # um of l outside the body
+XHIGH_HEAD     = 188.2      # ohm um, each head over (weff + 1.41 um)
+
+
+def _scaled_length(length, width, factor):
+    """l of a res_xhigh_po strip of width whose whole resistance is factor times that at length, um."""
+    weff = width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
+    heads = 2 * XHIGH_HEAD / (weff + 1.41)
+    body = XHIGH_SHEET * (length - XHIGH_OFFSET) / weff
+    scaled = (factor * (body + heads) - heads) * weff / XHIGH_SHEET + XHIGH_OFFSET
+    if not scaled > XHIGH_OFFSET:
+        raise NetcopyError(f"a factor of {factor} leaves no body of a strip of l {length:g} um and w {width:g} um")
+    return scaled
+
 
 PARAMETER = re.compile(r"[^=]+|=")
 LENGTH    = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", re.IGNORECASE)
@@ -297,7 +311,12 @@ def scale_resistors(text, factor):
         number = LENGTH.fullmatch(lengths[0].text) if len(lengths) == 1 else None
         if number is None or not float(number[1]) > 0:
             raise NetcopyError(f"{line}: {name} has no l= that can be read as a length")
-        scaled = f"{float(number[1]) * factor:.12g}{number[2]}"
+        widths = [value for key, value in parameters if key == "w"]
+        width = LENGTH.fullmatch(widths[0].text) if len(widths) == 1 else None
+        if width is None or not float(width[1]) > 0:
+            raise NetcopyError(f"{line}: {name} has no w= that can be read as a width")
+        length = _scaled_length(float(number[1]), float(width[1]), factor)
+        scaled = f"{length:.12g}{number[2]}"
         edits.append((lengths[0].row, lengths[0].start, lengths[0].end, scaled))
     if not edits:
         raise NetcopyError(f"the netlist has no {XHIGH} to scale")
@@ -390,6 +409,11 @@ def _devices(block, where):
         except (KeyError, ValueError):
             raise NetcopyError(f"{line}: {name} has no w=, l= and m= that can be read as numbers") from None
         pins = tuple("+".join(sorted(reached.get(root(node.text.lower()), {"-"}))) for node in element.nodes)
+
+        # Magic may name either diffusion of a MOSFET its drain, so the pair is compared unordered
+        if len(pins) == 4:
+            first, second = sorted((pins[0], pins[2]))
+            pins = (first, pins[1], second, pins[3])
         key = (statement.positional()[-1].text.lower(), w, l, pins)
         totals[key] = totals.get(key, 0) + m
     return totals

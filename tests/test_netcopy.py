@@ -23,6 +23,11 @@ SCHEMATIC = ROOT / "build" / "spice" / "ldo.spice"
 
 LENGTHS = {"XR1": 7.065, "XR2": 8.09, "XR3": 6.81}
 
+# For w 0.35 um the kit gives weff 0.271152 um and two heads of 223.895 ohm,
+# so the scaled l is factor l + (1 - factor) (0.0592 - 223.895 x 0.271152 /
+# 2000), worked by hand from the model's equations.
+SHIFT = 0.0592 - 223.895 * 0.271152 / 2000
+
 
 def changed(before, after):
     """Line numbers and new text of the lines that differ, the count unchanged."""
@@ -133,21 +138,21 @@ def test_each_resistor_takes_the_factor_of_its_corner(temperature, factor):
     lengths = xhigh_lengths(copy)
     assert lengths.keys() == LENGTHS.keys()
     for name, length in LENGTHS.items():
-        assert lengths[name] == pytest.approx(length * factor, rel=1e-12)
+        assert lengths[name] == pytest.approx(length * factor + (1 - factor) * SHIFT, rel=1e-6)
     assert len(changed(RESISTORS, copy)) == (0 if factor == 1 else 3)
 
 
 def test_only_the_lengths_change():
     assert set(changed(RESISTORS, temperature_copy(RESISTORS, 125)).values()) == {
-        "XR1 NR R1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.3694",
-        "XR2 R1 R2 VSS sky130_fd_pr__res_xhigh_po w = 0.35 l = 6.1484",
-        "+ w=0.35 L=5.1756 $ the length on a continuation line",
+        "XR1 NR R1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.37632288031",
+        "XR2 R1 R2 VSS sky130_fd_pr__res_xhigh_po w = 0.35 l = 6.15532288031",
+        "+ w=0.35 L=5.18252288031 $ the length on a continuation line",
     }
 
 
 def test_a_length_with_a_scale_suffix_keeps_it():
     text = RESISTORS.replace("l=7.065\n", "l=7.065u\n")
-    assert "l=8.26605u" in temperature_copy(text, -40)
+    assert "l=8.26114629311u" in temperature_copy(text, -40)
 
 
 def test_the_built_regulator_scales_its_resistors_alone():
@@ -169,6 +174,8 @@ def test_a_temperature_without_a_factor_is_refused(temperature):
     (BLOCK,                                                             "has no sky130_fd_pr__res_xhigh_po"),
     (RESISTORS.replace("xhigh", "high"),                                "has no sky130_fd_pr__res_xhigh_po"),
     (RESISTORS.replace(" l=7.065", ""),                                 "XR1 has no l= that can be read"),
+    (RESISTORS.replace("w=0.35 l=7.065", "l=7.065"),                    "XR1 has no w= that can be read"),
+    (RESISTORS.replace("w=0.35 l=7.065", "w=0 l=7.065"),                "XR1 has no w= that can be read"),
     (RESISTORS.replace("l=7.065", "l={7.065}"),                         "XR1 has no l= that can be read"),
     (RESISTORS.replace("l=7.065", "l=-7.065"),                          "XR1 has no l= that can be read"),
     (RESISTORS.replace("l=7.065", "l=7.065 l=7"),                       "XR1 has no l= that can be read"),
@@ -188,6 +195,11 @@ def test_netlists_that_cannot_be_scaled(text, message):
 def test_a_factor_that_is_not_a_length_is_refused():
     with pytest.raises(NetcopyError, match="cannot scale a length"):
         scale_resistors(RESISTORS, 0)
+
+
+def test_a_factor_that_leaves_no_body_is_refused():
+    with pytest.raises(NetcopyError, match="leaves no body"):
+        scale_resistors(RESISTORS.replace("l=7.065", "l=0.1"), 0.1)
 
 
 def xhigh_units():
@@ -297,6 +309,19 @@ def test_the_rails_replace_the_array_alone():
     assert new == block_rows(RAILS, "pass_array")[1]
     array = next(one for one in netcopy.read(copy).subcircuits if one.name == "pass_array")
     assert [element.statement.words[0].text for element in array.elements][:2] == ["X0", "X2"]
+
+
+def test_swapped_diffusions_of_a_finger_are_the_same_device():
+    swapped = RAILS.replace("X0 rails_d_pass G rails_vin_pass VIN", "X0 rails_vin_pass G rails_d_pass VIN")
+    assert swapped != RAILS
+    copy = rails_copy(REGULATOR, swapped)
+    assert "X0 rails_vin_pass G rails_d_pass VIN" in copy
+
+
+def test_a_gate_swapped_with_a_diffusion_is_refused():
+    swapped = RAILS.replace("X0 rails_d_pass G rails_vin_pass VIN", "X0 G rails_d_pass rails_vin_pass VIN")
+    with pytest.raises(NetcopyError, match="on D\\+DSENSE/G/VIN/VIN m=6000 in the netlist, m=0"):
+        rails_copy(REGULATOR, swapped)
 
 
 @pytest.mark.parametrize("text, rails, message", [
