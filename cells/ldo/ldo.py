@@ -22,19 +22,33 @@ RESISTOR = KIT + "res_xhigh_po"
 # so it works in accumulation.
 C2_UNIT_WIDTH = 256.0
 
+# The devices on DRIVER carry their diffusions' junctions, with 0.29 um of
+# diffusion beside each finger, since without them a DC sweep of the current
+# limit found states with DRIVER 4.5 V below ground.
+DIFFUSION = 0.29
+
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-def transistor(ldo, table, name, drain, gate, source, body):
+def junctions(w, nf):
+    """Drain and source diffusion areas and perimeters of a device drawn in nf fingers."""
+    finger = w / nf
+    drains, sources = (nf + 1) // 2, nf // 2 + 1
+    return {"ad": round(drains * finger * DIFFUSION, 4), "as": round(sources * finger * DIFFUSION, 4),
+            "pd": round(2 * drains * (finger + DIFFUSION), 4), "ps": round(2 * sources * (finger + DIFFUSION), 4)}
+
+
+def transistor(ldo, table, name, drain, gate, source, body, junction=False):
     one = sizes.device(table, name)
     nets = (drain, gate, source, body)
+    extra = junctions(one["w"], one["nf"]) if junction else {}
     if one["units"] == 1:
-        ldo.add_device(name, KIT + one["model"], nets, w=one["w"], l=one["l"], nf=one["nf"])
+        ldo.add_device(name, KIT + one["model"], nets, w=one["w"], l=one["l"], nf=one["nf"], **extra)
         return
     for unit in range(1, one["units"] + 1):
-        ldo.add_device(f"{name}_{unit}", KIT + one["model"], nets, w=one["w"], l=one["l"], nf=one["nf"])
+        ldo.add_device(f"{name}_{unit}", KIT + one["model"], nets, w=one["w"], l=one["l"], nf=one["nf"], **extra)
 
 
 def resistor(ldo, table, name, top, bottom):
@@ -97,9 +111,9 @@ def build():
                        nf=max(1, round(width / 4)))
 
     # second stage, R6 for the leakage and M62 a diode that follows the pass current
-    transistor(ldo, table, "M20", "DRIVER", "X", "VSS", "VSS")
+    transistor(ldo, table, "M20", "DRIVER", "X", "VSS", "VSS", junction=True)
     resistor(ldo, table, "R6", "VIN", "DRIVER")
-    transistor(ldo, table, "M62", "DRIVER", "DRIVER", "VIN", "VIN")
+    transistor(ldo, table, "M62", "DRIVER", "DRIVER", "VIN", "VIN", junction=True)
 
     # pass and sense array
     ldo.add_instance("MP_M27", cell["pass_wide"], ("OUT", "DS", "DSENSE", "DRIVER", "VIN"))
@@ -140,9 +154,10 @@ def build():
 
     # clamp
     transistor(ldo, table, "M44", "CL", "PD", "VIN", "VIN")
-    transistor(ldo, table, "M33", "DRIVER", "CL", "VIN", "VIN")
-    c3 = sizes.entry(table, "capacitor", "C3", ("side",))
-    ldo.add_device("C3", CAP_MIM["model"], ("CL", "DRIVER"), w=c3["side"], l=c3["side"])
+    transistor(ldo, table, "M33", "DRIVER", "CL", "VIN", "VIN", junction=True)
+    c3 = sizes.entry(table, "capacitor", "C3", ("side", "units"))
+    for unit in range(1, c3["units"] + 1):
+        ldo.add_device(f"C3_{unit}", CAP_MIM["model"], ("CL", "DRIVER"), w=c3["side"], l=c3["side"])
 
     # start-up, released by M23 over R5 and latched by M25 and M57 until SENSE falls
     transistor(ldo, table, "M26", "SU", "N14", "VIN", "VIN")
@@ -152,7 +167,7 @@ def build():
     transistor(ldo, table, "M56", "SUB", "SU", "VSS", "VSS")
     transistor(ldo, table, "M25", "SU", "SENSE", "N25", "VSS")
     transistor(ldo, table, "M57", "N25", "SUB", "VSS", "VSS")
-    transistor(ldo, table, "M24", "DRIVER", "SU", "VSS", "VSS")
+    transistor(ldo, table, "M24", "DRIVER", "SU", "VSS", "VSS", junction=True)
 
     # overshoot discharge, on only while X has turned the pass device off and
     # the start-up has let go, since X also sits low while the start-up drives

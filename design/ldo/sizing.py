@@ -227,10 +227,11 @@ ILIM_NOMINAL    = 21.5e-3       # A, the nominal limit of finding R14
 SAMPLE          = 3000          # IL over Is, by count
 C1              = 8e-12         # F, MIM from SENSE into the source of M35
 C1_ARRAY        = (4, 3)        # columns and rows of C1's units
-C3              = 3e-12         # F, MIM across M33, the clamp's Miller capacitor
+C3              = 6e-12         # F, MIM across M33, the clamp's Miller capacitor
+C3_ARRAY        = (3, 2)        # columns and rows of C3's units
 PASS_OPTION     = (1.0, 6000)   # L in um and fingers, from the PSRR study
 X_CAPACITANCE   = 0.2e-12       # F at X besides C2, M20's gate and the drains
-PULLUP_OHM      = 25e3          # R6, the second stage's pull-up from VIN
+PULLUP_OHM      = 15e3          # R6, the second stage's pull-up from VIN
 FILTER_OHM      = 1.46e6        # R7, the copies' low-pass from ISAMP
 PASS_DRAWN      = (5.0, 1.0, 3000)  # pass_wide's finger W and L in um, and pass fingers
 RELEASE_OHM     = 2.2e6         # R5, under the start-up's release device M23
@@ -920,7 +921,7 @@ def sizes_text(analysis, table):
               'note           = "feedback divider, SENSE / 3 at the tap"',
               ""]
     count, side, farad = mim_units(C1, *C1_ARRAY)
-    c3_count, c3_side, c3_farad = mim_units(C3, 1, 1)
+    c3_count, c3_side, c3_farad = mim_units(C3, *C3_ARRAY)
     area, density = moscap_area(table, tt, C2)
     lines += ["[capacitor.C1]",
               f"farad          = {_toml_value(C1)}",
