@@ -15,6 +15,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(dirname "$here")
 python=${PYTHON:-$root/.venv/bin/python}
 rails=${RAILS_NETLIST:-$root/build/rails/pass_wide.spice}
+array=${RAILS_SUBCKT:-pass_wide}
 folder=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 : "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_VDD:?SIGNOFF_VDD is not set}"
@@ -28,7 +29,7 @@ netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 # ----------------------------------------------------------------------------
 
 copy=$folder/ldo_rails.spice
-PYTHONPATH=$root "$python" -m arctiler.netcopy rails "$netlist" "$copy" --rails "$rails" --subckt pass_wide
+PYTHONPATH=$root "$python" -m arctiler.netcopy rails "$netlist" "$copy" --rails "$rails" --subckt "$array"
 
 # ----------------------------------------------------------------------------
 # Bench run

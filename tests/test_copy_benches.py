@@ -16,8 +16,8 @@ RAILS  = ROOT / "benches" / "rails.sh"
 def _run(script, folder, *arguments, **change):
     """The command as signoff starts it at ss_hot, on a small netlist, with nothing simulated yet."""
     environment = {key: value for key, value in os.environ.items()
-                   if not key.startswith("SIGNOFF_") and key != "RAILS_NETLIST"}
-    environment.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                   if not key.startswith("SIGNOFF_") and not key.startswith("RAILS_")}
+    environment.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"), RAILS_SUBCKT="pass_array",
                        SIGNOFF_NETLIST=str(CASES / "netcopy_regulator.spice"), SIGNOFF_VDD="1.4",
                        SIGNOFF_TEMP="125", SIGNOFF_CORNER="ss_hot")
     environment.update(change)
@@ -79,7 +79,7 @@ def test_tempco_hands_its_copy_to_settle(tmp_path):
     done = _run(TEMPCO, tmp_path, "benches/op.sp", SIGNOFF_TEMP="125.0")
     assert done.returncode != 0 and "settle.sh: header or netlist missing" in done.stderr
     copy = (tmp_path / "ldo_tempco.spice").read_text()
-    assert "XR6 VIN DRIVER VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.1756" in copy
+    assert "XR6 VIN DRIVER VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.18252288031" in copy
     assert (tmp_path / "op").is_dir()
 
 

@@ -176,6 +176,31 @@ def test_dynamic_compensation(text):
 def test_second_stage(text):
     _check(text, "XM20", NFET, ("DRIVER", "X", "VSS"))
     _check(text, "XR6", RESISTOR, ("VIN", "DRIVER"))
+    fingers = sizes.device(sizes.load(), "M62")
+    for unit in range(1, fingers["units"] + 1):
+        _check(text, f"XM62_{unit}", PFET, ("DRIVER", "DRIVER", "VIN", "VIN"))
+
+
+def test_drivers_junctions(text):
+    # every device on DRIVER carries its diffusions, the rest none
+    for words in _subcircuits(text)["ldo"]["lines"]:
+        if not any(word.startswith(KIT) and "fet" in word for word in words):
+            continue
+        carries = any(word.startswith("ad=") for word in words)
+        assert carries == (words[1] == "DRIVER"), words[0]
+
+
+def test_sample_copies(text):
+    _check(text, "XR7_1", RESISTOR, ("ISAMP",))
+    _check(text, "XC4", NFET, ("VSS", "NSG", "VSS", "VSS"))
+    _check(text, "XM63", NFET, ("NS", "NSG", "VSS", "VSS"))
+    _check(text, "XM64", PFET, ("NS", "NS", "SENSE", "SENSE"))
+    _check(text, "XM65", PFET, ("NTL", "N8", "SENSE", "SENSE"))
+    _check(text, "XM66", PFET, ("TAIL", "NS", "NTL", "SENSE"))
+    _check(text, "XM67", PFET, ("NCL", "N8", "SENSE", "SENSE"))
+    _check(text, "XM68", PFET, ("NCAS", "NS", "NCL", "SENSE"))
+    _check(text, "XM69_1", NFET, ("PCAS", "NSG", "NPL", "VSS"))
+    _check(text, "XM70", NFET, ("NPL", "N12", "VSS", "VSS"))
 
 
 def test_miller_capacitor(text):
@@ -203,8 +228,9 @@ def test_overshoot_discharge(text):
 
 def test_pass_and_sense(text):
     table = sizes.load()
-    assert _element(text, "XMP_M27")[1:] == ["OUT", "DS", "DSENSE", "DRIVER", "VIN", "pass_array"]
-    array = {words[0]: words for words in _subcircuits(text)["pass_array"]["lines"]}
+    assert table["pass"]["cell"] == "pass_wide"
+    assert _element(text, "XMP_M27")[1:] == ["OUT", "DS", "DSENSE", "DRIVER", "VIN", table["pass"]["cell"]]
+    array = {words[0]: words for words in _subcircuits(text)[table["pass"]["cell"]]["lines"]}
     assert f"m={table['pass']['fingers']}" in array["XMPASS"]
     assert f"m={table['pass']['sense_fingers']}" in array["XMSENSE"]
     assert f"l={table['pass']['l']:g}" in array["XMPASS"] and f"w={table['pass']['w_finger']:g}" in array["XMPASS"]
@@ -233,7 +259,9 @@ def test_clamp(text):
     _check(text, "XM44", PFET, ("CL",))
     _check(text, "XM49", NATIVE, ("PD", "TG", "NT"))
     _check(text, "XRTH_1", RESISTOR)
-    _check(text, "XC3", MIM, ("CL", "DRIVER"))
+    units = sizes.entry(sizes.load(), "capacitor", "C3", ("units",))["units"]
+    for unit in range(1, units + 1):
+        _check(text, f"XC3_{unit}", MIM, ("CL", "DRIVER"))
     for name in ("XM43", "XM45", "XM46"):
         _check(text, name, PFET)
     for name in ("XM47", "XM48"):

@@ -13,13 +13,14 @@ sys.path.insert(0, str(ROOT / "design" / "ldo"))
 import second_cut_a  # noqa: E402
 import second_cut_b  # noqa: E402
 
-NETLIST = ROOT / "build" / "spice" / "ldo.spice"
+NETLIST = ROOT / "design" / "ldo" / "first_cut.spice"
+WIDE    = ROOT / "build" / "spice" / "pass_wide.spice"
 
 
 @pytest.fixture(autouse=True)
 def built():
-    if not NETLIST.is_file():
-        pytest.fail("build/spice/ldo.spice is missing; make cells writes it")
+    if not WIDE.is_file():
+        pytest.fail("build/spice/pass_wide.spice is missing; make cells writes it")
 
 
 def _ldo(text):
@@ -83,3 +84,19 @@ def test_route_b_refuses_a_netlist_without_the_array(tmp_path, monkeypatch):
     monkeypatch.setattr(second_cut_b, "SOURCE", source)
     with pytest.raises(SystemExit, match="no pass_array instance"):
         second_cut_b.variant("diode_3", {})
+
+
+def test_route_a_junctions_sit_on_every_driver_device_of_the_late_attempts(tmp_path, monkeypatch):
+    monkeypatch.setattr(second_cut_a, "RUNS", tmp_path)
+    late = _ldo(second_cut_a.variant("a6_pull_up").read_text())
+    early = _ldo(second_cut_a.variant("a3_copies").read_text())
+    on_driver = [line for line in late.splitlines() if re.match(r"^X\S+ DRIVER .*fet_", line)]
+    assert len(on_driver) == 5
+    assert all(" ad=" in line and " ps=" in line for line in on_driver)
+    assert "XM20 DRIVER X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74" in late
+    assert " ad=" not in early
+
+
+def test_route_a_junctions_refuse_a_driver_device_without_fingers():
+    with pytest.raises(SystemExit, match="no w= and nf= on the DRIVER device XM20"):
+        second_cut_a.junctions("XM20 DRIVER X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1\n")

@@ -14,7 +14,7 @@ from pathlib import Path
 import characterise
 
 ROOT = Path(__file__).resolve().parents[2]
-NETLIST = ROOT / "build" / "spice" / "ldo.spice"
+NETLIST = ROOT / "design" / "ldo" / "first_cut.spice"
 PASS_WIDE = ROOT / "build" / "spice" / "pass_wide.spice"
 LIMITS = ROOT / "signoff" / "ldo.limits.toml"
 RUNS = Path(os.environ.get("SECOND_CUT_RUNS", "/tmp/second_cut_a"))
@@ -135,6 +135,41 @@ DRIVER_LIMITER = device("M20L", NFET, "N20", "N12", "VSS", "VSS", 300, 1, nf=60)
 # M33 eight times wider, so the clamp still outpulls the fourfold M20 with X at its rail
 WIDE_CLAMP = resized("M33", PFET, "DRIVER", "CL", "VIN", "VIN", 64, 0.5, nf=16)
 
+
+def clamp_capacitor(units, side=22.51):
+    # C3 as square cap_mim_m3_1 units of about 1 pF from CL to DRIVER
+    return {"C3": [f"XC3_{unit} CL DRIVER sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"
+                   for unit in range(1, units + 1)]}
+
+
+def compensation_limit(strips, length):
+    # res_xhigh_po from RC to ground beside M19, which caps R18 at light load
+    return resistor("R8", "RC", "VSS", length, strips)
+
+
+# The schematic's devices on DRIVER carry their drain and source junctions in
+# these attempts, 0.29 um of diffusion beside each finger, since without them
+# the current-limit sweep found states with DRIVER 4.5 V below ground.
+DIFFUSION = 0.29
+JUNCTIONED = set()
+
+
+def junctions(body):
+    def added(match):
+        line = match[0]
+        if "fet_" not in line or " ad=" in line:
+            return line
+        width, fingers = re.search(r" w=([\d.]+)", line), re.search(r" nf=(\d+)", line)
+        if not width or not fingers:
+            sys.exit(f"no w= and nf= on the DRIVER device {line.split()[0]}")
+        width, fingers = float(width[1]), int(fingers[1])
+        finger = width / fingers
+        drains, sources = (fingers + 1) // 2, fingers // 2 + 1
+        return (f"{line} ad={drains * finger * DIFFUSION:.4g} as={sources * finger * DIFFUSION:.4g} "
+                f"pd={2 * drains * (finger + DIFFUSION):.4g} ps={2 * sources * (finger + DIFFUSION):.4g}")
+    return re.sub(r"^X\S+ DRIVER .*$", added, body, flags=re.M)
+
+
 # recorded attempts
 ATTEMPTS = {
     "a1_diode":  merge(gate_diode(4)),
@@ -143,7 +178,29 @@ ATTEMPTS = {
                        first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
     "a4_clamp":  merge(gate_diode(2), HALF_PULL_UP, WIDE_DRIVER, WIDE_CLAMP,
                        first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
+    "a5_junctions": merge(gate_diode(2), HALF_PULL_UP, WIDE_DRIVER, WIDE_CLAMP,
+                          first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
+    "a6_pull_up": merge(gate_diode(2), pull_up(2.06), WIDE_DRIVER, WIDE_CLAMP, clamp_capacitor(6),
+                        first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
 }
+
+# trials on the way to a6, each a5 with one or two changes
+A5 = (gate_diode(2), WIDE_DRIVER, WIDE_CLAMP, first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2))
+ATTEMPTS.update({
+    "threefold_c3":         merge(*A5, HALF_PULL_UP, clamp_capacitor(9)),
+    "wider_c2":             merge(*A5, HALF_PULL_UP, {"C2_4": [
+                                  f"XC2_{unit} RC X RC RC {PFET} w=255.98 l=10 nf=64" for unit in (4, 5, 6)]}),
+    "first_cut_pull_up":    merge(*A5, pull_up(6.81)),
+    "halved_m20":           merge(gate_diode(2), HALF_PULL_UP, WIDE_CLAMP,
+                                  resized("M20", NFET, "DRIVER", "X", "VSS", "VSS", 16, 1, nf=2),
+                                  resized("M58", NFET, "OD", "X", "VSS", "VSS", 8, 1),
+                                  first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
+    "quarter_pull_up":      merge(*A5, pull_up(1.725), clamp_capacitor(9)),
+    "compensation_limit":   merge(*A5, HALF_PULL_UP, clamp_capacitor(9), compensation_limit(10, 13.561)),
+    "pull_up_18k":          merge(*A5, pull_up(2.47), clamp_capacitor(6)),
+})
+JUNCTIONED.update(("a5_junctions", "a6_pull_up", "threefold_c3", "wider_c2", "first_cut_pull_up", "halved_m20",
+                   "quarter_pull_up", "compensation_limit", "pull_up_18k"))
 
 # trials between them, kept so that each figure of the record can be rerun
 ATTEMPTS.update({
@@ -218,10 +275,13 @@ def variant(name):
         if len(pattern.findall(body)) != 1:
             sys.exit(f"the ldo subcircuit holds no single X{old_name}")
         body = pattern.sub("\n".join(lines), body)
-    text = head + body
     added = "\n".join(added_lines)
     if added:
-        text = text.replace(".ends ldo\n", added + "\n.ends ldo\n")
+        body = body.replace(".ends ldo\n", added + "\n.ends ldo\n", 1)
+    if name in JUNCTIONED:
+        end = body.index(".ends ldo\n")
+        body = junctions(body[:end]) + body[end:]
+    text = head + body
     text += "\n" + PASS_WIDE.read_text()
 
     folder = RUNS / name

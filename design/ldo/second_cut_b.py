@@ -18,7 +18,7 @@ sys.path.insert(0, str(HERE))
 
 import characterise  # noqa: E402
 
-SOURCE  = ROOT / "build" / "spice" / "ldo.spice"
+SOURCE  = ROOT / "design" / "ldo" / "first_cut.spice"
 WIDE    = ROOT / "build" / "spice" / "pass_wide.spice"
 LIMITS  = ROOT / "signoff" / "ldo.limits.toml"
 RUNS    = Path(os.environ.get("SECOND_CUT_RUNS", "/tmp/second_cut_b"))
