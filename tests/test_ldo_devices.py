@@ -26,8 +26,10 @@ EPSILON = 8.8541878e-12     # F/m
 COX = 3.9 * EPSILON / 4.23e-9 * 1e-12
 
 LVT  = {"w_um": 2, "condition": "id_per_square"}
-PASS = {"device": "pfet_01v8_lvt", "w_um": 0.42}
-SEVEN, TEN = {"l_um": 0.7, "m": 3000}, {"l_um": 1.0, "m": 6000}
+PASS  = {"device": "pfet_01v8_lvt"}
+SEVEN = {"w_um": 0.42, "l_um": 0.7, "m": 3000}
+TEN   = {"w_um": 0.42, "l_um": 1.0, "m": 6000}
+WIDE  = {"w_um": 5.0,  "l_um": 1.0, "m": 3000}
 
 
 @pytest.fixture(scope="module")
@@ -57,7 +59,7 @@ def test_table_holds_every_corner_of_the_limits_file(devices):
     # at VIN 1.8 V the pass device's two leakage rows of each option are one
     counts = set()
     for name, corner in characterise.read_corners().items():
-        merged = 2 if math.isclose(corner.vdd - 1.2, 0.6) else 0
+        merged = len(characterise.PASS_OPTIONS) if math.isclose(corner.vdd - 1.2, 0.6) else 0
         counts.add(len(devices.select(corner=name)) + merged)
     assert len(counts) == 1, counts
 
@@ -77,7 +79,7 @@ def test_every_device_at_every_corner(devices, corner):
             for bias in (0.6, 0.2):
                 rows = devices.select(device=device, corner=corner, l_um=l, bias_v=bias, **LVT)
                 assert len(rows) == 6 * len(characterise.grid(device, bias))
-    for option in (SEVEN, TEN):
+    for option in (SEVEN, TEN, WIDE):
         rows = devices.select(corner=corner, **PASS, **option)
         assert {row.quantity for row in rows} == {"id", "vsg", "gm", "gds", "cgg", "cgd", "vth", "vdsat", "short_ratio"}
 
@@ -323,6 +325,7 @@ def test_pass_device_against_the_plan(devices):
     assert devices.value(**drive, **TEN) == pytest.approx(23e-3, rel=0.05)
     assert devices.value(**leak, **SEVEN) == pytest.approx(42e-6, rel=0.1)
     assert devices.value(**leak, **TEN) == pytest.approx(38e-6, rel=0.1)
+    assert devices.value(**leak, **WIDE) == pytest.approx(80e-6, rel=0.1)
 
     # VDSAT near 0.43 V and 130 ohm at tt, 1.6 V and 10 mA
     tt = {"corner": "tt", "bias_v": 0.4, "condition": "id", "at": 10e-3, **PASS, **SEVEN}
@@ -330,8 +333,10 @@ def test_pass_device_against_the_plan(devices):
     assert 1 / devices.value(quantity="gds", **tt) == pytest.approx(130, rel=0.15)
 
 
-@pytest.mark.parametrize("option", [SEVEN, TEN])
-def test_pass_device_vsg_at_ten_milliamps(devices, option):
+# pass_wide at 10 mA runs near 0.7 uA a square, at the edge of weak inversion,
+# where the gate sees under two thirds of the oxide
+@pytest.mark.parametrize("option, share", [(SEVEN, (0.6, 1.0)), (TEN, (0.6, 1.0)), (WIDE, (0.4, 0.67))])
+def test_pass_device_vsg_at_ten_milliamps(devices, option, share):
     # In triode at VSD 0.2 V the current goes as VSG - VTH - VSD/2, so the
     # 10 mA gate drive follows from the drive at VSG 1.4 V
     picked = {"corner": "ss_hot", "bias_v": 0.2, **PASS, **option}
@@ -340,16 +345,16 @@ def test_pass_device_vsg_at_ten_milliamps(devices, option):
     expected = threshold + 0.1 + (1.4 - threshold - 0.1) * 10e-3 / full
     assert devices.value(condition="id", at=10e-3, quantity="vsg", **picked) == pytest.approx(expected, rel=0.1)
 
-    area = 0.42 * option["l_um"] * option["m"]
+    area = option["w_um"] * option["l_um"] * option["m"]
     for corner in CORNERS:
         cgg = devices.value(corner=corner, condition="id", at=10e-3, quantity="cgg", **PASS, **option)
-        assert 0.6 <= cgg / (COX * area) <= 1.0
+        assert share[0] <= cgg / (COX * area) <= share[1]
 
 
 def test_short_ratio_lies_just_above_one(devices):
     """A saturated pass finger gains a few per cent from 0.6 V more across it, never less."""
     rows = devices.select(quantity="short_ratio")
-    assert len(rows) == 6 * 2 * len(characterise.PASS_LIMITS)
+    assert len(rows) == 6 * len(characterise.PASS_OPTIONS) * len(characterise.PASS_LIMITS)
     for row in rows:
         assert 1.0 < row.value < 1.15, row
 

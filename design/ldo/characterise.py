@@ -68,8 +68,9 @@ CAPACITOR_SIDE = 20.0
 CAPACITOR_HZ   = 1e3
 
 PASS          = "pfet_01v8_lvt"
-PASS_W        = 0.42
-PASS_OPTIONS  = ((0.7, 3000), (1.0, 6000))     # L in um, units
+PASS_OPTIONS  = ((0.42, 0.7, 3000),            # finger W and L in um, units
+                 (0.42, 1.0, 6000),
+                 (5.0,  1.0, 3000))            # pass_wide
 PASS_OUT      = 1.2
 PASS_DRIVE    = (1.4, 0.2)                     # VSG, VSD
 PASS_LEAK_VSD = 0.6
@@ -473,8 +474,9 @@ def passive_rows(corner, folder):
 # ----------------------------------------------------------------------------
 # Pass device
 # ----------------------------------------------------------------------------
-# Each option has three copies on VIN: one swept in VSG with its drain at
-# PASS_OUT, one at the drive condition and one off with PASS_LEAK_VSD across it.
+# Each option has five copies on VIN: one swept in VSG with its drain at
+# PASS_OUT, one at the drive condition, one off with PASS_LEAK_VSD across it,
+# and two swept with the first, their drains at the equaliser's floor and at 0 V.
 
 def pass_deck(corner):
     vsg, vsd = PASS_DRIVE
@@ -488,8 +490,8 @@ def pass_deck(corner):
              f"Vfloor   df      0       {PASS_FLOOR:g}",
              "Vshort   dz      0       0"]
     commands = []
-    for index, (l, units) in enumerate(PASS_OPTIONS):
-        finger = f"sky130_fd_pr__{PASS} w={PASS_W:g} l={l:g} nf=1 m={units}"
+    for index, (w, l, units) in enumerate(PASS_OPTIONS):
+        finger = f"sky130_fd_pr__{PASS} w={w:g} l={l:g} nf=1 m={units}"
         lines += [f"xs{index}      out     gs      vin     vin     {finger}",
                   f"xd{index}      dd      gd      vin     vin     {finger}",
                   f"xl{index}      dl      vin     vin     vin     {finger}",
@@ -508,15 +510,15 @@ def pass_rows(corner, folder):
     rows = []
     vsg, vsd = PASS_DRIVE
     working = round(corner.vdd - PASS_OUT, 9)
-    for index, (l, units) in enumerate(PASS_OPTIONS):
-        where = f"pass device L {l:g} um, {units} units at {corner.name}"
+    for index, (w, l, units) in enumerate(PASS_OPTIONS):
+        where = f"pass device W {w:g} um L {l:g} um, {units} units at {corner.name}"
         drive, *figures = columns(folder, f"pass{index}.dat", len(MOS_FIGURES) + 4, where)
         check_sweep(drive, 0, corner.vdd, PASS_STEP, where)
         values = dict(zip(MOS_FIGURES, figures[:len(MOS_FIGURES)]))
         driven, leaking, floor, short = figures[len(MOS_FIGURES):]
 
         def add(bias, condition, at, quantity, value, unit):
-            rows.append(row(PASS, corner, PASS_W, l, units, bias, condition, at, quantity, value, unit))
+            rows.append(row(PASS, corner, w, l, units, bias, condition, at, quantity, value, unit))
 
         add(vsd, "vsg", vsg, "id", driven[0], "A")
         add(PASS_LEAK_VSD, "vsg", 0, "id", leaking[0], "A")
