@@ -148,14 +148,20 @@ def test_first_stage_gain_by_hand(devices, known, analysis):
         return math.exp((1 - share) * math.log(figure(name, current, "gds_over_id", low))
                         + share * math.log(figure(name, current, "gds_over_id", high))) * current
 
+    # slope factor n from weak inversion, which the cascodes' body effect scales by
+    def slope(name):
+        one = sizing.device(name)
+        return 1 / (sizing.thermal(tt) * devices.mos(one.model, tt, one.l, "gm_over_id", 1e-10))
+
     # drain voltages from the cascode gates and X, then the cascoded resistances
     output = 1.5 * bias
     x = figure("M20", sizing.driver_headroom(devices, tt, bias, 1e-4)["current_2"], "vgs")
-    m6 = figure("M39", bias / 2, "vgs") - figure("M36", output, "vgs")
-    m10 = figure("M42", bias / 2, "vgs") - figure("M38", output, "vgs")
+    m6 = (figure("M39", bias / 2, "vgs") - figure("M36", output, "vgs")) / slope("M36")
+    m10 = (figure("M42", bias / 2, "vgs") - figure("M38", output, "vgs")) / slope("M38")
     gm = figure("M1", bias / 2, "gm_over_id") * bias / 2
-    low = figure("M36", output, "gm_over_id") * output / gds("M36", output, x - m6) / gds("M6", output, m6)
-    high = figure("M38", output, "gm_over_id") * output / gds("M38", output, 1.2 - m10 - x) / gds("M10", output, m10)
+    low = slope("M36") * figure("M36", output, "gm_over_id") * output / gds("M36", output, x - m6) / gds("M6", output, m6)
+    high = slope("M38") * figure("M38", output, "gm_over_id") * output / gds("M38", output, 1.2 - m10 - x) / gds(
+        "M10", output, m10)
     hand = 20 * math.log10(3 * gm * low * high / (low + high))
     assert sizing.amplifier(devices, tt, bias, 1e-4)["first_db"] == pytest.approx(hand, abs=0.5)
 
@@ -171,14 +177,16 @@ def test_output_pole_by_hand(devices, known, analysis):
 
 
 def test_psrr_by_hand(devices, known, analysis):
-    """OUT over VIN is gds over the output admittance, divided by one plus the loop gain."""
+    """OUT over VIN is the ripple current over the output admittance, divided by one plus the
+    loop gain; the ripple current is gds's and gm's on the share of VIN that DRIVER misses."""
     tt = sizing.corner("tt", known)
     bias = sizing.bias_current(devices, tt, analysis.r3)
     p = sizing.loop_parameters(devices, tt, bias, 1e-2, 1e-6, sizing.C1)
     omega = 2 * math.pi * sizing.RIPPLE
     admittance = abs(p.gds_pass + 1 / p.divider_resistance + 1j * omega * p.cout)
     gain = abs(1 + loop.loop_gain(p, [sizing.RIPPLE])[0])
-    hand = 20 * math.log10(admittance * gain / p.gds_pass)
+    ripple = p.gds_pass + p.gm_pass * (1 - p.tracking)
+    hand = 20 * math.log10(admittance * gain / ripple)
     assert sizing.psrr_figure(devices, tt, bias) == pytest.approx(hand, abs=3.0)
 
 

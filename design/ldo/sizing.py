@@ -5,6 +5,7 @@
 import argparse
 import math
 import sys
+import textwrap
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -52,7 +53,7 @@ PSRR_LIMIT    = 40.0         # dB at 10 kHz and 10 mA
 NOISE_LIMIT   = 100e-6       # Vrms, 10 Hz to 100 kHz
 ACCURACY      = 1.0          # %, three sigma of OUT
 DROPOUT       = 0.2          # V at 10 mA
-RAIL_OHM      = 0.519        # VIN pin to D pin of the drawn array, make rails
+RAIL_OHM      = 0.168        # VIN pin to D pin of pass_wide's drawn rails, make rails
 
 # Silicon's temperature factor of res_xhigh_po, which ngspice leaves out
 TEMPCO        = {-40: 1.17, 27: 1.0, 125: 0.76}
@@ -228,11 +229,12 @@ SAMPLE          = 3000          # IL over Is, by count
 C1              = 8e-12         # F, MIM from SENSE into the source of M35
 C1_ARRAY        = (4, 3)        # columns and rows of C1's units
 C3              = 3e-12         # F, MIM across M33, the clamp's Miller capacitor
-PASS_OPTION     = (1.0, 6000)   # L in um and fingers, from the PSRR study
 X_CAPACITANCE   = 0.2e-12       # F at X besides C2, M20's gate and the drains
 PULLUP_OHM      = 25e3          # R6, the second stage's pull-up from VIN
 FILTER_OHM      = 1.46e6        # R7, the copies' low-pass from ISAMP
 PASS_DRAWN      = (5.0, 1.0, 3000)  # pass_wide's finger W and L in um, and pass fingers
+PASS_OPTION     = PASS_DRAWN    # the pass device that the model reads from the table
+SENSE_FINGERS   = 16            # pass_wide's sense fingers beside the 3000
 RELEASE_OHM     = 2.2e6         # R5, under the start-up's release device M23
 RELEASE_TARGET  = (0.85, 1.1)   # V of SENSE at which the start-up lets go
 DETECTOR_SCALE  = 4             # M20 over M58 by width
@@ -305,6 +307,13 @@ class Devices:
                               condition="id_per_square", quantity=quantity)
         return _between([(math.log10(at), value) for at, value in points], math.log10(density))
 
+    def density(self, model, corner, l, gate, vds=0.6):
+        """Drain current density in A per square of a 2 um wide device at a gate voltage."""
+        quantity = "vsg" if model == PFET else "vgs"
+        points = self._series(device=model, corner=corner.name, w_um=2, l_um=l, m=1, bias_v=vds,
+                              condition="id_per_square", quantity=quantity)
+        return 10 ** _between([(value, math.log10(at)) for at, value in points], gate)
+
     def native_vgs(self, corner, current, l=0.9):
         points = self._series(device=NATIVE, corner=corner.name, w_um=4, l_um=l, m=1, bias_v=0.6,
                               condition="id_at_vref", quantity="vgs")
@@ -316,18 +325,18 @@ class Devices:
                              condition="op", at=0, quantity="resistance") for name in (corner.name, "tt")]
         return found[0] / found[1]
 
-    def passing(self, corner, quantity, load=None, vsg=None, vsd=None, option=(0.7, 3000)):
+    def passing(self, corner, quantity, load=None, vsg=None, vsd=None, option=PASS_DRAWN):
         """A figure of the pass device, at a load current or at a gate and drain voltage."""
-        length, count = option
-        common = dict(device=PFET, corner=corner.name, w_um=0.42, l_um=length, m=count)
+        width, length, count = option
+        common = dict(device=PFET, corner=corner.name, w_um=width, l_um=length, m=count)
         if load is not None:
-            return self._value(condition="id", at=load, quantity=quantity,
-                               bias_v=round(corner.vdd - VOUT, 6), **common)
+            points = self._series(condition="id", quantity=quantity, bias_v=round(corner.vdd - VOUT, 6), **common)
+            return _between([(math.log10(at), value) for at, value in points], math.log10(load))
         return self._value(condition="vsg", at=vsg, quantity="id", bias_v=vsd, **common)
 
-    def short_ratio(self, corner, current, option=(0.7, 3000)):
-        length, count = option
-        points = self._series(device=PFET, corner=corner.name, w_um=0.42, l_um=length, m=count,
+    def short_ratio(self, corner, current, option=PASS_DRAWN):
+        width, length, count = option
+        points = self._series(device=PFET, corner=corner.name, w_um=width, l_um=length, m=count,
                               bias_v=round(corner.vdd, 6), condition="id_at_floor", quantity="short_ratio")
         return _between(points, current)
 
@@ -396,12 +405,15 @@ def quiescent(table, corner, r3, with_tempco=False, load=1e-4):
     bias = bias_current(table, corner, r3, with_tempco)
     divider_ohm = DIVIDER_OHM * table.resistor_factor(corner, 1.41) * (tempco(corner) if with_tempco else 1.0)
     branches = {name: share * bias for name, share in BRANCHES.items() if share}
-    branches["second stage"] = driver_headroom(table, corner, bias, load)["current_2"] / (
-        tempco(corner) if with_tempco else 1.0)
+    copies = first_stage_currents(table, corner, bias, load)
+    branches["cascode bias"] = copies["M39"] + copies["M42"]
+    branches["first stage"] = 4 * copies["tail"]
+    branches["second stage"] = second_stage(table, corner, bias, load, with_tempco)["current"]
     branches["divider"] = VOUT / divider_ohm
     branches["clamp threshold"] = VREF / (THRESHOLD_SCALE * threshold_ohm() * table.resistor_factor(corner, RESISTOR_W)
                                           * (tempco(corner) if with_tempco else 1.0))
-    branches["sense branch and its copies"] = load * (16 + 1 + 0.2) / SAMPLE
+    units = device("M34").units + device("M19").units + device("M63").units
+    branches["sense branch and its copies"] = sample(load) * (device("M31").units + units)
     return bias, branches, sum(branches.values())
 
 
@@ -432,11 +444,119 @@ def headroom(table, corner, bias, sense):
 
 def driver_headroom(table, corner, bias, load):
     """DRIVER's distance below VIN and above M20's VDSAT, V, and the second stage's current."""
-    vsg = table.passing(corner, "vsg", load=load, option=PASS_OPTION)
-    current = vsg / (PULLUP_OHM * table.resistor_factor(corner, RESISTOR_W))
+    stage = second_stage(table, corner, bias, load)
+    vsg, current = stage["vsg_pass"], stage["current"]
     vdsat = _quantity(table, device("M20"), corner, current, "vdsat")
     return {"vsg_pass": vsg, "current_2": current, "driver_v": corner.vdd - vsg,
             "margin": corner.vdd - vsg - vdsat}
+
+
+# ----------------------------------------------------------------------------
+# Second stage
+# ----------------------------------------------------------------------------
+# M20 pulls DRIVER down against R6 and M62, two pass fingers wired as a diode
+# from VIN. M62 sits at the pass device's VSG with VSD equal to it, so its
+# current and gm follow the load while R6 carries VSG / R6.
+
+def diode(table, corner, vsg):
+    """Current and gm of M62 with VSG = VSD = vsg, A and S.
+
+    The figures are those of the table's pfet at L 1 um interpolated between
+    its drain voltages. Below 0.1 V the 0.1 V rows stand in, which overstates
+    a diode with less across it; that happens only at ff_hot and ff_hot_low at
+    light load, where R6 carries some thirty times the diode's current.
+    """
+    one = device("M62")
+    vds = min(max(vsg, DRAIN_POINTS[0]), DRAIN_POINTS[-1])
+    upper = next(at for at in DRAIN_POINTS if at >= vds - 1e-9)
+    lower = max(at for at in DRAIN_POINTS if at <= vds + 1e-9)
+    share = 0.0 if upper == lower else (vds - lower) / (upper - lower)
+    figures = []
+    for at in (lower, upper):
+        density = table.density(one.model, corner, one.l, vsg, at)
+        figures.append((math.log(density), table.mos(one.model, corner, one.l, "gm_over_id", density, at)))
+    density = math.exp(figures[0][0] + share * (figures[1][0] - figures[0][0]))
+    ratio = figures[0][1] + share * (figures[1][1] - figures[0][1])
+    current = density * one.square
+    return current, ratio * current
+
+
+def gate_capacitance(table, corner, current):
+    """Capacitance at DRIVER, F.
+
+    The pass fingers' cgg is scaled to every finger on DRIVER, the sense
+    fingers and M62's two, and C3 is added: its far plate is M33's gate,
+    which M44 holds near VIN while the clamp is off. The schematic netlist
+    carries no junction areas, so no drain capacitance is added.
+    """
+    fingers = PASS_DRAWN[2] + SENSE_FINGERS + device("M62").units
+    return table.passing(corner, "cgg", load=current) * fingers / PASS_DRAWN[2] + C3
+
+
+def pass_current(table, corner, bias, load, with_tempco=False):
+    """The pass device's current, A, the load and what the regulator draws from OUT.
+
+    OUT feeds the divider, M8's I0, the first stage with its tail, M39 and
+    M42, and the copies' diode M64. At ff_hot these lift the 0.1 mA load by a
+    tenth, which moves the pass device's VSG by a third.
+    """
+    currents = first_stage_currents(table, corner, bias, load)
+    divider = VOUT / (DIVIDER_OHM * table.resistor_factor(corner, 1.41) * (tempco(corner) if with_tempco else 1.0))
+    drawn = divider + bias + 4 * currents["tail"] + currents["M39"] + currents["M42"] + sample(load) * device(
+        "M63").units
+    return load + drawn
+
+
+def second_stage(table, corner, bias, load, with_tempco=False):
+    """M20's current and gm, M62's, and DRIVER's resistance and tracking of VIN at the load."""
+    flow = pass_current(table, corner, bias, load, with_tempco)
+    vsg = table.passing(corner, "vsg", load=flow)
+    pullup = PULLUP_OHM * table.resistor_factor(corner, RESISTOR_W) * (tempco(corner) if with_tempco else 1.0)
+    diode_current, diode_gm = diode(table, corner, vsg)
+    current = vsg / pullup + diode_current
+    driver = device("M20")
+    gm = _quantity(table, driver, corner, current, "gm_over_id") * current
+    gds = _conductance(table, driver, corner, current, corner.vdd - vsg)
+    upward = 1 / pullup + diode_gm
+    resistance = 1 / (gds + upward)
+    capacitance = gate_capacitance(table, corner, flow)
+    return {"pass_current": flow, "vsg_pass": vsg, "pullup": pullup, "resistor_current": vsg / pullup, "diode_current": diode_current,
+            "diode_gm": diode_gm, "current": current, "gm": gm, "gds": gds, "r_driver": resistance,
+            "tracking": upward * resistance, "c_gate": capacitance,
+            "gate_pole": 1 / (2 * math.pi * resistance * capacitance)}
+
+
+# ----------------------------------------------------------------------------
+# Copies of the sample into the first stage
+# ----------------------------------------------------------------------------
+# Each copy's source sits on its limiter's drain. In weak inversion the copy
+# gives Ic exp(-V / Ut) and the limiter Il (1 - exp(-V / Ut)) at the shared
+# node V below SENSE or above VSS, so both carry Ic Il / (Ic + Il). That is
+# the soft cap taken here, Ic the copy's share of the sample and Il the
+# limiter's share of I0.
+
+def sample(load):
+    """One unit of the sample mirror, Is / 80, at the load, A."""
+    return load * SENSE_FINGERS / PASS_DRAWN[2] / device("M31").units
+
+
+def capped(copy, limit):
+    return copy * limit / (copy + limit)
+
+
+def first_stage_currents(table, corner, bias, load):
+    """Currents of the tail, M39 and M42 with their copies at the load, A, and each copy."""
+    unit = sample(load) * device("M63").units
+    diode = device("M64").square
+    tail = bias * device("M7").square / device("M8").square
+    ncas = bias * device("M41").square / device("M8").square
+    pcas = bias * device("M40").square / device("M12").square
+    copies = {"tail": capped(unit * device("M66").square / diode, tail * device("M65").square / device("M7").square),
+              "M39": capped(unit * device("M68").square / diode, ncas * device("M67").square / device("M41").square),
+              "M42": capped(sample(load) * device("M69").units, pcas * device("M70").square / device("M40").square)}
+    return {"tail": tail + copies["tail"], "M39": ncas + copies["M39"], "M42": pcas + copies["M42"],
+            "tail_copy": copies["tail"], "M39_copy": copies["M39"], "M42_copy": copies["M42"],
+            "tail_bias": tail}
 
 
 # ----------------------------------------------------------------------------
@@ -484,54 +604,71 @@ def _conductance(table, one, corner, current, vds):
     return math.exp(_between(points, vds)) * current
 
 
+WEAK = 1e-10    # A per square, the table's lowest density
+
+
+def slope(table, one, corner):
+    """Slope factor n of a device, from its gm/ID at the table's lowest density."""
+    return 1 / (thermal(corner) * _quantity(table, one, corner, WEAK * one.square, "gm_over_id"))
+
+
 def _cascoded(table, one, cascode, corner, current, low_vds, cascode_vds):
-    """Output resistance of one device under its cascode at their drain voltages, ohm."""
+    """Output resistance of one device under its cascode at their drain voltages, ohm.
+
+    The cascode's source moves against its body, so gm and gmb together,
+    n times gm, set its gain.
+    """
     gds = _conductance(table, one, corner, current, low_vds)
-    gain = _quantity(table, cascode, corner, current, "gm_over_id", 0.6) * current / _conductance(
-        table, cascode, corner, current, cascode_vds)
+    gain = slope(table, cascode, corner) * _quantity(table, cascode, corner, current, "gm_over_id", 0.6) * current / (
+        _conductance(table, cascode, corner, current, cascode_vds))
     return (1 + gain) / gds
 
 
 def stack(table, corner, bias, load):
     """Drain voltages of the 3:1 outputs and their cascodes, V, from the cascode gates and X.
 
-    The nfet cascodes' gate is M39's VGS at half an I0, the pfet cascodes'
-    is M42's VSG below SENSE, and X sits at M20's VGS at its current.
+    The nfet cascodes' gate is M39's VGS at its current, the pfet cascodes'
+    is M42's VSG below SENSE, and X sits at M20's VGS at its current. The
+    outputs carry 1.5 times the tail, and M39 and M42 their copies too.
+    A cascode's source sits above its body by the lower device's drain
+    voltage V, which lifts its gate-source voltage by (n - 1) V, so V is the
+    difference of the two gate voltages over n.
     """
-    output = 1.5 * bias
-    room = driver_headroom(table, corner, bias, load)
-    x = _vgs(table, device("M20"), corner, room["current_2"])
-    low = _vgs(table, device("M39"), corner, bias / 2) - _vgs(table, device("M36"), corner, output)
-    high = _vgs(table, device("M42"), corner, bias / 2) - _vgs(table, device("M38"), corner, output)
+    currents = first_stage_currents(table, corner, bias, load)
+    output = 1.5 * currents["tail"]
+    x = _vgs(table, device("M20"), corner, second_stage(table, corner, bias, load)["current"])
+    low = (_vgs(table, device("M39"), corner, currents["M39"]) - _vgs(table, device("M36"), corner, output)) / slope(
+        table, device("M36"), corner)
+    high = (_vgs(table, device("M42"), corner, currents["M42"]) - _vgs(table, device("M38"), corner, output)) / slope(
+        table, device("M38"), corner)
     return {"x": x, "m6": low, "m36": x - low, "m10": high, "m38": VOUT - high - x}
 
 
 def amplifier(table, corner, bias, load):
     """Gm1, the resistance at X, the first stage's gain, the second stage's and the total, in dB.
 
-    The second stage is M20 into the pull-up resistor R6 from VIN, so its
-    current is the pass device's VSG over R6 and grows with the load.
+    Gm1 and the outputs follow the tail with its copy of the sample at the
+    load. The second stage is M20 into R6 and M62 from VIN.
     """
-    pair, driver = device("M1"), device("M20")
-    gm_pair = _quantity(table, pair, corner, bias / 2, "gm_over_id") * bias / 2
+    pair = device("M1")
+    currents = first_stage_currents(table, corner, bias, load)
+    tail = currents["tail"]
+    gm_pair = _quantity(table, pair, corner, tail / 2, "gm_over_id") * tail / 2
     gm1 = 3 * gm_pair
-    output = 1.5 * bias
+    output = 1.5 * tail
     drains = stack(table, corner, bias, load)
     low = _cascoded(table, device("M6"), device("M36"), corner, output, drains["m6"], drains["m36"])
     high = _cascoded(table, device("M10"), device("M38"), corner, output, drains["m10"], drains["m38"])
     r_x = low * high / (low + high)
     first = gm1 * r_x
 
-    room = driver_headroom(table, corner, bias, load)
-    current = room["current_2"]
-    gm20 = _quantity(table, driver, corner, current, "gm_over_id") * current
-    gds20 = _quantity(table, driver, corner, current, "gds_over_id") * current
-    pullup = PULLUP_OHM * table.resistor_factor(corner, RESISTOR_W)
-    r_driver = 1 / (gds20 + 1 / pullup)
-    second = gm20 * r_driver
+    stage = second_stage(table, corner, bias, load)
+    second = stage["gm"] * stage["r_driver"]
     return {"gm_pair": gm_pair, "gm1": gm1, "r_x": r_x, "first_db": 20 * math.log10(first),
-            "gm2": gm20, "r_driver": r_driver, "second_db": 20 * math.log10(second),
-            "total_db": 20 * math.log10(first * second), "current_2": current}
+            "gm2": stage["gm"], "r_driver": stage["r_driver"], "second_db": 20 * math.log10(second),
+            "total_db": 20 * math.log10(first * second), "current_2": stage["current"], "tail": tail,
+            "tracking": stage["tracking"], "c_gate": stage["c_gate"], "gate_pole": stage["gate_pole"],
+            "pass_current": stage["pass_current"]}
 
 
 # ----------------------------------------------------------------------------
@@ -669,19 +806,19 @@ LOOP_LOADS = (1e-4, 3e-4, 1e-3, 3e-3, 1e-2)
 def loop_parameters(table, corner, bias, load, esr, c1):
     amp = amplifier(table, corner, bias, load)
     cascode = device("M35")
-    current = 1.5 * bias
+    current = 1.5 * amp["tail"]
     node = _quantity(table, cascode, corner, current, "gm_over_id") * current
     node_capacitance = _quantity(table, cascode, corner, current, "cgg_per_area") * cascode.area
 
     def passing(quantity):
-        return table.passing(corner, quantity, load=load, option=PASS_OPTION)
+        return table.passing(corner, quantity, load=amp["pass_current"], option=PASS_OPTION)
 
     return loop.LoopParameters(
-        gm_pass=passing("gm"), gds_pass=passing("gds"), cgg_pass=passing("cgg"), cgd_pass=passing("cgd"),
-        load_current=load, beta=BETA, gm1=amp["gm1"], x_resistance=amp["r_x"], x_capacitance=X_CAPACITANCE,
+        gm_pass=passing("gm"), gds_pass=passing("gds"), cgg_pass=amp["c_gate"], cgd_pass=passing("cgd"),
+        load_current=amp["pass_current"], beta=BETA, gm1=amp["gm1"], x_resistance=amp["r_x"], x_capacitance=X_CAPACITANCE,
         mirror_gain=1.0, mirror_conductance=node, mirror_capacitance=node_capacitance, c1=c1, c2=C2,
         rc_constant=K18 * (corner.temp + 273.15) / 300.15, second_gm=amp["gm2"],
-        second_resistance=amp["r_driver"], esr=esr, divider_resistance=DIVIDER_OHM)
+        second_resistance=amp["r_driver"], tracking=amp["tracking"], esr=esr, divider_resistance=DIVIDER_OHM)
 
 
 def loop_figures(table, corner, bias, load, esr):
@@ -756,7 +893,7 @@ def analyse(table_path=TABLE, limits=LIMITS):
     reasons = choose(table, known, r3)
     rth = threshold_ohm()
     rows = {key: [] for key in ("bias", "iq", "headroom", "pass", "limit", "gain", "loop", "psrr", "noise",
-                                "startup")}
+                                "startup", "stage", "copies")}
     for one in known:
         bias = bias_current(table, one, r3)
         hot = bias_current(table, one, r3, with_tempco=True)
@@ -783,10 +920,19 @@ def analyse(table_path=TABLE, limits=LIMITS):
                              "total": min(light["total_db"], heavy["total_db"]),
                              "total_light": light["total_db"], "total_heavy": heavy["total_db"]})
         for load in (LOADS[0], LOADS[1], LOADS[2]):
+            results = []
             for esr in ESRS:
                 result = loop_figures(table, one, bias, load, esr)
+                results.append(result)
                 rows["loop"].append({"corner": one.name, "load": load, "esr": esr, "pm": result.phase_margin,
                                      "crossover": result.crossover})
+            least = min(results, key=lambda result: result.phase_margin)
+            amp = amplifier(table, one, bias, load)
+            rows["stage"].append({"corner": one.name, "load": load, "current": amp["current_2"],
+                                  "tracking": amp["tracking"], "second_db": amp["second_db"],
+                                  "total_db": amp["total_db"], "first_db": amp["first_db"],
+                                  "r_driver": amp["r_driver"], "c_gate": amp["c_gate"], "pole": amp["gate_pole"],
+                                  "pm": least.phase_margin, "crossover": least.crossover})
         rows["psrr"].append({"corner": one.name, "vin": one.vdd, "psrr": psrr_figure(table, one, bias)})
         rows["startup"].append({"corner": one.name, "release": release(table, one, bias),
                                 "detector": detector_margin(table, one, bias, LOADS[0])})
@@ -795,6 +941,15 @@ def analyse(table_path=TABLE, limits=LIMITS):
                               "light": noise_figure(table, one, bias, LOADS[0]),
                               "heavy": noise_figure(table, one, bias, LOADS[-1]),
                               "offset": offset, "error": out_error_3sigma(offset)})
+    for name, load, simulated in SCHEMATIC_CURRENTS:
+        one = corner(name, known)
+        bias = bias_current(table, one, r3)
+        stage = second_stage(table, one, bias, load)
+        copies = first_stage_currents(table, one, bias, load)
+        modelled = (stage["diode_current"], copies["tail_bias"], copies["tail_copy"], copies["M39"], copies["M42"],
+                    stage["current"])
+        rows["copies"].append({"corner": name, "load": load, "vin": one.vdd, "model": modelled,
+                               "schematic": tuple(value * 1e-6 for value in simulated)})
     return Analysis(known, r3, rth, reasons, rows)
 
 
@@ -997,6 +1152,63 @@ SCHEMATIC_ATTEMPTS = [
 ]
 
 
+# Currents of the schematic in uA at VIN 1.4 V, attempt a3_copies of
+# design/ldo/second_cut_a.py: M62, M7, the tail's copy, M39 and M42 with
+# their copies, and M20.
+SCHEMATIC_CURRENTS = [
+    ("tt",         1e-4, (0.08, 1.02, 0.015, 0.556, 0.465, 12.9)),
+    ("tt",         1e-2, (7.86, 1.00, 0.72,  0.863, 1.03,  32.6)),
+    ("ss_hot",     1e-2, (7.93, 1.39, 0.89,  1.06,  1.01,  33.8)),
+    ("ss_cold",    1e-4, (0.09, 0.545, 0.011, 0.339, 0.301, 19.5)),
+    ("ss_cold",    1e-2, (8.06, 0.528, 0.503, 0.577, 0.700, 36.2)),
+    ("ff_cold",    1e-2, (7.85, 0.786, 0.606, 0.749, 0.990, 30.2)),
+    ("ff_hot",     1e-4, (0.04, 1.81, 0.045, 0.934, 0.728, 1.69)),
+    ("ff_hot",     1e-2, (7.77, 1.79, 1.00,  1.32,  1.43,  26.7)),
+    ("ff_hot_low", 1e-2, (7.78, 1.41, 0.91,  1.10,  1.25,  22.1)),
+]
+
+# Second-cut attempts of the schematic. PSRR in dB at tt, ss_hot, ss_cold,
+# ff_cold, ff_hot and ff_hot_low; the least margin in deg at 0.1 mA, 1 mA
+# and 10 mA with its corner; the least ea_gain in dB at 0.1 mA and 10 mA
+# with its corner; the most iq in uA at 1.4 V and 1.8 V; and the current
+# limit and peak in mA at the corners where ilim ran.
+SECOND_CUT = [
+    {"name": "a1_diode", "source": "second_cut_a.txt, section 2",
+     "change": "four pass fingers as a diode from VIN to DRIVER, M20 and R6 of the first cut",
+     "psrr": (44.2, 31.4, 28.4, 45.3, 51.8, 30.7),
+     "pm": ((42.3, "ff_hot"), (64.9, "ff_hot"), (58.2, "ff_hot")),
+     "ea": ((54.7, "ff_hot"), (55.4, "ff_hot")), "iq": (24.0, 49.5),
+     "limits": [("ss_cold", 34.4, 45.9), ("ss_hot", 37.7, 51.4)]},
+    {"name": "a2_cancel", "source": "second_cut_a.txt, section 3",
+     "change": "a1 with R6 halved, M20 four times wider and a filtered pull-down copy of the sample at DRIVER",
+     "psrr": (46.3, 35.0, 32.4, 46.5, 52.2, 32.6),
+     "pm": ((60.4, "tt"), (58.8, "ff_hot"), (49.5, "ff_hot")),
+     "ea": ((41.0, "ff_hot"), (64.2, "ff_hot")), "iq": (29.8, 29.8), "limits": []},
+    {"name": "a3_copies", "source": "second_cut_a.txt, section 4",
+     "change": "two diode fingers, R6 halved, M20 four times wider, M58 at a quarter of M20, and capped copies "
+               "of the sample into the tail, M39 and M42",
+     "psrr": (53.4, 43.1, 41.9, 53.6, 58.3, 41.0),
+     "pm": ((56.8, "ff_cold"), (61.4, "ss_hot"), (51.9, "ff_hot")),
+     "ea": ((43.7, "ff_hot"), (60.1, "ff_hot")), "iq": (29.8, 29.8),
+     "limits": [("ss_cold", 191.8, 206.1), ("ss_hot", 110.8, 111.0)]},
+    {"name": "a4_clamp", "source": "second_cut_a.py a4_clamp and its --limits run",
+     "change": "a3 with M33 eight times wider, W 64 um L 0.5 um, the schematic of this cut",
+     "psrr": (53.4, 43.2, 41.9, 53.6, 58.9, 42.9),
+     "pm": ((56.8, "ff_cold"), (61.8, "ss_hot"), (54.6, "ss_hot")),
+     "ea": ((47.0, "ff_hot"), (59.6, "ff_hot")), "iq": (29.8, 29.8),
+     "limits": [("ss_cold", 21.5, 26.4), ("ss_hot", 36.4, 58.4)]},
+    {"name": "diode_1_copies", "source": "second_cut_b.txt, section 3.7",
+     "change": "route B's best, one diode finger with uncapped copies into N8 and PCAS under N12 limiters",
+     "psrr": (52.2, 40.5, 40.0, 53.2, 57.5, 39.5),
+     "pm": ((40.6, "ff_hot"), (58.6, "ff_hot"), (44.5, "ff_hot")),
+     "ea": ((55.7, "ff_hot_low"), (56.6, "ff_hot")), "iq": (24.3, 54.7),
+     "limits": [("ss_cold", 41.8, 54.0), ("ff_hot", 26.3, 27.7)]},
+]
+
+# the fourfold M33 of the a4 trial, limit and peak in mA
+FOURFOLD_CLAMP = [("ss_cold", 49.5, 63.8), ("ss_hot", 37.8, 59.8), ("ff_cold", 19.4, 20.5)]
+
+
 def _table(sentence, header, rows):
     lines = [sentence, "", ".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
@@ -1012,6 +1224,85 @@ def _section(number, title):
 
 def _study_rows(study):
     return [list(study.columns)], [[loop.cell(value, "no crossover") for value in row] for row in study.rows]
+
+
+def _paragraph(text, width=96):
+    return textwrap.wrap(text, width) + [""]
+
+
+SHARES = {2: "a half", 4: "a quarter", 8: "an eighth", 16: "a sixteenth"}
+CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "ff_hot_low")
+
+
+def second_cut_section(analysis):
+    """Section 12, the second cut's route, its recorded attempts and what limits it."""
+    lines = _section(12, "Second cut")
+    lines += ["The second cut takes pass_wide, 3000 fingers of W 5 um and L 1 um, for its drive at ss_cold",
+              "and 1.4 V. Its gate of about 60 pF at 10 mA puts the pole of R6 alone under the crossover.",
+              "Route A adds pass fingers wired as a diode from VIN to DRIVER, whose conductance follows the",
+              "load, then halves R6, widens M20 fourfold and feeds copies of the sample into the first stage",
+              "to win back the loop gain that the diode costs. Route B looks for a driver whose pull-up and",
+              "pull-down both follow the sample. design/ldo/second_cut_a.py and design/ldo/second_cut_b.py",
+              "write each attempt's netlist and run the psrr, loop, ea and op benches at the six corners as",
+              "sign-off runs them, and design/ldo/second_cut_a.txt and design/ldo/second_cut_b.txt hold",
+              "the runs. The schematic of this cut is a4_clamp.", ""]
+    lines += _table("The table below names each attempt, its change and where its runs are recorded.",
+                    ["Attempt", "Change", "Record"],
+                    [[one["name"], one["change"], one["source"]] for one in SECOND_CUT])
+    lines += _table("The next table gives each attempt's PSRR at 10 kHz and 10 mA, in dB.",
+                    ["Attempt"] + list(CORNER_ORDER),
+                    [[one["name"]] + [f"{value:.1f}" for value in one["psrr"]] for one in SECOND_CUT])
+    lines += _table("The next table gives the least phase margin at each load and the least ea_gain at each "
+                    "load, each with its corner, and the most iq at 0.1 mA at each supply.",
+                    ["Attempt", "margin, 0.1 mA", "margin, 1 mA", "margin, 10 mA", "ea_gain, 0.1 mA",
+                     "ea_gain, 10 mA", "iq, 1.4 V", "iq, 1.8 V"],
+                    [[one["name"]] + [f"{value:.1f} deg, {where}" for value, where in one["pm"]]
+                     + [f"{value:.1f} dB, {where}" for value, where in one["ea"]]
+                     + [f"{value:.1f} uA" for value in one["iq"]] for one in SECOND_CUT])
+    limits = [[one["name"], where, f"{limit:.1f}", f"{peak:.1f}"] for one in SECOND_CUT
+              for where, limit, peak in one["limits"]]
+    limits += [["a4_clamp, M33 fourfold", where, f"{limit:.1f}", f"{peak:.1f}"] for where, limit, peak in FOURFOLD_CLAMP]
+    lines += _table("The next table gives the current limit at OUT of 1.08 V and the peak over the sweep of "
+                    "benches/ilim.sp, in mA, at the corners where it ran.",
+                    ["Attempt", "Corner", "limit", "peak"], limits)
+
+    chosen = next(one for one in SECOND_CUT if one["name"] == "a4_clamp")
+    least = min(zip(chosen["psrr"], CORNER_ORDER))
+    window = [limit * 1e3 for limit in ILIM_WINDOW]
+    inside = all(window[0] <= limit <= window[1] for _, limit, _ in chosen["limits"])
+    worst_peak = max(chosen["limits"], key=lambda item: item[2])
+    light = chosen["ea"][0][0]
+    lines += _paragraph(
+        f"a4_clamp holds PSRR at every corner, {least[0]:.1f} dB at {least[1]} the least, and the margin at every "
+        f"load, {min(value for value, _ in chosen['pm']):.1f} deg the least, with iq at most "
+        f"{max(chosen['iq']):.1f} uA, and start-up regulates at both loads at ss_cold and ss_hot. The current limit "
+        f"{'lies' if inside else 'does not lie'} in its window at both corners run, but the peak reaches "
+        f"{worst_peak[2]:.1f} mA at {worst_peak[0]} against the {window[1]:g} mA ceiling. ea_gain misses "
+        f"{EA_GAIN:g} dB at 0.1 mA at ff_hot and ff_hot_low and at 10 mA at ff_hot.")
+
+    # leakage at ff_hot, from the model's own rows
+    stage = next(row for row in analysis.rows["stage"] if row["corner"] == "ff_hot" and row["load"] == LOADS[0])
+    heavy = {row["corner"]: row for row in analysis.rows["stage"] if row["load"] == LOADS[-1]}
+    room = next(row for row in analysis.rows["headroom"] if row["corner"] == "ff_hot")
+    leak = next(row for row in analysis.rows["pass"] if row["corner"] == "ff_hot")
+    lines += _paragraph(
+        f"pass_wide leaks {leak['leakage'] * 1e6:.0f} uA at ff_hot with its gate at VIN, and at 0.1 mA of load it "
+        f"carries the load and the regulator's own draw from OUT at a VSG of only "
+        f"{room['driver_below_vin'] * 1e3:.0f} mV. R6 passes that voltage over its resistance, so M20 runs at "
+        f"{stage['current'] * 1e6:.2f} uA, and the second stage's gain, M20's gm over the conductance at DRIVER, "
+        f"comes to about VSG over n Ut whatever R6's value, {stage['second_db']:.1f} dB in the model. The first "
+        f"stage gives {stage['first_db']:.1f} dB there, so ea_gain falls to {stage['total_db']:.1f} dB in the model "
+        f"against {light:.1f} dB in the schematic. A pfet current source in weak inversion in place of R6 would "
+        f"raise the second stage by 5 dB at most. The row needs about {EA_GAIN - light:.0f} dB more gain ahead of "
+        "DRIVER at ff_hot, or a pass device that leaks less.")
+    shares = ", ".join(f"{(1 - heavy[name]['tracking']) * 100:.1f} % at {name}" for name in CORNER_ORDER)
+    lines += _paragraph(
+        "PSRR at 10 kHz and 10 mA is least at the 1.4 V corners, where 200 mV across pass_wide leave it near the "
+        "edge of saturation with a low gm over gds. The ripple reaches OUT through gds and through the gate, "
+        "since DRIVER follows VIN through R6 and M62 but not through M20's gds, and the model leaves a share of "
+        f"{shares} of it on the gate. The copies of the sample lift the loop gain at 10 mA, and each diode "
+        "finger that holds the gate pole above the crossover lowers it, so every margin of route A is thin.")
+    return lines
 
 
 def report_text(analysis, study):
@@ -1058,14 +1349,17 @@ def report_text(analysis, study):
                       f"{row['tail_margin_low'] * 1e3:.0f}", f"{row['pair_margin'] * 1e3:.0f}",
                       f"{row['driver_below_vin'] * 1e3:.0f}", f"{row['driver_margin'] * 1e3:.0f}"]
                      for row in rows["headroom"]])
-    lines += ["R6, a resistor from VIN, pulls DRIVER up, so DRIVER may sit as close to VIN as the pass",
-              "device's leakage asks at ff_hot, where a current-source pull-up would leave saturation.", ""]
+    lines += ["R6, a resistor from VIN, and M62, two pass fingers wired as a diode, pull DRIVER up, so DRIVER",
+              "may sit as close to VIN as the pass device's leakage asks at ff_hot, where a current-source",
+              "pull-up would leave saturation.", ""]
 
     lines += _section(5, "Pass device")
-    lines += [f"The pass device is {PASS_OPTION[1]} fingers of W 0.42 um at L {PASS_OPTION[0]:g} um, the choice of",
-              "section 9, with 32 sense fingers for the same 187.5. The table below gives its drive at",
-              f"VSG 1.4 V with 200 mV across it and the {RAIL_OHM:g} ohm of drawn rails, and its leakage with",
-              "the gate at VIN and the output at 1.2 V, against the 0.1 mA minimum load.", ""]
+    lines += [f"The pass device is pass_wide, {PASS_DRAWN[2]} fingers of W {PASS_DRAWN[0]:g} um at L {PASS_DRAWN[1]:g} um "
+              f"with {SENSE_FINGERS} sense",
+              f"fingers for the ratio of {PASS_DRAWN[2] / SENSE_FINGERS:g}. The table below gives its drive at VSG 1.4 V "
+              "with 200 mV",
+              f"across it and the {RAIL_OHM:g} ohm of its drawn rails, and its leakage with the gate at VIN and",
+              "the output at 1.2 V, against the 0.1 mA minimum load.", ""]
     lines += _table("", ["Corner", "drive", "leakage"],
                     [[row["corner"], f"{row['drive'] * 1e3:.1f} mA", f"{row['leakage'] * 1e6:.2f} uA"]
                      for row in rows["pass"]])[2:]
@@ -1087,8 +1381,32 @@ def report_text(analysis, study):
                     [[row["corner"], f"{row['gm1'] * 1e6:.1f} uS", f"{row['r_x'] / 1e6:.0f} Mohm",
                       f"{row['first_db']:.1f} dB", f"{row['second_light']:.1f} dB", f"{row['second_heavy']:.1f} dB",
                       f"{row['total']:.1f} dB"] for row in rows["gain"]])
-    lines += ["Cascodes over both 3:1 outputs carry the first stage past 54 dB, so the error amplifier keeps",
-              "60 dB at ff_hot and 0.1 mA, where the second stage gives almost nothing.", ""]
+    lines += ["Gm1 and the resistance at X follow the tail, M39 and M42 with their copies of the sample at",
+              "each load. A cascode's source sits above its body, so its gate-source voltage grows by n - 1",
+              "times that rise, with n the slope factor from the table's gm/ID at its lowest current. The",
+              "second stage is M20's gm over the conductance at DRIVER, section 8.", ""]
+    lines += ["The tail, M39 and M42 each take a copy of the sample through a limiter at the copy's source,",
+              "twice the quiescent current of the device that it feeds. In weak inversion the copy gives",
+              "Ic exp(-V / Ut) and the limiter Il (1 - exp(-V / Ut)) at their shared node, so both carry",
+              "Ic Il / (Ic + Il), which the model takes as the soft cap. The table below sets the modelled",
+              "currents against those of the schematic in attempt a3_copies of section 12, model first, in",
+              "uA. The schematic's are at VIN 1.4 V and the model's at the corner's VIN, which moves M62 and",
+              "M20 at tt, ff_cold and ff_hot.", ""]
+    lines += _table("", ["Corner", "load", "M62", "M7", "tail copy", "M39", "M42", "M20"],
+                    [[row["corner"], f"{row['load'] * 1e3:g} mA"]
+                     + [f"{model * 1e6:.3g} / {simulated * 1e6:.3g}" for model, simulated in zip(row["model"],
+                                                                                                 row["schematic"])]
+                     for row in rows["copies"]])[2:]
+    heavy = [row for row in rows["copies"] if row["load"] == LOADS[-1]]
+
+    def spread(column):
+        ratios = [row["model"][column] / row["schematic"][column] for row in heavy]
+        return f"{min(ratios):.2f} to {max(ratios):.2f}"
+
+    lines += [f"At 10 mA the tail's copy comes out {spread(2)} times the schematic's, M39 {spread(3)} times,",
+              f"M42 {spread(4)} times and M20 {spread(5)} times. The limiters of the tail and of M39 are",
+              "pfets near 0.1 uA a square, in moderate inversion, where the weak-inversion law overstates",
+              "what a limiter passes with a few tens of millivolts across it.", ""]
 
     lines += _section(8, "Loop")
     lines += [f"C1 of {C1 * 1e12:g} pF injects SENSE's current into the source of M35, the cascode over M5, whose",
@@ -1108,6 +1426,21 @@ def report_text(analysis, study):
                 cells.append(f"{row['pm']:.1f} deg, {row['crossover'] / 1e3:.0f} kHz")
         body.append(cells)
     lines += _table("", header, body)[2:]
+    lines += ["M20 pulls DRIVER down against R6 and M62, so DRIVER's resistance is 1 / (gds20 + 1 / R6 + gm62),",
+              "with M62's current and gm read at VSG = VSD equal to the pass device's VSG, and the second",
+              "stage's gm is M20's at the sum of VSG / R6 and M62's current. The gate capacitance is the",
+              f"pass fingers' cgg scaled to the {PASS_DRAWN[2] + SENSE_FINGERS + device('M62').units} fingers on DRIVER, "
+              f"with C3 of {C3 * 1e12:g} pF added, whose far plate",
+              "M44 holds near VIN while the clamp is off. The pass device carries its load and the",
+              "regulator's own draw from OUT. DRIVER follows VIN through R6 and M62 but not through M20's",
+              "gds, which returns to ground, and the model carries that share of the ripple to the gate. The",
+              "table below gives M20's current, DRIVER's resistance, the gate capacitance, the gate pole and",
+              "the least margin of both ESRs with its crossover.", ""]
+    lines += _table("", ["Corner", "load", "M20", "DRIVER", "gate", "gate pole", "margin, crossover"],
+                    [[row["corner"], f"{row['load'] * 1e3:g} mA", f"{row['current'] * 1e6:.1f} uA",
+                      f"{row['r_driver'] / 1e3:.1f} kohm", f"{row['c_gate'] * 1e12:.1f} pF",
+                      f"{row['pole'] / 1e3:.0f} kHz", f"{row['pm']:.1f} deg, {row['crossover'] / 1e3:.0f} kHz"]
+                     for row in rows["stage"]])[2:]
     margins = study["margins"]
     lines += [f"The loop model, design/ldo/loop.py, reproduces the plan's macro-model first. {margins.title},",
               "in the table below, with the model's fitted 0.2 pF at X and without it.", ""]
@@ -1125,10 +1458,11 @@ def report_text(analysis, study):
         lines += _table(f"The next table gives {title}.", head[0], body)
     lines += ["The attempts share the plan's macro-model. A larger and longer pass device, 6000 fingers at",
               "L 1.0 um, lifts tt to 40 dB, keeps its leakage under the 3000-finger device's and costs the",
-              "least margin, so the design takes it. A second stage biased from the sample lifts the 1.4 V",
+              "least margin, so the first cut took it. A second stage biased from the sample lifts the 1.4 V",
               "corners to 40 dB only with Gm1 raised, which the mirror node's pole turns unstable at light",
-              "load. The feed-forward of VIN into DRIVER needs a gain that differs by corner. The 1.4 V",
-              "corners stay under 40 dB, with the figures of the first table as their best.", ""]
+              "load. The feed-forward of VIN into DRIVER needs a gain that differs by corner. The second",
+              "cut leaves these options for pass_wide, whose figures are those of the first table of this",
+              "section and of section 12.", ""]
 
     lines += _section(10, "Noise and accuracy")
     lines += _table("The table below gives the pair's input noise density, the output noise from 10 Hz to "
@@ -1146,12 +1480,14 @@ def report_text(analysis, study):
                     [[name, f"W {device(name).w:g} um, L {device(name).l:g} um", reason]
                      for name, reason in sorted(analysis.reasons.items())])[2:]
 
-    lines += _section(12, "Start-up and overshoot discharge")
+    lines += second_cut_section(analysis)
+
+    lines += _section(13, "Start-up and overshoot discharge")
     lines += ["The start-up node SU is pulled up by M26 at 0.2 I0 and pulls DRIVER down through M24. M23 over",
               "R5 takes that current once SENSE reaches the release voltage below, and the inverter M55, M56",
               "then turns on M57, so that M25 holds SU low until SENSE falls near one threshold again. Since",
               "I0 is VREF less VGS15 over R3, the drop across R5 follows the ratio of two res_xhigh_po and",
-              "not their corner. The overshoot discharge M60 pulls OUT down while M58, a sixteenth of M20 at",
+              f"not their corner. The overshoot discharge M60 pulls OUT down while M58, {SHARES[DETECTOR_SCALE]} of M20 at",
               "X, carries less than M59's 0.021 I0, which happens only when the error amplifier has turned",
               "the pass device off. The detector column gives M58's current over M59's at 0.1 mA of load,",
               "which must stay above 1 so that the discharge draws nothing in regulation.", ""]
@@ -1161,7 +1497,7 @@ def report_text(analysis, study):
                     [[row["corner"], f"{row['release']:.3f} V", f"{row['detector']:.1f}"]
                      for row in rows["startup"]])
 
-    lines += _section(13, "Schematic")
+    lines += _section(14, "Schematic")
     lines += ["Runs of the schematic, cells/ldo/ldo.py, with signoff run signoff/ldo.toml changed the first",
               "cut where the analysis above had missed a mechanism. These attempts are recorded here, because",
               "the sizes that they chose are the script's. Attempts 8 to 12 are ngspice runs of the startup",
@@ -1169,10 +1505,9 @@ def report_text(analysis, study):
               "bench, on copies of the netlist with each change. The table below gives each change and the",
               "figure that decided it.", ""]
     lines += _table("", ["Attempt", "Change", "Figure of the schematic"], SCHEMATIC_ATTEMPTS)[2:]
-    lines += ["The PSRR row stays unmet at the 1.4 V corners. The schematic's best figure is 31.2 dB at",
-              "ss_cold, with M20 at W 16 um, which costs the error amplifier's gain at ff_hot. The drain",
-              "equaliser's error and the mirror node's pole are not in the loop model, and the loop gain at",
-              "10 kHz is the lever left.", ""]
+    lines += ["These attempts ran on pass_array. With it the PSRR row stayed unmet at the 1.4 V corners, the",
+              "best figure 31.2 dB at ss_cold with M20 at W 16 um, which cost the error amplifier's gain at",
+              "ff_hot, and the second cut of section 12 followed.", ""]
     return "\n".join(lines).rstrip() + "\n"
 
 
