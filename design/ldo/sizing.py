@@ -547,12 +547,12 @@ def capped(copy, limit):
 def first_stage_currents(table, corner, bias, load):
     """Currents of the tail, M39 and M42 with their copies at the load, A, and each copy."""
     unit = sample(load) * device("M63").units
-    diode = device("M64").square
+    reference = device("M64").square
     tail = bias * device("M7").square / device("M8").square
     ncas = bias * device("M41").square / device("M8").square
     pcas = bias * device("M40").square / device("M12").square
-    copies = {"tail": capped(unit * device("M66").square / diode, tail * device("M65").square / device("M7").square),
-              "M39": capped(unit * device("M68").square / diode, ncas * device("M67").square / device("M41").square),
+    copies = {"tail": capped(unit * device("M66").square / reference, tail * device("M65").square / device("M7").square),
+              "M39": capped(unit * device("M68").square / reference, ncas * device("M67").square / device("M41").square),
               "M42": capped(sample(load) * device("M69").units, pcas * device("M70").square / device("M40").square)}
     return {"tail": tail + copies["tail"], "M39": ncas + copies["M39"], "M42": pcas + copies["M42"],
             "tail_copy": copies["tail"], "M39_copy": copies["M39"], "M42_copy": copies["M42"],
