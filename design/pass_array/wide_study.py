@@ -380,13 +380,18 @@ def oxide_capacitance(candidate, toxe):
 
 
 def square_law(devices, corner, l):
-    """(k in A/V2, VTH) from the table's pass rows at VSG 1.4 V, VSD 0.2 V, taken as a triode device."""
-    rows = devices.select(device=DEVICE, corner=corner, l_um=l, condition="vsg", at=1.4, quantity="id")
+    """(k in A/V2, VTH) from the table's pass rows at VSG 1.4 V, VSD 0.2 V, taken as a triode device.
+
+    The table holds pass_wide's own rows beside the narrow fingers', and the
+    law is fitted to the narrow fingers so that it checks the wide ones.
+    """
+    rows = devices.select(device=DEVICE, corner=corner, w_um=PRESENT.w, l_um=l, condition="vsg", at=1.4,
+                          quantity="id")
     if len(rows) != 1:
         raise StudyError(f"the devices table has {len(rows)} drive rows of L {l:g} um at {corner}, expected one")
     drive = rows[0]
-    threshold = devices.value(device=DEVICE, corner=corner, l_um=l, m=drive.m, condition="id", at=LOAD,
-                              quantity="vth")
+    threshold = devices.value(device=DEVICE, corner=corner, w_um=drive.w_um, l_um=l, m=drive.m, condition="id",
+                              at=LOAD, quantity="vth")
     squares = drive.w_um * drive.m / l
     overdrive = 1.4 - threshold
     if overdrive <= drive.bias_v / 2:
