@@ -187,7 +187,7 @@ FIRST_CUT = [
 
     # start-up
     Device("M23", "start-up", NFET, 2.0, 1.0, note="releases the start-up as SENSE nears regulation, R5 under it"),
-    Device("M24", "start-up", NFET, 2.0, 4.0, note="pull-down of DRIVER, its long gate limits the current"),
+    Device("M24", "start-up", NFET, 16.0, 4.0, nf=2, note="pull-down of DRIVER, its long gate limits the current"),
     Device("M25", "start-up", NFET, 0.42, 10.0, note="holds the start-up node low after release until SENSE falls"),
     Device("M26", "start-up", PFET, 8.0, 4.0, note="0.2 I0 pull-up of the start-up node, copy of M14"),
     Device("M55", "start-up", PFET, 0.42, 4.0, note="inverter of the start-up node, pull-up"),
