@@ -279,7 +279,7 @@ each in the columns of section 2, with what the schematic's benches now show.
      - Release near 1.0 V at every corner, reported by the sizing script.
      - startup_regulates of ``signoff/ldo.toml`` at six corners and both loads, met on the
        schematic with a release at 0.87 V to 1.00 V in a DC sweep of OUT and 0.85 V to 0.91 V
-       in the sizing (doc/ldo_sizing.rst, section 12); the start-up fault fails the row.
+       in the sizing (doc/ldo_sizing.rst, section 13); the start-up fault fails the row.
      - met on the schematic
    * - R17 Overshoot after start-up and overload
      - OUT ended 1.24 V to 1.31 V after start-up at 0.1 mA, and 1.27 V to 1.37 V after an
@@ -290,7 +290,7 @@ each in the columns of section 2, with what the schematic's benches now show.
      - startup_regulates, overload_overshoot and overload_recovery. The discharge M58 to M61
        brings OUT back within 148 us after an overload, and start-up regulates, but the
        overshoot of 62 mV to 133 mV at five corners misses its 60 mV row. A hold of X at a
-       replica of M20 was tried and not kept (doc/ldo_sizing.rst, section 13).
+       replica of M20 was tried and not kept (doc/ldo_sizing.rst, section 14).
      - open
    * - R18 Equaliser cannot hold DS near the limit
      - At ss_hot the sample mirror's diode sits at 0.86 V to 1.0 V at the limit, DS cannot fall

@@ -72,7 +72,7 @@ underscore, such as M1_M2, is an instance of a drawn cell.
 ==========================
 
 The plan's blocks are all present, with the changes below. Each was decided by a run of the
-schematic, and doc/ldo_sizing.rst, section 13 records the attempts.
+schematic, and doc/ldo_sizing.rst, section 14 records the attempts.
 
 The second stage's pull-up M21 is the resistor R6, which the sizing chose so that DRIVER may
 sit as close to VIN as the pass device's leakage asks at ff_hot.
@@ -309,7 +309,7 @@ and engaged, which is 1 when that gain exceeds 0 dB. Where the loop gain stays b
 the clamp is off and the margin reads 180 deg. The deck also breaks the loop at the probe,
 drives CL and CLM in turn and takes the loop gain from the admittances of the two sides, and
 tests/test_clamp_bench.py holds the two to each other at tt. C3 is 3 pF, sized from this
-bench's margin in a short (doc/ldo_sizing.rst, section 13).
+bench's margin in a short (doc/ldo_sizing.rst, section 14).
 
 The table below gives the figures at each corner from the signoff run of signoff/ldo.toml.
 

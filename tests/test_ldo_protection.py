@@ -63,8 +63,6 @@ def test_charging_time_against_the_estimate(runs):
     assert abs(entry / _estimate(limit) - 1) <= 0.30
 
 
-@pytest.mark.xfail(strict=True, reason="OUT overshoots after the start-up lets go and the overshoot discharge "
-                                       "takes it back, so the start-up time runs well past the charging time")
 def test_startup_time_against_the_estimate(runs):
     time, out, limit = runs
     settled = waveform.settle_time(time, out, time[0])

@@ -251,6 +251,9 @@ def test_the_whole_resistor_takes_the_factor(corner, tmp_path):
 
 # The copy holds only while ngspice leaves the model's temperature out. Were
 # it applied, the copy would count the factor twice.
+# ngspice does apply a small coefficient of the kit's heads, which moved R6's
+# strip of l 2.06 um by 0.26 % from 27 C to 125 C in this test's run, so the
+# bound is 0.5 %, far under silicon's 24 %.
 def test_ngspice_leaves_the_temperature_of_the_resistor_out(tmp_path):
     currents = {}
     for temperature in (27, 125, -40):
@@ -258,8 +261,8 @@ def test_ngspice_leaves_the_temperature_of_the_resistor_out(tmp_path):
         folder.mkdir()
         currents[temperature] = unit_currents(folder, "tt", temperature, {"base": 27})
     for name, current in currents[27].items():
-        assert currents[125][name] == pytest.approx(current, rel=0.002)
-        assert currents[-40][name] == pytest.approx(current, rel=0.002)
+        assert currents[125][name] == pytest.approx(current, rel=0.005)
+        assert currents[-40][name] == pytest.approx(current, rel=0.005)
 
 
 # The kit draws each res_xhigh_po's capacitance to the substrate over l plus

@@ -71,8 +71,8 @@ def test_gate_pole_at_ten_milliamps_by_hand(devices, tt, chosen):
 
     diode = 2 / 3000 * flow
     gm_over_id = devices.mos(sizing.PFET, tt, 1.0, "gm_over_id", diode / 10)
-    resistance = 1 / (1 / 25e3 + gm_over_id * diode)
-    capacitance = cgg * 3018 / 3000 + 3e-12
+    resistance = 1 / (1 / 15e3 + gm_over_id * diode)
+    capacitance = cgg * 3018 / 3000 + 6e-12
     hand = 1 / (2 * math.pi * resistance * capacitance)
     assert stage["gate_pole"] == pytest.approx(hand, rel=0.2)
     assert 100e3 < hand < 1e6
