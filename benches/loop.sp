@@ -55,8 +55,12 @@ let tbph = 180 / pi * cph(tb)
 meas ac ugf_break when tbdb=0 fall=1
 meas ac phase_break find tbph when tbdb=0 fall=1
 
+* cph unwraps from the sweep's first point, which in some mismatch samples
+* starts a turn away, so each margin is brought into -180 to 180 deg
 let pm = 180 + ac2.phase_ugf
+let pm = pm - 360 * floor((pm + 180) / 360)
 let pm_break = 180 + phase_break
+let pm_break = pm_break - 360 * floor((pm_break + 180) / 360)
 let delta = abs(pm - pm_break)
 let ugf_k = ac2.ugf / 1e3
 let gm = -ac2.gain_180

@@ -43,11 +43,16 @@ underscore, such as M1_M2, is an instance of a drawn cell.
      - M19 in M31_M34_M19, C2
      - series RC from X to ground, R18 the channel of M19
    * - second stage
-     - M20, R6
-     - inverting driver of DRIVER with a resistor pull-up from VIN
+     - M20, R6, M62
+     - inverting driver of DRIVER, pulled up by R6 and by M62, two pass fingers wired as a diode
+       whose conductance follows the load
    * - pass and sense
-     - MP_M27 (pass_array)
-     - 6000 pass and 32 sense fingers
+     - MP_M27 (pass_wide)
+     - 3000 pass and 16 sense fingers of W 5 um and L 1 um
+   * - sample copies
+     - R7, C4, M63 to M70
+     - the sample through a low-pass near 14 kHz into the tail, M39 and M42, each copy capped by a
+       limiter at twice the bias of the device it feeds
    * - drain equaliser
      - M28, M29, M30
      - holds DS at DSENSE and passes the sense current to M31
@@ -55,7 +60,7 @@ underscore, such as M1_M2, is an instance of a drawn cell.
      - M31_M34_M19 (sample_mirror)
      - diode of 80 units, CLAMP of 5 and COMP of 1
    * - over-current clamp
-     - M32, M33, M43 to M49, RTH, C3 (3 pF)
+     - M32, M33, M43 to M49, RTH, C3 (6 pF in six units)
      - threshold current VREF / RTH compared with the sample at CL
    * - start-up
      - M23 to M26, M55 to M57, R5
@@ -72,10 +77,20 @@ underscore, such as M1_M2, is an instance of a drawn cell.
 ==========================
 
 The plan's blocks are all present, with the changes below. Each was decided by a run of the
-schematic, and doc/ldo_sizing.rst, section 14 records the attempts.
+schematic. doc/ldo_sizing.rst, section 12 records the second cut's attempts and section 14 the
+first cut's.
 
-The second stage's pull-up M21 is the resistor R6, which the sizing chose so that DRIVER may
-sit as close to VIN as the pass device's leakage asks at ff_hot.
+The second stage's pull-up M21 is the resistor R6 of 15 kohm beside M62, two pass fingers wired
+as a diode from VIN to DRIVER, in place of the plan's balanced stage. M62's conductance follows
+the load, so the gate pole of pass_wide's 60 pF stays above the crossover at 10 mA, and R6 keeps
+DRIVER near VIN for the leakage at ff_hot and 0.1 mA. The balanced stage, with pull-up and
+pull-down copies of the sample, latched into a second operating point in its attempts
+(design/ldo/second_cut_b.txt), and a pull-down copy cannot cancel M62's conductance below the
+output pole, since the sample follows the load there (design/ldo/second_cut_a.txt, section 3).
+M20 is four times the first cut's width, for its gm at 10 mA, M33 eight times, so that the clamp
+still outpulls it with X at its rail, and M24 eight times, so that the start-up pulls DRIVER down
+against R6 and M62. The devices on DRIVER, M20, M24, M33 and M62, carry their drain and source
+junctions, since without them the current-limit sweep found states with DRIVER beyond the rails.
 
 The dynamic compensation is a series RC from X to ground. Its resistor is M19, the sample
 mirror's COMP copy, held at zero drain voltage, so that its channel conductance follows IL in

@@ -182,6 +182,9 @@ ATTEMPTS = {
                           first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
     "a6_pull_up": merge(gate_diode(2), pull_up(2.06), WIDE_DRIVER, WIDE_CLAMP, clamp_capacitor(6),
                         first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
+    "a7_start_up": merge(gate_diode(2), pull_up(2.06), WIDE_DRIVER, WIDE_CLAMP, clamp_capacitor(6),
+                         resized("M24", NFET, "DRIVER", "SU", "VSS", "VSS", 16, 4, nf=2),
+                         first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
 }
 
 # trials on the way to a6, each a5 with one or two changes
@@ -198,8 +201,17 @@ ATTEMPTS.update({
     "quarter_pull_up":      merge(*A5, pull_up(1.725), clamp_capacitor(9)),
     "compensation_limit":   merge(*A5, HALF_PULL_UP, clamp_capacitor(9), compensation_limit(10, 13.561)),
     "pull_up_18k":          merge(*A5, pull_up(2.47), clamp_capacitor(6)),
+    "drawn_m20":            merge(gate_diode(2), HALF_PULL_UP, WIDE_CLAMP,
+                                  resized("M58", NFET, "OD", "X", "VSS", "VSS", 8, 1),
+                                  first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
+    "one_diode_finger":     merge(gate_diode(1), HALF_PULL_UP, WIDE_DRIVER, WIDE_CLAMP,
+                                  first_stage_copies(6, 1.2, 2, tail_limit=2, cascode_limit=2)),
+    "parallel_pull_up":     merge(*A5, {"R6": [f"XR6 VIN DRIVER VSS {KIT}res_xhigh_po w=0.35 l=3.42",
+                                               f"XR6B VIN DRIVER VSS {KIT}res_xhigh_po w=0.35 l=3.42"]}),
+    "halved_compensation_limit": merge(*A5, HALF_PULL_UP, clamp_capacitor(9), compensation_limit(10, 6.782)),
 })
-JUNCTIONED.update(("a5_junctions", "a6_pull_up", "threefold_c3", "wider_c2", "first_cut_pull_up", "halved_m20",
+JUNCTIONED.update(("a5_junctions", "a6_pull_up", "a7_start_up", "drawn_m20", "one_diode_finger",
+                   "parallel_pull_up", "halved_compensation_limit", "threefold_c3", "wider_c2", "first_cut_pull_up", "halved_m20",
                    "quarter_pull_up", "compensation_limit", "pull_up_18k"))
 
 # trials between them, kept so that each figure of the record can be rerun
