@@ -119,8 +119,6 @@ def test_a_malformed_pending_key_fails(tmp_path):
 # The committed run
 # ----------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="the second cut's sizing misses ea_gain by more than 30 % at five corners "
-                   "that signoff/pending does not list yet")
 def test_the_committed_run_against_the_sizes():
     """The values of the schematic's sign-off run kept in tests/cases against
     design/ldo/sizes.toml; every miss must stand in signoff/pending."""

@@ -1198,6 +1198,12 @@ SECOND_CUT = [
      "pm": ((56.8, "ff_cold"), (61.8, "ss_hot"), (54.6, "ss_hot")),
      "ea": ((47.0, "ff_hot"), (59.6, "ff_hot")), "iq": (29.8, 29.8),
      "limits": [("ss_cold", 21.5, 26.4), ("ss_hot", 36.4, 58.4)]},
+    {"name": "a7_start_up", "source": "signoff run of signoff/ldo.toml, tests/cases/ldo_values.csv",
+     "change": "a4 with junctions on DRIVER's devices, R6 at 15 kohm, C3 at 6 pF and M24 eight times wider, "
+               "the schematic of this cut",
+     "psrr": (53.6, 43.3, 42.4, 53.9, 58.9, 42.7),
+     "pm": ((64.4, "ff_cold"), (69.2, "ss_hot"), (58.9, "ss_hot")),
+     "ea": ((49.2, "ff_hot"), (57.3, "ff_hot")), "iq": (42.6, 42.3), "limits": []},
     {"name": "diode_1_copies", "source": "second_cut_b.txt, section 3.7",
      "change": "route B's best, one diode finger with uncapped copies into N8 and PCAS under N12 limiters",
      "psrr": (52.2, 40.5, 40.0, 53.2, 57.5, 39.5),
@@ -1208,6 +1214,29 @@ SECOND_CUT = [
 
 # the fourfold M33 of the a4 trial, limit and peak in mA
 FOURFOLD_CLAMP = [("ss_cold", 49.5, 63.8), ("ss_hot", 37.8, 59.8), ("ff_cold", 19.4, 20.5)]
+
+# Trials between a4 and a7, each a single bench at one corner on the built
+# schematic with one change, recorded in second_cut_a.txt, section 8.
+SECOND_CUT_TRIALS = [
+    ["a5_junctions", "a4 with drain and source junctions on M20, M24, M33 and M62",
+     "ilim at ss_cold 21.5 mA, peak 26.4 mA, where a4's sweep left the rails"],
+    ["threefold_c3", "C3 at 9 pF", "clamp_pm 58.4 deg at tt with OUT at 15 mV, against 36.8 deg at 3 pF"],
+    ["wider_c2", "C2 at 1.5 times", "pm 58.1 deg at tt and 0.1 mA, against 57.8 deg"],
+    ["first_cut_pull_up", "R6 at 50 kohm", "pm 44.7 deg at tt and 0.1 mA"],
+    ["drawn_m20", "M20 at W 8 um", "pm 73.6 deg at tt and 0.1 mA"],
+    ["halved_m20", "M20 at W 16 um", "pm 67.4 deg at tt and 0.1 mA, PSRR 40.4 dB at ss_cold, ea_gain 52.9 dB at "
+     "ff_hot and 10 mA"],
+    ["parallel_pull_up", "R6 at 12.5 kohm", "pm 68.3 deg at tt and 0.1 mA, PSRR 42.5 dB at ss_cold, iq 38.3 uA at "
+     "ss_hot and 1.8 V"],
+    ["quarter_pull_up", "R6 at 12.5 kohm, C3 at 9 pF", "iq with the coefficient 49.6 uA at ss_hot, clamp off at tt "
+     "and ss_cold with OUT at 15 mV"],
+    ["compensation_limit", "C3 at 9 pF, 1 Mohm beside M19", "pm 62.1 deg at tt and 0.1 mA with the crossover at "
+     "15 kHz, 40.6 deg with 0.5 Mohm"],
+    ["pull_up_18k", "R6 at 18 kohm, C3 at 6 pF", "pm 62.2 deg at tt and 0.1 mA, clamp_pm 49.5 deg at tt, iq with "
+     "the coefficient 42.1 uA at ss_hot"],
+    ["a6_pull_up", "R6 at 15 kohm, C3 at 6 pF", "pm 65.1 deg at tt and 0.1 mA, iq with the coefficient 45.5 uA at "
+     "ss_hot; start-up at 10 mA stuck at 16 mV at ss_hot"],
+]
 
 
 def _table(sentence, header, rows):
@@ -1246,7 +1275,7 @@ def second_cut_section(analysis):
               "pull-down both follow the sample. design/ldo/second_cut_a.py and design/ldo/second_cut_b.py",
               "write each attempt's netlist and run the psrr, loop, ea and op benches at the six corners as",
               "sign-off runs them, and design/ldo/second_cut_a.txt and design/ldo/second_cut_b.txt hold",
-              "the runs. The schematic of this cut is a4_clamp.", ""]
+              "the runs. The schematic of this cut is a7_start_up.", ""]
     lines += _table("The table below names each attempt, its change and where its runs are recorded.",
                     ["Attempt", "Change", "Record"],
                     [[one["name"], one["change"], one["source"]] for one in SECOND_CUT])
@@ -1267,19 +1296,21 @@ def second_cut_section(analysis):
                     "benches/ilim.sp, in mA, at the corners where it ran.",
                     ["Attempt", "Corner", "limit", "peak"], limits)
 
-    chosen = next(one for one in SECOND_CUT if one["name"] == "a4_clamp")
+    lines += _table("The next table gives the trials between a4_clamp and a7_start_up, each a single bench at "
+                    "one corner on the built schematic with one change.",
+                    ["Trial", "Change", "Figures"], SECOND_CUT_TRIALS)
+
+    chosen = next(one for one in SECOND_CUT if one["name"] == "a7_start_up")
     least = min(zip(chosen["psrr"], CORNER_ORDER))
-    window = [limit * 1e3 for limit in ILIM_WINDOW]
-    inside = all(window[0] <= limit <= window[1] for _, limit, _ in chosen["limits"])
-    worst_peak = max(chosen["limits"], key=lambda item: item[2])
-    light = chosen["ea"][0][0]
+    light, heavy_gain = chosen["ea"]
     lines += _paragraph(
-        f"a4_clamp holds PSRR at every corner, {least[0]:.1f} dB at {least[1]} the least, and the margin at every "
-        f"load, {min(value for value, _ in chosen['pm']):.1f} deg the least, with iq at most "
-        f"{max(chosen['iq']):.1f} uA, and start-up regulates at both loads at ss_cold and ss_hot. The current limit "
-        f"{'lies' if inside else 'does not lie'} in its window at both corners run, but the peak reaches "
-        f"{worst_peak[2]:.1f} mA at {worst_peak[0]} against the {window[1]:g} mA ceiling. ea_gain misses "
-        f"{EA_GAIN:g} dB at 0.1 mA at ff_hot and ff_hot_low and at 10 mA at ff_hot.")
+        f"a7_start_up holds PSRR at every corner, {least[0]:.1f} dB at {least[1]} the least, and the margin at "
+        f"every load, {min(value for value, _ in chosen['pm']):.1f} deg the least, with iq at most "
+        f"{max(chosen['iq']):.1f} uA, and start-up regulates at six corners and both loads. Its current-limit sweep "
+        f"left the rails at five of six corners, so the limit and the peak have no figure from this run. ea_gain "
+        f"misses {EA_GAIN:g} dB at 0.1 mA at ff_hot, {light[0]:.1f} dB, and ff_hot_low, and at 10 mA at ff_hot, "
+        f"{heavy_gain[0]:.1f} dB.")
+    light = light[0]
 
     # leakage at ff_hot, from the model's own rows
     stage = next(row for row in analysis.rows["stage"] if row["corner"] == "ff_hot" and row["load"] == LOADS[0])
