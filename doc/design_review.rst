@@ -304,6 +304,14 @@ each in the columns of section 2, with what the schematic's benches now show.
      - A copy of the sample into the tail alone took OUT to 0.71 V to 1.10 V at 10 mA.
      - high
      - Copies into the tail and both cascode diodes, capped, and a balanced gate driver.
-     - pm, clamp_pm, start-up, overload, noise and iq rows after the second cut.
-     - open, the second cut is not built yet
+       The second cut takes the copies, each under a limiter at twice the bias of the device
+       it feeds, and a pull-up of R6 beside M62, two pass fingers as a diode, in place of the
+       balanced driver, whose attempts latched (doc/ldo_sizing.rst, section 12).
+     - pm, pm_mc, pm_mc_10ma, clamp_pm, clamp_engaged, startup_regulates, overload, noise, iq
+       and psrr in the signoff run of signoff/ldo.toml at 01a85df. psrr holds at 42.4 dB or more,
+       the margins at 58.9 deg, 52.9 deg in 30 samples at 0.1 mA and 59.8 deg at 10 mA, iq at
+       42.6 uA at most, and start-up and the clamp rows at six corners. overload_overshoot misses
+       (finding R17), and ea_gain misses at ff_hot and ff_hot_low, since pass_wide's leakage leaves
+       the second stage almost no gain at 0.1 mA there.
+     - met on the schematic for its own rows, the overload and ea_gain misses stay open
 
