@@ -99,10 +99,10 @@ def test_a_garbled_held_voltage_fails(setting):
 
 
 def test_a_sweep_with_driver_off_the_rails_fails(setting, tmp_path):
-    # DRIVER sits near 0.54 V at 1.08 V of OUT, so a bound of 0.6 V marks every sweep false
+    # DRIVER falls to between 0.6 V and 1.3 V in the sweep, so a bound of 1.3 V marks every sweep false
     deck = tmp_path / "ilim_tight.sp"
     text = (ROOT / "benches" / "ilim.sp").read_text()
     assert "driver_low > -0.1" in text
-    deck.write_text(text.replace("driver_low > -0.1", "driver_low > 0.6"))
+    deck.write_text(text.replace("driver_low > -0.1", "driver_low > 1.3"))
     done = _run(deck, setting, "1.2")
     assert done.returncode == 1 and "left the rails in three sweeps" in done.stderr
