@@ -57,7 +57,7 @@ and line benches take their figures from their waveforms with `python -m arctile
 The clamp bench opens the clamp's loop on a copy of the netlist that `python -m
 arctiler.netcopy` writes, and the tempco and rails benches run op, ilim, dropout and sense on
 copies that it writes with res_xhigh_po scaled for the corner's temperature and with the pass
-array's drawn rails. The rails copy reads `build/rails/pass_array.spice`, so `make rails` runs
+array's drawn rails. The rails copy reads `build/rails/pass_wide.spice`, so `make rails` runs
 before the regulator's sign-off.
 
 `make cells` also writes Magic's merged extraction of both pass and sense arrays into
@@ -74,7 +74,7 @@ added. It exits non-zero when a figure fails or cannot be computed.
 The folders follow the plan. `arctiler/` is the compiler, `cells/` holds one cell a file, each
 declaring as `KIND` the array kind whose rules the layout check applies to it,
 `benches/` the ngspice decks, `design/` the studies (the pass array's sense study, its wide-finger study, the regulator's
-netlist-level attempts at its second cut and its sizing with its device table and loop model), `signoff/` the configurations, the locked limits files and the
+second-cut attempts on the first cut's committed netlist and its sizing with its device table and loop model), `signoff/` the configurations, the locked limits files and the
 pending list, `doc/` the datasheets and the review table, and `tests/` the pytest tests with
 their own inputs in `tests/cases/`. The limits files in `signoff/` are exact copies of the
 locked specification and are never edited here.
