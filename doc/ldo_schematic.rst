@@ -141,8 +141,8 @@ The LC break of the ea bench is shorted while the circuit settles.
 ==========================
 
 The table below gives each row of the specification that the schematic's benches measure,
-from the signoff run of signoff/ldo.toml whose values tests/cases/ldo_values.csv keeps. Binding rows
-are judged on the schematic until the layout exists.
+from the signoff run of signoff/ldo.toml at 01a85df, whose values tests/cases/ldo_values.csv
+keeps. Binding rows are judged on the schematic until the layout exists.
 
 .. list-table::
    :header-rows: 1
@@ -154,38 +154,38 @@ are judged on the schematic until the layout exists.
      - Holds
    * - ea_gain
      - at least 60 dB
-     - 61.8 dB
+     - 49.2 dB
      - ff_hot, 0.1 mA
-     - yes
+     - no
    * - pm
      - at least 45 deg
-     - 56.9 deg
-     - ff_hot_low, 10 mA, no ESR
+     - 58.9 deg
+     - ss_hot, 10 mA, no ESR
      - yes
    * - pm_mc, 30 samples
      - at least 45 deg
-     - 77.4 deg
-     - tt, 0.1 mA
+     - 52.9 deg
+     - tt, 0.1 mA, sample 10
      - yes
    * - pm_mc_10ma, 30 samples, own row
      - at least 45 deg
-     - 58.4 deg
-     - tt, 10 mA, no ESR, in ``signoff sim signoff/ldo.toml loop --corner tt --samples 30``
+     - 59.8 deg
+     - tt, 10 mA, no ESR, sample 25
      - yes
    * - pm_agreement
      - at most 5 deg
-     - 0.004 deg
-     - ff_hot, 0.1 mA
+     - 0.055 deg
+     - ff_hot, 0.1 mA, ESR 0.1 ohm
      - yes
    * - psrr
      - at least 40 dB
-     - 28.9 dB
+     - 42.4 dB
      - ss_cold, 10 mA
-     - no
+     - yes
    * - iq
      - at most 50 uA
-     - 26.9 uA
-     - ss_hot, 1.8 V
+     - 42.6 uA
+     - ss_cold, 1.4 V
      - yes
    * - regulates
      - 1
@@ -194,13 +194,13 @@ are judged on the schematic until the layout exists.
      - yes
    * - sense_ratio
      - 2700 to 3300
-     - 2452
+     - 2415
      - ff_cold, 1 mA
      - no
    * - sense_ratio_mc, 30 samples
      - 2700 to 3300
-     - 2229
-     - tt, 10 mA
+     - 2652 and 3307
+     - tt, 10 mA, samples 1 and 18
      - no
    * - startup_regulates
      - 1
@@ -209,57 +209,65 @@ are judged on the schematic until the layout exists.
      - yes
    * - dropout
      - at most 200 mV
-     - 100.7 mV
+     - 20.3 mV
      - ss_hot, 10 mA
      - yes
    * - ilim
      - 15 mA to 40 mA
-     - 19.3 mA and 31.9 mA
-     - ff_cold and ss_hot
-     - yes
+     - no value
+     - five of six corners gave none
+     - not judged
    * - ilim_mc, 30 samples
      - 15 mA to 40 mA
-     - 19.4 mA and 27.8 mA
-     - tt
-     - yes
+     - no value
+     - 26 of 30 samples gave none
+     - not judged
    * - ilim_peak
      - at most 40 mA
-     - 38.6 mA
-     - ss_hot
-     - yes
+     - no value
+     - five of six corners gave none
+     - not judged
    * - cmrr (stretch)
      - at least 60 dB
-     - 46.4 dB
+     - 38.5 dB
      - ff_hot, 10 mA
      - no
    * - vout_3sigma (stretch)
      - at most 1 %
-     - 1.04 %
-     - tt, 1 mA, 30 samples
+     - -1.20 % to 1.14 %
+     - tt, 1 mA, mean and three sigma of 30 samples
      - no
    * - vout_error (stretch)
      - within 1 %
-     - 0.061 %
-     - ss_hot, 10 mA
+     - -0.095 %
+     - ss_hot, 10 mA, 1.8 V
      - yes
    * - startup_time (stretch)
      - at most 50 us
-     - 200.8 us
-     - ss_cold, 10 mA
+     - 147.1 us
+     - ff_cold, 10 mA
      - no
    * - load_undershoot (stretch)
      - at most 50 mV
-     - 32.6 mV
+     - 33.3 mV
      - ff_hot_low, no ESR
      - yes
    * - noise (stretch)
      - at most 100 uV
-     - 121.7 uV
+     - 105.2 uV
      - ff_hot_low, 10 mA
      - no
 
-The next table gives the error amplifier's gain and the PSRR at each corner from the same
-run.
+The run gave no value for ilim, ilim_mc and ilim_peak, since signoff keeps no value for a row
+while any of its runs gives none. Section 8 gives the cause.
+
+The loop bench now brings each margin into -180 deg to 180 deg. The csv was written before that
+change, and seven of pm_mc's samples read a turn high in it, 412.6 deg to 425.4 deg, which are
+52.6 deg to 65.4 deg once brought into one turn. The least of them, 52.6 deg at sample 25, lies
+0.3 deg under the 52.9 deg that the run reports and still holds the row. Two samples of
+pm_mc_10ma read a turn high in the same way, 64.0 deg and 65.4 deg once brought into one turn.
+
+The next table gives the error amplifier's gain and the PSRR at each corner from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -269,44 +277,59 @@ run.
      - ea gain, 10 mA
      - PSRR, 10 mA
    * - tt
-     - 80.0 dB
-     - 83.1 dB
-     - 46.8 dB
+     - 79.8 dB
+     - 79.6 dB
+     - 53.6 dB
    * - ss_hot
-     - 74.8 dB
-     - 73.5 dB
-     - 29.8 dB
+     - 73.4 dB
+     - 70.4 dB
+     - 43.3 dB
    * - ss_cold
-     - 86.4 dB
-     - 88.3 dB
-     - 28.9 dB
+     - 94.2 dB
+     - 85.6 dB
+     - 42.4 dB
    * - ff_cold
-     - 80.8 dB
-     - 84.6 dB
-     - 50.0 dB
+     - 81.8 dB
+     - 81.6 dB
+     - 53.9 dB
    * - ff_hot
-     - 61.8 dB
-     - 70.5 dB
-     - 55.1 dB
+     - 49.2 dB
+     - 57.3 dB
+     - 58.9 dB
    * - ff_hot_low
-     - 63.7 dB
-     - 75.5 dB
-     - 30.9 dB
+     - 54.7 dB
+     - 67.6 dB
+     - 42.7 dB
 
-The PSRR row misses at the three corners at 1.4 V, where the pass device is in triode, and
-stays on the pending list with these figures. The sense ratio misses at 1 mA at every corner,
-because the equaliser's M29 runs at a lower current density than M28 there and DS falls below
-DSENSE. The sense bench, benches/ldo_sense.sp, reads Is as the current of the five CLAMP units
+The error amplifier's gain misses 60 dB at ff_hot at both loads and at ff_hot_low at 0.1 mA.
+pass_wide leaks 80 uA at ff and 125 C, so at 0.1 mA DRIVER sits within a few tens of millivolts
+of VIN and the second stage gives about VSG over n Ut whatever R6's value (doc/ldo_sizing.rst,
+section 12). PSRR holds at every corner and is least at the
+three corners at 1.4 V, where 200 mV across pass_wide leave it near the edge of saturation. The
+first cut's pass_array sat in triode there and missed the row.
+
+The sense ratio misses at 1 mA at every corner, 2415 at ff_cold to 2567 at ss_cold, because the
+equaliser's M29 runs at a lower current density than M28 there and DS falls below DSENSE. At
+10 mA it holds at every corner, 2831 to 3121, and under mismatch 2 of the 30 samples fall
+outside. The sense bench, benches/ldo_sense.sp, reads Is as the current of the five CLAMP units
 by their names in the schematic, which an extracted netlist renames.
 
 6 Sizing against the schematic
 ==============================
 
 ``make agreement`` holds the sizing's predictions of the quiescent current and of the error
-amplifier's gain (design/ldo/sizes.toml, sections prediction) to the run, within 30% as linear
-quantities. All 12 quiescent-current figures and 10 of the 12 gains agree. The gain at
-ss_hot is predicted 4.6 dB to 5.5 dB low, because the sizing leaves out the body effect of the
-pfet cascodes, and it stands on the pending list.
+amplifier's gain (design/ldo/sizes.toml, sections prediction) to a sign-off run, within 30 % as
+linear quantities. Held to the signoff run of signoff/ldo.toml at 01a85df, whose values
+tests/cases/ldo_values.csv keeps, through ``design/ldo/agreement.py --values
+tests/cases/ldo_values.csv``, it finds 13 of the 24 figures within 30 %. All 12
+quiescent-current figures agree, at ratios of 0.98 to 1.18, and of the gains only that at
+ff_hot and 10 mA does.
+
+The model predicts the other gains 1.4 to 4.6 times low as linear ratios. It puts the tail copy
+too high at 10 mA, so that M6's drain lands near 0.1 V, it takes the pfet cascodes' body effect
+at an n of 1.50 against about 1.25, and it takes M62 8 % to 26 % stronger than the schematic
+does. signoff/pending lists only the first cut's miss at ss_hot, so the command exits with a
+failing status for the other five corners.
 
 7 Over-current clamp loop
 =========================
@@ -319,14 +342,17 @@ places a Tian probe at the drain of M34. That drain lies inside the cell, so the
 on a copy of the netlist written by ``python -m arctiler.netcopy split``, whose subcircuit
 ldo_clm brings M34's drain out as CLM beside the rest of CL. The cell itself is not changed.
 
-The deck, benches/clamp.sp, prints the phase margin, the crossover, the loop gain at 1 Hz,
-and engaged, which is 1 when that gain exceeds 0 dB. Where the loop gain stays below 0 dB
-the clamp is off and the margin reads 180 deg. The deck also breaks the loop at the probe,
-drives CL and CLM in turn and takes the loop gain from the admittances of the two sides, and
-tests/test_clamp_bench.py holds the two to each other at tt. C3 is 3 pF, sized from this
-bench's margin in a short (doc/ldo_sizing.rst, section 14).
+The deck, benches/clamp.sp, prints the phase margin, the crossover, the loop gain at 1 Hz, the
+output current, and engaged, which is 1 when that gain exceeds 0 dB. Where the loop gain stays
+below 0 dB the clamp is off and the margin reads 180 deg. The deck also breaks the loop at the
+probe, drives CL and CLM in turn and takes the loop gain from the admittances of the two sides,
+and tests/test_clamp_bench.py holds the two to each other at tt. C3 is 6 pF in six units, which
+attempt 6 of the second cut took with R6 at 15 kohm for this bench's margin in a short and the
+loop's margin at light load (design/ldo/second_cut_a.txt, section 8).
 
-The table below gives the figures at each corner from the signoff run of signoff/ldo.toml.
+The table below gives the figures at each corner from the signoff run of signoff/ldo.toml at
+01a85df, whose values tests/cases/ldo_values.csv keeps. The csv holds the margin and engaged,
+and the loop gain, crossover and output current are the clamp bench's prints in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -339,46 +365,47 @@ The table below gives the figures at each corner from the signoff run of signoff
      - Output current
    * - tt
      - 15 mV / 1.08 V
-     - 44.5 / 47.1 dB
-     - 988 / 941 kHz
-     - 67.3 / 79.8 deg
-     - 23.1 / 23.8 mA
+     - 56.7 / 50.6 dB
+     - 1179 / 1213 kHz
+     - 75.4 / 78.1 deg
+     - 24.1 / 22.3 mA
    * - ss_hot
      - 15 mV / 1.08 V
-     - -33.0 / -52.0 dB
-     - none
-     - 180 / 180 deg
-     - 22.5 / 31.9 mA
+     - 49.0 / 38.7 dB
+     - 944 / 470 kHz
+     - 69.9 / 81.8 deg
+     - 29.6 / 36.3 mA
    * - ss_cold
      - 15 mV / 1.08 V
-     - 36.1 / 7.1 dB
-     - 629 / 166 kHz
-     - 73.1 / 114.8 deg
-     - 21.2 / 26.0 mA
+     - 52.8 / 41.4 dB
+     - 1088 / 1000 kHz
+     - 77.9 / 82.6 deg
+     - 22.2 / 21.4 mA
    * - ff_cold
      - 15 mV / 1.08 V
-     - 50.3 / 53.8 dB
-     - 1113 / 1187 kHz
-     - 75.1 / 80.6 deg
-     - 19.9 / 19.3 mA
+     - 58.9 / 53.6 dB
+     - 1147 / 1174 kHz
+     - 80.9 / 81.9 deg
+     - 20.9 / 19.0 mA
    * - ff_hot
      - 15 mV / 1.08 V
-     - 42.6 / 50.4 dB
-     - 1090 / 1136 kHz
-     - 62.2 / 73.3 deg
-     - 26.9 / 26.9 mA
+     - 50.9 / 40.7 dB
+     - 1116 / 1138 kHz
+     - 73.0 / 72.3 deg
+     - 27.8 / 26.0 mA
    * - ff_hot_low
      - 15 mV / 1.08 V
-     - 35.6 / 31.6 dB
-     - 605 / 252 kHz
-     - 67.2 / 87.4 deg
-     - 20.6 / 26.0 mA
+     - 49.8 / 42.9 dB
+     - 734 / 474 kHz
+     - 75.0 / 83.1 deg
+     - 20.7 / 21.8 mA
 
-The row clamp_pm asks for 45 deg and holds. The row clamp_engaged asks the clamp to engage
-in a short and misses at ss_hot. There SENSE at 15 mV starves the error amplifier, the
-start-up pull-down M24 against R6 holds DRIVER near 0.4 V, and the sample of the 22.5 mA that
-the pass device then gives stays below the clamp's threshold. At ss_hot and 1.08 V the sample
-of the pass device's 31.9 mA is below the threshold too, so the clamp is off there as well.
+The clamp engages in a short at all six corners, and the row clamp_engaged holds. The row
+clamp_pm asks for 45 deg and holds, least 69.9 deg at ss_hot with OUT at 15 mV. The first cut's
+clamp stayed off at ss_hot at both holds, where the sample of the pass device's current lay below
+the clamp's threshold, and the second cut's loop gain there is 49.0 dB and 38.7 dB. The output
+current with OUT at 1.08 V is the condition of the ilim row, but that row's figure comes from
+the ilim bench, which gave none (section 8).
 
 8 Start-up, current limit and overload
 ======================================
@@ -400,67 +427,69 @@ overshoot_mv above 1.2 V after the release and recovery_us until OUT stays withi
 has not come back by the end, recovery_us is the whole 600 us after the release, which fails
 the 500 us row.
 
-The table below gives the figures at each corner from the same run, the start-up time at
-0.1 mA and 10 mA.
+The table below gives the figures at each corner from the signoff run of signoff/ldo.toml at
+01a85df, whose values tests/cases/ldo_values.csv keeps, the start-up time at 0.1 mA and 10 mA.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - start-up time
-     - limit at 1.08 V
-     - peak
      - overshoot
      - recovery
+     - ringing
    * - tt
-     - 104 / 138 us
-     - 23.8 mA
-     - 25.6 mA
-     - 132 mV
-     - 118 us
+     - 91.7 / 109.5 us
+     - 88.4 mV
+     - 93.3 us
+     - 0.019 %
    * - ss_hot
-     - 90 / 102 us
-     - 31.9 mA
-     - 38.6 mA
-     - 62 mV
-     - 88 us
+     - 72.6 / 68.4 us
+     - 55.1 mV
+     - 73.8 us
+     - 0.015 %
    * - ss_cold
-     - 111 / 201 us
-     - 26.0 mA
-     - 28.4 mA
-     - 0.2 mV
-     - 84 us
+     - 73.4 / 120.5 us
+     - 0.0 mV
+     - 62.4 us
+     - 0.025 %
    * - ff_cold
-     - 84 / 179 us
-     - 19.3 mA
-     - 19.9 mA
-     - 133 mV
-     - 109 us
+     - 91.9 / 147.1 us
+     - 108.1 mV
+     - 98.2 us
+     - 0.019 %
    * - ff_hot
-     - 109 / 92 us
-     - 26.9 mA
-     - 27.4 mA
-     - 123 mV
-     - 103 us
+     - 76.6 / 81.4 us
+     - 64.3 mV
+     - 72.5 us
+     - 0.012 %
    * - ff_hot_low
-     - 155 / 130 us
-     - 26.0 mA
-     - 30.7 mA
-     - 124 mV
-     - 148 us
+     - 127.0 / 127.5 us
+     - 89.2 mV
+     - 122.3 us
+     - 0.012 %
 
-The start-up regulates at every corner and load, and the current limit and its peak hold.
-The overshoot after an overload misses its 60 mV row at five corners, because X slews to its
-rail while OUT charges and returns across C2 on the first stage's current while the pass
-device still gives the limit current. The discharge brings OUT back within 148 us. The
-ringing of the OUT pin's current late in the short is at most 0.049 %. The peak at ss_hot
-comes from the drain equaliser's floor in a short, which leaves the sample low.
+The start-up regulates at every corner and load, in 68.4 us to 147.1 us, so the stretch row
+startup_time misses everywhere. The overshoot after an overload misses its 60 mV row at tt,
+ff_cold, ff_hot and ff_hot_low, because X slews to its rail while OUT charges and returns across
+C2 on the first stage's current while the pass device still gives the limit current. At ss_cold
+OUT does not rise above 1.2 V. The discharge brings OUT back within 122.3 us, and the ringing of
+the OUT pin's current late in the short is at most 0.025 %.
+
+The run gave no value for ilim, ilim_mc and ilim_peak. The DC sweep of benches/ilim.sp found
+states with DRIVER beyond the rails in all three of its sweeps at five of the six corners. Of the
+30 samples 26 gave no value, 21 with DRIVER beyond the rails and 5 stopped by an ngspice error on
+a number out of range. ngspice warned of a singular matrix at RC, the node of C2 and M19's
+drain, in six of the runs and at the strips of R7 in others. The protection round mends the
+bench.
 
 Two planted faults test these rows. tests/faults/startup_removed.patch removes M24, and
-startup_regulates fails on that copy. tests/faults/sense_array_cut.patch keeps 4 of the 32
-sense fingers, an eighth of the sample, and ilim fails on that copy, where the clamp's
-threshold lies past the pass device's own drive. Both are [[fault]] entries of
-signoff/ldo.toml.
+startup_regulates must fail on that copy. tests/faults/sense_array_cut.patch keeps 4 of
+pass_wide's 16 sense fingers, a quarter of the sample, and ilim must fail on that copy. Both
+are [[fault]] entries of signoff/ldo.toml, and the run judged neither. The start-up patch did
+not apply to cells/ldo/ldo.py, whose M24 line now carries its junction, and the patch follows
+that line from 4ddf4c5. The ilim row had no value without the fault, so sense_array_cut could
+catch nothing.
 
 9 Dropout, noise, load and line
 ===============================
@@ -469,16 +498,15 @@ The dropout bench, benches/dropout.sp, holds VIN at 1.8 V while the circuit sett
 lowers it to 1.0 V at 0.1 mV/us with a 10 mA load. It prints dropout_mv, VIN less OUT where OUT
 has fallen 1 % below its value at 1.8 V. The ramp stands in for a DC sweep, whose points
 ngspice solves by its transient fallback in signoff's hsa mode. The slope draws 0.1 mA through
-the 1 uF. An operating point at tt with VIN at 1.265 V, the ramp's crossing, puts OUT at
-1.18762 V against the ramp's 1.18750 V (benches/op.sp through benches/settle.sh), so the ramp
-reads the dropout within 0.2 mV of a DC solution.
+the 1 uF. On the first cut, an operating point at tt with VIN at 1.265 V, the ramp's crossing,
+put OUT at 1.18762 V against the ramp's 1.18750 V (benches/op.sp through benches/settle.sh), so
+the ramp read the dropout within 0.2 mV of a DC solution.
 
 The noise bench, benches/noise.sp, integrates the output noise of the closed loop from 10 Hz to
 100 kHz with VREF as the input source, and quits with a failing status when OUT lies outside
 2 % of 1.2 V. The kit draws the body of res_xhigh_po as a resistor whose value follows its
 voltage, which ngspice turns into a source without noise, so the figure leaves out the divider.
-A noise summary by device at tt and 0.1 mA, a probe run that is not kept, gives the first
-stage's nfet mirrors M3 to M6 three quarters of the noise power and the input pair a fifth. tests/test_ldo_noise.py holds the pair's share, 36.1 uV, to a hand
+tests/test_ldo_noise.py holds the input pair's share of the noise at tt and 0.1 mA to a hand
 estimate of its channel noise within a factor of 1.5.
 
 The load bench, benches/load.sh, steps the sink from 0.1 mA to 10 mA in 1 us at 20 us and back
@@ -491,9 +519,9 @@ level before either edge. The rows load_overshoot, load_settle and line_step are
 of the project's own. They take the undershoot's 50 mV, the start-up's 50 us and the 2 % window
 of regulation, since the specification sets no bar for them.
 
-The table below gives the figures at each corner from the signoff run of signoff/ldo.toml whose
-values tests/cases/ldo_values.csv keeps. The load figures are at no ESR, and the noise and line
-figures at 0.1 mA and 10 mA.
+The table below gives the figures at each corner from the signoff run of signoff/ldo.toml at
+01a85df, whose values tests/cases/ldo_values.csv keeps. The load figures are at no ESR, and the
+noise and line figures at 0.1 mA and 10 mA.
 
 .. list-table::
    :header-rows: 1
@@ -506,77 +534,82 @@ figures at 0.1 mA and 10 mA.
      - settling
      - line
    * - tt
-     - 77.5 mV
-     - 81.6 / 110.8 uV
-     - 20.5 mV
-     - 11.0 mV
-     - 9.4 us
-     - 0.24 / 1.52 mV
+     - 15.4 mV
+     - 92.5 / 88.6 uV
+     - 18.3 mV
+     - 7.5 mV
+     - 7.8 us
+     - 0.27 / 1.00 mV
    * - ss_hot
-     - 100.7 mV
-     - 89.1 / 117.0 uV
-     - 22.5 mV
-     - 14.4 mV
-     - 11.5 us
-     - 0.23 / 6.48 mV
-   * - ss_cold
-     - 94.5 mV
-     - 79.0 / 95.3 uV
-     - 22.7 mV
-     - 12.3 mV
-     - 13.8 us
-     - 0.57 / 5.56 mV
-   * - ff_cold
-     - 59.8 mV
-     - 70.0 / 96.6 uV
      - 20.3 mV
-     - 11.2 mV
-     - 8.7 us
-     - 0.25 / 1.81 mV
-   * - ff_hot
-     - 73.4 mV
-     - 54.9 / 118.8 uV
-     - 27.4 mV
-     - 13.6 mV
-     - 11.9 us
-     - 0.09 / 1.32 mV
-   * - ff_hot_low
-     - 71.6 mV
-     - 58.1 / 121.7 uV
-     - 32.6 mV
+     - 90.5 / 101.0 uV
      - 19.9 mV
-     - 14.3 us
-     - 0.14 / 6.74 mV
+     - 9.0 mV
+     - 8.4 us
+     - 0.19 / 1.61 mV
+   * - ss_cold
+     - 15.9 mV
+     - 88.7 / 80.0 uV
+     - 19.8 mV
+     - 6.6 mV
+     - 10.4 us
+     - 0.66 / 1.99 mV
+   * - ff_cold
+     - 12.1 mV
+     - 80.3 / 75.8 uV
+     - 17.9 mV
+     - 7.2 mV
+     - 7.5 us
+     - 0.30 / 1.20 mV
+   * - ff_hot
+     - 18.7 mV
+     - 36.5 / 100.0 uV
+     - 30.1 mV
+     - 11.6 mV
+     - 12.2 us
+     - 0.25 / 0.63 mV
+   * - ff_hot_low
+     - 17.2 mV
+     - 43.0 / 105.2 uV
+     - 33.3 mV
+     - 13.7 mV
+     - 28.9 us
+     - 0.37 / 1.53 mV
 
-A whole run of signoff/ldo.toml with these benches took 6 min 14 s on 8 cores, 42.8 core
-minutes, and 20 min 40 s within a clean-clone ``.ci/run`` held to two cores, whose whole run took
-26 min 51 s. The shortening that brought it there ran the current-limit sweep in 20 mV steps and
+The dropout is 12.1 mV to 20.3 mV, a fifth or less of the first cut's, since pass_wide gives six
+times pass_array's drive at ss_hot (doc/pass_array.rst, section 7). The noise misses its stretch
+row at 10 mA at ss_hot and ff_hot_low, and at ff_hot and 10 mA it lies just under the bar at
+99.998 uV. An ESR of 0.1 ohm lowers the undershoot by 0.2 mV to 0.4 mV and the overshoot by
+0.4 mV to 0.5 mV, and moves the settling by at most 0.2 us. The line excursion is largest at
+1.4 V and 10 mA, at ss_cold, ss_hot and ff_hot_low, where pass_wide is near the edge of
+saturation.
+
+The whole ldo sign-off at 01a85df took 31 min 57 s of wall time on 8 cores shared with other
+runs, 136.5 core minutes of user time, against 6 min 14 s for the first cut run alone on
+8 cores. The two-core CI time of the second cut is not measured yet. For the first cut, the
+shortening that brought the CI run within budget ran the current-limit sweep in 20 mV steps and
 the transient benches at coarser time steps. It moved the peak current by at most 1 %, the
 settling time by at most 0.2 us, the overload's ringing from 0.052 % to 0.049 % at ss_hot, and
 the other figures by less than 0.5 %.
 
-An ESR of 0.1 ohm lowers the undershoot and overshoot by 0.3 mV to 0.5 mV and leaves the
-settling within 0.1 us. The noise misses its stretch row at 10 mA at tt, ss_hot, ff_hot and
-ff_hot_low.
-The line excursion is largest at 1.4 V and 10 mA, where the pass device is in triode.
-
 10 Temperature and rail copies
 ==============================
 
-ngspice leaves out the temperature coefficient of res_xhigh_po, and the schematic leaves out
-the pass array's rails. Two bench commands therefore run the regulator's decks on copies of its
-netlist that ``python -m arctiler.netcopy`` writes into their run folders.
-benches/tempco.sh scales the length of every res_xhigh_po by the silicon factor at the corner's
-temperature, 0.76 at 125 C, 1.17 at -40 C and 1 at 27 C, and refuses any other temperature.
-The kit keeps the resistor's two heads apart from its body, and for the regulator's units the
-scaled length moves the whole resistor within 0.14 % of the factor. benches/rails.sh replaces
-pass_array by build/rails/pass_array.spice, the merged extraction with the rail resistances of
-its drawn metal, and refuses it when its ports, devices or finger counts differ from the
-schematic's. The rows iq_tempco, ilim_tempco and peak_tempco, and dropout_rails, sense_rails and
-ilim_rails, are the project's own and hold the limits of iq, ilim, ilim_peak, dropout and
-sense_ratio.
+ngspice leaves out the temperature coefficient of res_xhigh_po's body and applies only a small
+one of its heads, and the schematic leaves out the pass array's rails. Two bench commands
+therefore run the regulator's decks on copies of its netlist that ``python -m arctiler.netcopy``
+writes into their run folders. benches/tempco.sh solves the length of every res_xhigh_po for
+the whole resistor, heads included, to take the silicon factor at the corner's temperature,
+0.76 at 125 C, 1.17 at -40 C and 1 at 27 C, and refuses any other temperature.
+tests/test_netcopy.py holds each unit of the built regulator to its factor within 0.2 %.
+benches/rails.sh replaces pass_wide by build/rails/pass_wide.spice, the merged extraction with
+the rail resistances of its drawn metal, and refuses it when its ports, devices or finger counts
+differ from the schematic's. The rows iq_tempco, ilim_tempco and peak_tempco, and dropout_rails,
+sense_rails and ilim_rails, are the project's own and hold the limits of iq, ilim, ilim_peak,
+dropout and sense_ratio.
 
-The table below gives the figures at each corner from the same run, iq at 1.8 V and the sense
+The table below gives the figures at each corner from the signoff run of signoff/ldo.toml at
+01a85df, whose values tests/cases/ldo_values.csv keeps, iq at 1.4 V and 1.8 V and the sense
 ratio at 1 mA and 10 mA.
 
 .. list-table::
@@ -584,59 +617,36 @@ ratio at 1 mA and 10 mA.
 
    * - Corner
      - iq, tempco
-     - limit, tempco
-     - peak, tempco
-     - dropout, rails
      - sense ratio, rails
-     - limit, rails
    * - tt
-     - 22.7 uA
-     - 23.8 mA
-     - 25.6 mA
-     - 82.4 mV
-     - 2574 / 2933
-     - 24.0 mA
+     - 36.3 / 36.0 uA
+     - 2535 / 2917
    * - ss_hot
-     - 34.5 uA
-     - 31.1 mA
-     - 42.1 mA
-     - 105.6 mV
-     - 2532 / 3145
-     - 30.3 mA
+     - 45.9 / 45.5 uA
+     - 2550 / 3057
    * - ss_cold
-     - 18.6 uA
-     - 22.8 mA
-     - 25.8 mA
-     - 99.3 mV
-     - 2589 / 3397
-     - 26.1 mA
+     - 36.6 / 36.3 uA
+     - 2568 / 3138
    * - ff_cold
-     - 16.8 uA
-     - 16.5 mA
-     - 17.0 mA
-     - 64.7 mV
-     - 2453 / 2834
-     - 19.4 mA
+     - 29.6 / 29.4 uA
+     - 2417 / 2842
    * - ff_hot
-     - 31.2 uA
-     - 36.8 mA
-     - 37.8 mA
-     - 78.4 mV
-     - 2538 / 2872
-     - 27.0 mA
+     - 32.5 / 31.9 uA
+     - 2497 / 2876
    * - ff_hot_low
-     - 24.0 uA
-     - 38.1 mA
-     - 39.3 mA
-     - 76.6 mV
-     - 2485 / 3079
-     - 26.4 mA
+     - 25.0 / 24.6 uA
+     - 2508 / 3019
 
-The peak with the scaled resistors misses at ss_hot, 42.1 mA against 40 mA, where the drain
-equaliser's floor in a short leaves the sample low, as finding R18 of the design review
-predicted. The limit comes within 1.5 mA of 15 mA at ff_cold and the peak within 0.7 mA of
-40 mA at ff_hot_low. The rails add 4.8 mV to 5.0 mV to the dropout, against 5.2 mV for the
-0.519 ohm of the pass path at 10 mA from ``make rails``, and move the sense ratio by at most 19,
-so sense_rails misses where sense_ratio does. The rails carry no temperature coefficient, and
-scaling a resistor's length also scales its capacitance to the substrate, which the DC benches
-on the tempco copy do not see.
+iq_tempco holds, at most 45.9 uA at ss_hot and 1.4 V. The scaled resistors raise iq by 5.1 uA to
+10.4 uA at the three hot corners against the schematic alone and lower it by 4.7 uA to 6.0 uA at
+the two cold ones. The rails move the sense ratio by at most 17, so sense_rails misses where
+sense_ratio does.
+
+The run gave no value for ilim_tempco, peak_tempco, dropout_rails and ilim_rails, since signoff
+keeps no value for a row while any of its runs gives none. The DC sweep of benches/ilim.sp found
+states with DRIVER beyond the rails at four of the six corners on the tempco copy and on the
+rails copy, as on the schematic (section 8), and stopped on an ngspice error at a fifth corner on
+the rails copy. The rails copy's settling run at ss_cold and 10 mA ended with OUT at 0.16 mV.
+
+The rails carry no temperature coefficient, and scaling a resistor's length also scales its
+capacitance to the substrate, which the DC benches on the tempco copy do not see.
