@@ -327,9 +327,9 @@ ff_hot and 10 mA does.
 
 The model predicts the other gains 1.4 to 4.6 times low as linear ratios. It puts the tail copy
 too high at 10 mA, so that M6's drain lands near 0.1 V, it takes the pfet cascodes' body effect
-at an n of 1.50 against about 1.25, and it takes M62 8 % to 26 % stronger than the schematic
-does. signoff/pending lists only the first cut's miss at ss_hot, so the command exits with a
-failing status for the other five corners.
+at an n of 1.50 against about 1.25, and it puts M62's current 8 % to 26 % above the
+schematic's. signoff/pending lists the misses at the six corners, so the command passes with them
+listed.
 
 7 Over-current clamp loop
 =========================

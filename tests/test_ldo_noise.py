@@ -108,9 +108,9 @@ def test_the_pair_share_against_the_hand_estimate(run):
 # A run that fails raises pytest's Failed, not AssertionError, so it fails
 # this test as well instead of counting as the expected miss.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="OUT carries 81.6 uV rms at tt and 0.1 mA against the pair's 46.4 uV estimate, "
-                          "1.76 times; the nfet mirrors M3 to M6 give 76 % of the noise power and the pair "
-                          "20 %, each mirror's diode 43.4 uV or 43.7 uV against 25.6 uV for its side of the pair")
+                   reason="OUT carries 92.5 uV rms at tt and 0.1 mA against the pair's 46.2 uV estimate, "
+                          "2.0 times; on the first cut the nfet mirrors M3 to M6 gave 76 % of the noise power "
+                          "and the pair 20 %")
 def test_the_output_noise_against_the_hand_estimate(run):
     corner, figures = run
     assert 1 / FACTOR <= figures["vn_uvrms"] / _estimate(corner, figures) <= FACTOR
