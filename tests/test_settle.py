@@ -98,11 +98,11 @@ def test_a_garbled_held_voltage_fails(setting):
     assert done.returncode == 1 and "not at the held" in done.stderr
 
 
-def test_a_sweep_with_driver_off_the_rails_fails(setting, tmp_path):
-    # DRIVER sits near 0.54 V at 1.08 V of OUT, so a bound of 0.6 V marks every sweep false
+def test_a_run_with_driver_off_the_rails_fails(setting, tmp_path):
+    # DRIVER sits near 0.9 V in the limit at tt, so a bound of 1 V marks the run false
     deck = tmp_path / "ilim_tight.sp"
     text = (ROOT / "benches" / "ilim.sp").read_text()
-    assert "driver_low > -0.1" in text
-    deck.write_text(text.replace("driver_low > -0.1", "driver_low > 0.6"))
+    assert "if node_low < -0.1" in text
+    deck.write_text(text.replace("if node_low < -0.1", "if node_low < 1"))
     done = _run(deck, setting, "1.2")
-    assert done.returncode == 1 and "left the rails in three sweeps" in done.stderr
+    assert done.returncode == 1 and "driver left the rails" in done.stderr
