@@ -193,6 +193,14 @@ FIRST_CUT = [
     Device("M55", "start-up", PFET, 0.42, 4.0, note="inverter of the start-up node, pull-up"),
     Device("M56", "start-up", NFET, 0.42, 4.0, note="inverter of the start-up node, pull-down"),
     Device("M57", "start-up", NFET, 0.42, 1.0, note="switch under M25, on once the start-up has let go"),
+    Device("M75", "start-up", PFET, 0.42, 1.0, note="second inverter from SUB to M24's gate, pull-up"),
+    Device("M76", "start-up", NFET, 0.42, 1.0, note="second inverter from SUB to M24's gate, pull-down"),
+
+    # hold of X
+    Device("M71", "hold of X", PFET, 0.84, 0.5, note="copy of M33's drive from CL, on only while the clamp pulls"),
+    Device("M72", "hold of X", NFET, 0.42, 1.0, note="diode of M71's current"),
+    Device("M73", "hold of X", NFET, 1.68, 1.0, note="four times M72, pulls X down towards its level at the limit"),
+    Device("M74", "hold of X", NFET, 2.0, 4.0, note="half an I0 from NH, copy of M12 that sinks M71's leakage"),
 
     # overshoot discharge
     Device("M58", "overshoot discharge", NFET, 8.0, 1.0, note="M20 at a quarter, senses X"),
@@ -236,8 +244,8 @@ FILTER_OHM      = 1.46e6        # R7, the copies' low-pass from ISAMP
 PASS_DRAWN      = (5.0, 1.0, 3000)  # pass_wide's finger W and L in um, and pass fingers
 PASS_OPTION     = PASS_DRAWN    # the pass device that the model reads from the table
 SENSE_FINGERS   = 16            # pass_wide's sense fingers beside the 3000
-RELEASE_OHM     = 2.2e6         # R5, under the start-up's release device M23
-RELEASE_TARGET  = (0.85, 1.1)   # V of SENSE at which the start-up lets go
+RELEASE_OHM     = 2.3e6         # R5, under the start-up's release device M23
+RELEASE_TARGET  = (0.93, 1.07)  # V of SENSE at which the start-up lets go
 DETECTOR_SCALE  = 4             # M20 over M58 by width
 C2              = 50e-12        # F, MOS capacitance at X
 K18             = 388.0         # ohm A, M19 at IL / 15000 in weak inversion gives kT/q over that
@@ -780,11 +788,26 @@ def choose(table, known, r3):
 # Start-up and overshoot discharge
 # ----------------------------------------------------------------------------
 
+# M23's body sits at VSS under R5. The table has no body sweep, so its threshold
+# shift follows gamma over the surface potential, fitted to nfet_01v8_lvt of W 2
+# um and L 1 um at 0.2 uA with the source 0.2 V to 0.5 V up, within 1 mV at
+# the six corners.
+BODY_GAMMA      = 0.366         # V^0.5
+SURFACE         = 0.8           # V, twice the Fermi potential
+
+
+def body_shift(source):
+    """Threshold shift of an nfet whose source sits source volts above its body."""
+    if source < 0:
+        raise SizingError(f"a source {source:.3g} V below the body has no body-effect model here")
+    return BODY_GAMMA * (math.sqrt(SURFACE + source) - math.sqrt(SURFACE))
+
+
 def release(table, corner, bias):
-    """SENSE at which M23 over R5 takes M26's 0.2 I0, V; M23's body effect left out."""
+    """SENSE at which M23 over R5 takes M26's 0.2 I0, V, with M23's body effect."""
     current = BRANCHES["start-up after release"] * bias
-    ohm = RELEASE_OHM * table.resistor_factor(corner, RESISTOR_W)
-    return _vgs(table, device("M23"), corner, current) + current * ohm
+    drop = current * RELEASE_OHM * table.resistor_factor(corner, RESISTOR_W)
+    return _vgs(table, device("M23"), corner, current) + body_shift(drop) + drop
 
 
 def detector_margin(table, corner, bias, load):
@@ -1492,7 +1515,7 @@ def report_text(analysis, study):
               "X, carries less than M59's 0.021 I0, which happens only when the error amplifier has turned",
               "the pass device off. The detector column gives M58's current over M59's at 0.1 mA of load,",
               "which must stay above 1 so that the discharge draws nothing in regulation.", ""]
-    lines += _table("The table below gives the release voltage of SENSE, without M23's body effect, and the "
+    lines += _table("The table below gives the release voltage of SENSE, with M23's body effect, and the "
                     "detector's margin at each corner.",
                     ["Corner", "release", "detector"],
                     [[row["corner"], f"{row['release']:.3f} V", f"{row['detector']:.1f}"]
