@@ -215,15 +215,24 @@ def test_start_up(text):
         _check(text, name, NFET)
     _check(text, "XM25", NFET, ("SU", "SENSE", "N25"))
     _check(text, "XM57", NFET, ("N25", "SUB", "VSS"))
-    _check(text, "XM24", NFET, ("DRIVER", "SU"))
+    _check(text, "XM75", PFET, ("SUD", "SUB", "VIN"))
+    _check(text, "XM76", NFET, ("SUD", "SUB", "VSS"))
+    _check(text, "XM24", NFET, ("DRIVER", "SUD"))
     _check(text, "XR5_1", RESISTOR)
+
+
+def test_hold_of_x(text):
+    _check(text, "XM71", PFET, ("NH", "CL", "VIN"))
+    _check(text, "XM72", NFET, ("NH", "NH", "VSS"))
+    _check(text, "XM73", NFET, ("X", "NH", "VSS"))
+    _check(text, "XM74", NFET, ("NH", "N12", "VSS"))
 
 
 def test_overshoot_discharge(text):
     _check(text, "XM58", NFET, ("OD", "X", "VSS"))
     _check(text, "XM59", PFET, ("OD", "N14", "VIN"))
     _check(text, "XM60", NFET, ("OUT", "OD", "VSS"))
-    _check(text, "XM61", NFET, ("OD", "SU", "VSS"))
+    _check(text, "XM61", NFET, ("OD", "SUD", "VSS"))
 
 
 def test_pass_and_sense(text):
