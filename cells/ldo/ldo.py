@@ -160,7 +160,7 @@ def build():
         ldo.add_device(f"C3_{unit}", CAP_MIM["model"], ("CL", "DRIVER"), w=c3["side"], l=c3["side"])
 
     # start-up, released by M23 over R5 and latched by M25 and M57 until SENSE
-    # falls; the second inverter M75, M76 keeps M24's gate off SU, so that SU
+    # falls; the second inverter M81, M82 keeps M24's gate off SU, so that SU
     # swings fast and M24 lets go within a few tens of mV of the release
     transistor(ldo, table, "M26", "SU", "N14", "VIN", "VIN")
     transistor(ldo, table, "M23", "SU", "SENSE", "NR5", "VSS")
@@ -169,16 +169,16 @@ def build():
     transistor(ldo, table, "M56", "SUB", "SU", "VSS", "VSS")
     transistor(ldo, table, "M25", "SU", "SENSE", "N25", "VSS")
     transistor(ldo, table, "M57", "N25", "SUB", "VSS", "VSS")
-    transistor(ldo, table, "M75", "SUD", "SUB", "VIN", "VIN")
-    transistor(ldo, table, "M76", "SUD", "SUB", "VSS", "VSS")
+    transistor(ldo, table, "M81", "SUD", "SUB", "VIN", "VIN")
+    transistor(ldo, table, "M82", "SUD", "SUB", "VSS", "VSS")
     transistor(ldo, table, "M24", "DRIVER", "SUD", "VSS", "VSS", junction=True)
 
-    # hold of X while the clamp pulls, a copy of M33's drive into X; M74 sinks
-    # M71's leakage, which reaches 0.15 uA at ff_hot with CL at VIN
-    transistor(ldo, table, "M71", "NH", "CL", "VIN", "VIN")
-    transistor(ldo, table, "M72", "NH", "NH", "VSS", "VSS")
-    transistor(ldo, table, "M74", "NH", "N12", "VSS", "VSS")
-    transistor(ldo, table, "M73", "X", "NH", "VSS", "VSS")
+    # hold of X while the clamp pulls, a copy of M33's drive into X; M80 sinks
+    # M77's leakage, which reaches 0.15 uA at ff_hot with CL at VIN
+    transistor(ldo, table, "M77", "NH", "CL", "VIN", "VIN")
+    transistor(ldo, table, "M78", "NH", "NH", "VSS", "VSS")
+    transistor(ldo, table, "M80", "NH", "N12", "VSS", "VSS")
+    transistor(ldo, table, "M79", "X", "NH", "VSS", "VSS")
 
     # overshoot discharge, on only while X has turned the pass device off and
     # the start-up has let go, since X also sits low while the start-up drives

@@ -193,14 +193,14 @@ FIRST_CUT = [
     Device("M55", "start-up", PFET, 0.42, 4.0, note="inverter of the start-up node, pull-up"),
     Device("M56", "start-up", NFET, 0.42, 4.0, note="inverter of the start-up node, pull-down"),
     Device("M57", "start-up", NFET, 0.42, 1.0, note="switch under M25, on once the start-up has let go"),
-    Device("M75", "start-up", PFET, 0.42, 1.0, note="second inverter from SUB to M24's gate, pull-up"),
-    Device("M76", "start-up", NFET, 0.42, 1.0, note="second inverter from SUB to M24's gate, pull-down"),
+    Device("M81", "start-up", PFET, 0.42, 1.0, note="second inverter from SUB to M24's gate, pull-up"),
+    Device("M82", "start-up", NFET, 0.42, 1.0, note="second inverter from SUB to M24's gate, pull-down"),
 
     # hold of X
-    Device("M71", "hold of X", PFET, 0.84, 0.5, note="copy of M33's drive from CL, on only while the clamp pulls"),
-    Device("M72", "hold of X", NFET, 0.42, 1.0, note="diode of M71's current"),
-    Device("M73", "hold of X", NFET, 1.68, 1.0, note="four times M72, pulls X down towards its level at the limit"),
-    Device("M74", "hold of X", NFET, 2.0, 4.0, note="half an I0 from NH, copy of M12 that sinks M71's leakage"),
+    Device("M77", "hold of X", PFET, 0.84, 0.5, note="copy of M33's drive from CL, on only while the clamp pulls"),
+    Device("M78", "hold of X", NFET, 0.42, 1.0, note="diode of M77's current"),
+    Device("M79", "hold of X", NFET, 1.68, 1.0, note="four times M78, pulls X down towards its level at the limit"),
+    Device("M80", "hold of X", NFET, 2.0, 4.0, note="half an I0 from NH, copy of M12 that sinks M77's leakage"),
 
     # overshoot discharge
     Device("M58", "overshoot discharge", NFET, 8.0, 1.0, note="M20 at a quarter, senses X"),

@@ -49,29 +49,29 @@ def line(name, model, drain, gate, source, body, w, l, nf=1):
 
 ATTEMPTS = {
     "schematic": ({}, []),
-    "a1_clamp_hold": ({}, [line("M71", PFET, "NH", "CL", "VIN", "VIN", 0.84, 0.5),
-                           line("M72", NFET, "NH", "NH", "VSS", "VSS", 0.42, 1),
-                           line("M73", NFET, "X", "NH", "VSS", "VSS", 4.2, 1, nf=2)]),
-    "a2_leakage_sink": ({}, [line("M71", PFET, "NH", "CL", "VIN", "VIN", 0.42, 2),
-                             line("M72", NFET, "NH", "NH", "VSS", "VSS", 0.42, 1),
-                             line("M73", NFET, "X", "NH", "VSS", "VSS", 1.68, 1),
-                             line("M74", NFET, "NH", "N12", "VSS", "VSS", 0.42, 4)]),
+    "a1_clamp_hold": ({}, [line("M77", PFET, "NH", "CL", "VIN", "VIN", 0.84, 0.5),
+                           line("M78", NFET, "NH", "NH", "VSS", "VSS", 0.42, 1),
+                           line("M79", NFET, "X", "NH", "VSS", "VSS", 4.2, 1, nf=2)]),
+    "a2_leakage_sink": ({}, [line("M77", PFET, "NH", "CL", "VIN", "VIN", 0.42, 2),
+                             line("M78", NFET, "NH", "NH", "VSS", "VSS", 0.42, 1),
+                             line("M79", NFET, "X", "NH", "VSS", "VSS", 1.68, 1),
+                             line("M80", NFET, "NH", "N12", "VSS", "VSS", 0.42, 4)]),
 }
 
 # a3: the hold of a2, with M24 and M61 driven through a second inverter from SUB
 HOLD = ATTEMPTS["a2_leakage_sink"][1]
-BUFFER = [line("M75", PFET, "SUD", "SUB", "VIN", "VIN", 0.42, 1), line("M76", NFET, "SUD", "SUB", "VSS", "VSS", 0.42, 1)]
+BUFFER = [line("M81", PFET, "SUD", "SUB", "VIN", "VIN", 0.42, 1), line("M82", NFET, "SUD", "SUB", "VSS", "VSS", 0.42, 1)]
 ATTEMPTS["a3_buffered"] = ({"M24": ["XM24 DRIVER SUD VSS VSS " + NFET + " w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16"],
                             "M61": [line("M61", NFET, "OD", "SUD", "VSS", "VSS", 0.42, 1)]}, HOLD + BUFFER)
 
-# a4: a3 with a hold of higher gain, M71 doubled at L 0.5 into a 10:1 copy, and a larger sink
-STRONG_HOLD = [line("M71", PFET, "NH", "CL", "VIN", "VIN", 0.84, 0.5),
-               line("M72", NFET, "NH", "NH", "VSS", "VSS", 0.42, 1),
-               line("M73", NFET, "X", "NH", "VSS", "VSS", 4.2, 1, nf=2),
-               line("M74", NFET, "NH", "N12", "VSS", "VSS", 2, 4)]
+# a4: a3 with a hold of higher gain, M77 doubled at L 0.5 into a 10:1 copy, and a larger sink
+STRONG_HOLD = [line("M77", PFET, "NH", "CL", "VIN", "VIN", 0.84, 0.5),
+               line("M78", NFET, "NH", "NH", "VSS", "VSS", 0.42, 1),
+               line("M79", NFET, "X", "NH", "VSS", "VSS", 4.2, 1, nf=2),
+               line("M80", NFET, "NH", "N12", "VSS", "VSS", 2, 4)]
 ATTEMPTS["a4_strong_hold"] = (ATTEMPTS["a3_buffered"][0], STRONG_HOLD + BUFFER)
 
-# a5: a4 with a low-pass near 60 kHz into M73's gate and R5 at 2.4 Mohm
+# a5: a4 with a low-pass near 60 kHz into M79's gate and R5 at 2.4 Mohm
 def low_pass(source, node):
     nets = [source] + [f"RH_{index}" for index in range(1, 10)] + [node]
     strips = [f"XRH_{index + 1} {nets[index]} {nets[index + 1]} VSS {KIT}res_xhigh_po w=0.35 l=19.8" for index in range(10)]
@@ -84,12 +84,12 @@ def release_resistor(units, length):
             for index in range(units)]
 
 
-FILTERED_HOLD = STRONG_HOLD[:2] + [line("M73", NFET, "X", "NHF", "VSS", "VSS", 4.2, 1, nf=2)] + STRONG_HOLD[3:]
+FILTERED_HOLD = STRONG_HOLD[:2] + [line("M79", NFET, "X", "NHF", "VSS", "VSS", 4.2, 1, nf=2)] + STRONG_HOLD[3:]
 ATTEMPTS["a5_filtered_hold"] = ({**ATTEMPTS["a3_buffered"][0], "R5": release_resistor(37, 8.825)},
                                 FILTERED_HOLD + BUFFER + low_pass("NH", "NHF"))
 
 # a6: a4's hold without the low-pass at a 4:1 copy, R5 at 2.4 Mohm
-MIDDLE_HOLD = STRONG_HOLD[:2] + [line("M73", NFET, "X", "NH", "VSS", "VSS", 1.68, 1)] + STRONG_HOLD[3:]
+MIDDLE_HOLD = STRONG_HOLD[:2] + [line("M79", NFET, "X", "NH", "VSS", "VSS", 1.68, 1)] + STRONG_HOLD[3:]
 ATTEMPTS["a6_middle_hold"] = (ATTEMPTS["a5_filtered_hold"][0], MIDDLE_HOLD + BUFFER)
 
 # a7: a6 with R5 at 2.3 Mohm
