@@ -2,9 +2,10 @@
 # ============================================================================
 # clamp.sh   over-current clamp's loop gain with OUT held by a source
 # ============================================================================
-# The Tian probe of benches/clamp.sp sits at the drain of the sample mirror's
-# CLAMP copy, inside the ldo cell, so the deck runs on a copy of the netlist
-# whose subcircuit ldo_clm brings that pin out as CLM beside the rest of CL.
+# The Tian probe of benches/clamp.sp sits at the drain of M75, the cascode
+# over the sample mirror's CLAMP copy, inside the ldo cell, so the deck runs
+# on a copy of the netlist whose subcircuit ldo_clm brings that pin out as
+# CLM beside the rest of CL.
 
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
@@ -22,7 +23,7 @@ hold=${SIGNOFF_HOLD:?SIGNOFF_HOLD is not set}
 
 copy=$folder/ldo_clm.spice
 PYTHONPATH=$root "$python" -m arctiler.netcopy split "$netlist" "$copy" \
-  --subckt ldo --instance XM31_M34_M19 --net CL --new CLM --name ldo_clm
+  --subckt ldo --instance XM75 --net CL --new CLM --name ldo_clm
 
 # ----------------------------------------------------------------------------
 # Bench run

@@ -1,10 +1,10 @@
 * ============================================================================
-* clamp.sp   over-current clamp's loop gain by a Tian probe at M34's drain
+* clamp.sp   over-current clamp's loop gain by a Tian probe at M75's drain
 * ============================================================================
 
 .param hold=0.015 tian=1 current=0 side=1 settling=0
 
-* supply, reference and the copy with CL split at M34's drain into CLM
+* supply, reference and the copy with CL split at M75's drain into CLM
 Vin      vin     0       {vdd}
 Vref     vref    0       0.4
 Xdut     vin     pin     sense   vref    0       cl      clm     ldo_clm

@@ -10,20 +10,20 @@ KIND = "mirror"
 # sixteenth of the diode. The regulator's sizing step sets FRACTION.
 FRACTION = 5
 
-# Sub-unit of two 0.42 um fingers at L 10 um, 722 um2 of gate in all. At
-# L 7 um (506 um2) the ratio's sigma was 0.87 % and one of the 30 fixed-seed
-# samples fell at -2.7 %, outside the 2 % window. L 10 um gives 0.58 % over
-# 300 samples at 53 uA, from signoff sim signoff/primitives.toml
-# sample_mirror --corner tt --samples 300 on the extracted cell. The
-# narrowest finger at the longest L gives the lowest gm/Id for the area.
+# Sub-unit of four 4 um fingers at L 2 um, 2750 um2 of gate in all. The
+# diode must stay near 0.5 V at 40 mA of load, 213 uA in, so that the
+# equaliser can take DS down to the pass drains in a short; at L 10 um it
+# sat at 0.86 V to 1.0 V there. The unit works in weak inversion up to
+# 10 mA, where M19's channel at zero drain voltage follows kT/q over its
+# current, and its mismatch grows with gm/Id over the area.
 PARAMS = {
     "device":      "nfet_01v8_lvt",
-    "w":           0.84,
-    "l":           10.0,
-    "nf":          2,
+    "w":           16.0,
+    "l":           2.0,
+    "nf":          4,
     "input_units": 16 * FRACTION,
     "outputs":     {"CLAMP": FRACTION, "COMP": 1},
-    "rows":        10,
+    "rows":        12,
     "dummies":     1,
 }
 

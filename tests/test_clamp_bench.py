@@ -58,7 +58,7 @@ def test_a_missing_hold_fails(setting, tmp_path):
 
 def test_a_refused_copy_fails(setting, tmp_path):
     netlist = tmp_path / "renamed.spice"
-    netlist.write_text(open(setting["SIGNOFF_NETLIST"]).read().replace("XM31_M34_M19 ", "XSAMPLE "))
+    netlist.write_text(open(setting["SIGNOFF_NETLIST"]).read().replace("XM75 ", "XCASCODE "))
     done = _run(setting, tmp_path, SIGNOFF_HOLD="0.015", SIGNOFF_NETLIST=str(netlist))
-    assert done.returncode != 0 and "has no instance XM31_M34_M19" in done.stderr
+    assert done.returncode != 0 and "has no instance XM75" in done.stderr
     assert not (tmp_path / "bench.log").exists()

@@ -167,7 +167,7 @@ def test_first_stage(text):
 
 
 def test_dynamic_compensation(text):
-    assert _element(text, "XM31_M34_M19")[1:4] == ["ISAMP", "CL", "RC"]
+    assert _element(text, "XM31_M34_M19")[1:4] == ["ISAMP", "CLC", "RC"]
     comp = [words for words in _subcircuits(text)["sample_mirror"]["lines"] if words[0].startswith("XMCOMP")]
     assert len(comp) == 1 and _kit_model(comp[0]) == NFET
     _check(text, "XC2_1", PFET, ("RC", "X", "RC", "RC"))
@@ -239,7 +239,17 @@ def test_pass_and_sense(text):
 def test_drain_equaliser(text):
     _check(text, "XM28", PFET, ("NE", "NE", "DSENSE"))
     _check(text, "XM29", PFET, ("ISAMP", "NE", "DS"))
-    _check(text, "XM30", NFET, ("NE",))
+    _check(text, "XM30", NFET, ("NE", "N12", "VSS"))
+    table = sizes.load()
+    copy, unit = sizes.device(table, "M71"), sizes.device(table, "M31")
+    assert all(copy[key] == unit[key] for key in ("model", "w", "l", "nf"))
+    for index in range(1, copy["units"] + 1):
+        _check(text, f"XM71_{index}", NFET, ("NE", "ISAMP", "VSS"))
+
+    # M28 is one finger of M29 and takes the same share of its current
+    finger, passing = sizes.device(table, "M28"), sizes.device(table, "M29")
+    assert finger["l"] == passing["l"] and finger["w"] / finger["nf"] == passing["w"] / passing["nf"]
+    assert unit["units"] / copy["units"] == passing["nf"] / finger["nf"]
 
 
 def test_sample_mirror(text):
@@ -255,6 +265,10 @@ def test_sample_mirror(text):
 
 def test_clamp(text):
     _check(text, "XM33", PFET, ("DRIVER", "CL", "VIN"))
+    _check(text, "XM75", NFET, ("CL", "NB", "CLC", "VSS"))
+    _check(text, "XM72", PFET, ("NB", "N14", "VIN"))
+    _check(text, "XM74", NFET, ("NB", "NB", "NB1", "VSS"))
+    _check(text, "XM73", NFET, ("NB1", "NB1", "VSS", "VSS"))
     _check(text, "XM32", PFET)
     _check(text, "XM44", PFET, ("CL",))
     _check(text, "XM49", NATIVE, ("PD", "TG", "NT"))

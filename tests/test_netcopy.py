@@ -76,9 +76,9 @@ def test_the_built_regulator_moves_the_clamp_copy_only():
     if not path.is_file():
         pytest.fail("build/spice/ldo.spice is missing; make cells writes it")
     text = path.read_text()
-    assert set(changed(text, split(text, "ldo", "XM31_M34_M19", "CL", "CLM")).values()) == {
+    assert set(changed(text, split(text, "ldo", "XM75", "CL", "CLM")).values()) == {
         ".subckt ldo_clm VIN OUT SENSE VREF VSS CL CLM",
-        "XM31_M34_M19 ISAMP CLM RC VSS sample_mirror",
+        "XM75 CLM NB CLC VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8",
         ".ends ldo_clm",
     }
 

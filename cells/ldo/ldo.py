@@ -134,13 +134,14 @@ def build():
     transistor(ldo, table, "M69", "PCAS", "NSG", "NPL", "VSS")
     transistor(ldo, table, "M70", "NPL", "N12", "VSS", "VSS")
 
-    # drain equaliser, DS held at DSENSE
+    # drain equaliser, DS held at DSENSE, M28 biased by a copy of the sample over a floor
     transistor(ldo, table, "M28", "NE", "NE", "DSENSE", "VIN")
+    transistor(ldo, table, "M71", "NE", "ISAMP", "VSS", "VSS")
     transistor(ldo, table, "M30", "NE", "N12", "VSS", "VSS")
     transistor(ldo, table, "M29", "ISAMP", "NE", "DS", "VIN")
 
     # sample mirror M31 with M34 into the clamp and M19 under C2
-    ldo.add_instance("M31_M34_M19", cell["sample_mirror"], ("ISAMP", "CL", "RC", "VSS"))
+    ldo.add_instance("M31_M34_M19", cell["sample_mirror"], ("ISAMP", "CLC", "RC", "VSS"))
 
     # clamp threshold, VREF across RTH
     transistor(ldo, table, "M32", "TT", "N14", "VIN", "VIN")
@@ -152,7 +153,12 @@ def build():
     resistor(ldo, table, "RTH", "NT", "VSS")
     transistor(ldo, table, "M43", "PD", "PD", "VIN", "VIN")
 
-    # clamp
+    # clamp, M34's drain held near the diode's by M75, since in weak inversion
+    # the copy's current grows by about a quarter over a volt of drain
+    transistor(ldo, table, "M72", "NB", "N14", "VIN", "VIN")
+    transistor(ldo, table, "M74", "NB", "NB", "NB1", "VSS")
+    transistor(ldo, table, "M73", "NB1", "NB1", "VSS", "VSS")
+    transistor(ldo, table, "M75", "CL", "NB", "CLC", "VSS")
     transistor(ldo, table, "M44", "CL", "PD", "VIN", "VIN")
     transistor(ldo, table, "M33", "DRIVER", "CL", "VIN", "VIN", junction=True)
     c3 = sizes.entry(table, "capacitor", "C3", ("side", "units"))

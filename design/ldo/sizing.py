@@ -103,8 +103,9 @@ BRANCHES = {
     "bias reference and copies":  3.0,    # M15 and M14, M11 and M12, M13 and M8
     "cascode bias":               1.0,    # M39 to M42, half an I0 each
     "first stage":                4.0,    # tail of 1 and two 3:1 outputs of 1.5
-    "drain equaliser":            1.0,
+    "drain equaliser floor":      0.05,    # M30, beside the copy of the sample in M71
     "over-current clamp bias":    1.0,
+    "clamp cascode bias":         0.2,    # M72 into M74 and M73
     "start-up after release":     0.2,    # M26 into M25 and M57
     "overshoot detector":         0.021,  # M59 against M58
 }
@@ -166,7 +167,7 @@ FIRST_CUT = [
     Device("M42", "first stage", PFET, 0.42, 4.0, note="diode that sets the pfet cascodes' gate"),
 
     # dynamic compensation
-    Device("M19", "dynamic compensation", NFET, 0.84, 10.0, nf=2,
+    Device("M19", "dynamic compensation", NFET, 16.0, 2.0, nf=4,
            note="COMP copy of the sample mirror at zero drain voltage, the resistor in series with C2"),
 
     # second stage
@@ -176,13 +177,13 @@ FIRST_CUT = [
 
     # copies of the sample into the first stage, each under a limiter at twice its bias
     Device("C4",  "sample copies", NFET, 120.0, 10.0, nf=24, note="gate capacitor of the copies' low-pass under R7"),
-    Device("M63", "sample copies", NFET, 0.84, 10.0, nf=2, note="one unit's copy of the sample, Is / 80"),
+    Device("M63", "sample copies", NFET, 16.0, 2.0, nf=4, note="one unit's copy of the sample, Is / 80"),
     Device("M64", "sample copies", PFET, 2.0, 1.0, note="diode at SENSE of M63's copy"),
     Device("M65", "sample copies", PFET, 20.0, 1.0, nf=4, note="limiter of the tail's copy, twice M7"),
     Device("M66", "sample copies", PFET, 6.0, 1.0, note="tail's copy, three times M64"),
     Device("M67", "sample copies", PFET, 10.0, 1.0, nf=2, note="limiter of M39's copy, twice M41"),
     Device("M68", "sample copies", PFET, 1.2, 1.0, note="M39's copy, 0.6 times M64"),
-    Device("M69", "sample copies", NFET, 0.84, 10.0, nf=2, units=2, note="M42's copy, two units of the sample"),
+    Device("M69", "sample copies", NFET, 16.0, 2.0, nf=4, units=2, note="M42's copy, two units of the sample"),
     Device("M70", "sample copies", NFET, 4.0, 4.0, note="limiter of M42's copy, twice M40"),
 
     # start-up
@@ -203,11 +204,19 @@ FIRST_CUT = [
     # pass and sense, drain equaliser, sample mirror, clamp
     Device("MP",  "pass and sense", PFET, 15000.0, 1.0, nf=3000, note="pass device, pass_wide"),
     Device("M27", "pass and sense", PFET, 80.0, 1.0, nf=16, note="sense device, 16 fingers of the array"),
-    Device("M28", "drain equaliser", PFET, 4.0, 1.0, nf=2, note="equaliser's reference side at DSENSE"),
+    Device("M28", "drain equaliser", PFET, 5.0, 0.5,
+           note="equaliser's reference side at DSENSE, one finger of M29 at an eighth of its current"),
     Device("M29", "drain equaliser", PFET, 40.0, 0.5, nf=8, note="passes the sense current to M31"),
-    Device("M30", "drain equaliser", NFET, 4.0, 4.0, note="I0 bias of the equaliser"),
-    Device("M31", "sample mirror", NFET, 0.84, 10.0, nf=2, units=80, note="diode of the sample mirror"),
-    Device("M34", "over-current clamp", NFET, 0.84, 10.0, nf=2, units=5, note="CLAMP copy of the sample mirror"),
+    Device("M30", "drain equaliser", NFET, 0.42, 8.0, note="floor of M28's bias, a twentieth of I0, copy of M12"),
+    Device("M71", "drain equaliser", NFET, 16.0, 2.0, nf=4, units=10,
+           note="copy of the sample into M28, Is / 8, so that M28 and M29 share one current density"),
+    Device("M31", "sample mirror", NFET, 16.0, 2.0, nf=4, units=80, note="diode of the sample mirror"),
+    Device("M34", "over-current clamp", NFET, 16.0, 2.0, nf=4, units=5, note="CLAMP copy of the sample mirror"),
+    Device("M75", "over-current clamp", NFET, 40.0, 1.0, nf=8, note="cascode of M34, holds its drain near the diode's"),
+    Device("M72", "over-current clamp", PFET, 8.0, 4.0, note="0.2 I0 into the cascode's bias, copy of M14"),
+    Device("M74", "over-current clamp", NFET, 7.2, 1.0, note="upper diode of the cascode's bias, M75's density near 3 mA"),
+    Device("M73", "over-current clamp", NFET, 14.4, 2.0, nf=2,
+           note="lower diode of the cascode's bias, the sample's density near 3 mA"),
     Device("M32", "over-current clamp", PFET, 40.0, 4.0, nf=4, note="I0 tail of the threshold amplifier, copy of M14"),
     Device("M33", "over-current clamp", PFET, 64.0, 0.5, nf=16, note="pulls DRIVER up above the threshold"),
     Device("M43", "over-current clamp", PFET, 10.0, 4.0, nf=2, note="diode of the threshold current through RTH"),
@@ -413,7 +422,7 @@ def quiescent(table, corner, r3, with_tempco=False, load=1e-4):
     branches["divider"] = VOUT / divider_ohm
     branches["clamp threshold"] = VREF / (THRESHOLD_SCALE * threshold_ohm() * table.resistor_factor(corner, RESISTOR_W)
                                           * (tempco(corner) if with_tempco else 1.0))
-    units = device("M34").units + device("M19").units + device("M63").units
+    units = device("M34").units + device("M19").units + device("M63").units + device("M71").units
     branches["sense branch and its copies"] = sample(load) * (device("M31").units + units)
     return bias, branches, sum(branches.values())
 
@@ -498,14 +507,15 @@ def pass_current(table, corner, bias, load, with_tempco=False):
     """The pass device's current, A, the load and what the regulator draws from OUT.
 
     OUT feeds the divider, M8's I0, the first stage with its tail, M39 and
-    M42, and the copies' diode M64. At ff_hot these lift the 0.1 mA load by a
+    M42, the copies' diode M64 and the equaliser's M28 through DSENSE. At ff_hot these lift the 0.1 mA load by a
     tenth, which moves the pass device's VSG by a third.
     """
     currents = first_stage_currents(table, corner, bias, load)
     divider = VOUT / (DIVIDER_OHM * table.resistor_factor(corner, 1.41) * (tempco(corner) if with_tempco else 1.0))
     drawn = divider + bias + 4 * currents["tail"] + currents["M39"] + currents["M42"] + sample(load) * device(
         "M63").units
-    return load + drawn
+    equaliser = BRANCHES["drain equaliser floor"] * bias + sample(load) * device("M71").units
+    return load + drawn + equaliser
 
 
 def second_stage(table, corner, bias, load, with_tempco=False):
@@ -589,6 +599,32 @@ def current_limit(table, corner, rth, with_tempco=False):
     ohm = rth * table.resistor_factor(corner, RESISTOR_W) * (tempco(corner) if with_tempco else 1.0)
     limit = SAMPLE * VREF / ohm
     return limit, limit * table.short_ratio(corner, limit, option=PASS_OPTION)
+
+
+DIODE_LIMIT = 0.5              # V of the sample mirror's diode at the top of the limit window
+GRID_STEP   = 10 ** (1 / 3)    # the table's density grid, three points a decade
+
+
+def mirror_diode(table, corner, load=ILIM_WINDOW[1]):
+    """VGS of the sample mirror's diode M31 at the load, V, from the table's rows at 0.6 V of drain.
+
+    The diode takes 16 / 3000 of the load. Two table points that are not
+    neighbours of the grid around its density mean a missing row, and the
+    interpolation across them would pass unnoticed, so they are refused.
+    """
+    one = device("M31")
+    density = load * SENSE_FINGERS / PASS_DRAWN[2] / one.square
+    points = table._series(device=one.model, corner=corner.name, w_um=2, l_um=one.l, m=1, bias_v=0.6,
+                           condition="id_per_square", quantity="vgs")
+    below = [at for at, _ in points if at <= density]
+    above = [at for at, _ in points if at >= density]
+    if not below or not above:
+        raise SizingError(f"corner {corner.name}: the table's vgs rows of {one.model} at L {one.l:g} um "
+                          f"do not reach {density:.3g} A per square")
+    if min(above) / max(below) > GRID_STEP * 1.001:
+        raise SizingError(f"corner {corner.name}: the table's vgs rows of {one.model} at L {one.l:g} um skip "
+                          f"a point between {max(below):.3g} and {min(above):.3g} A per square")
+    return table.mos(one.model, corner, one.l, "vgs", density)
 
 
 # ----------------------------------------------------------------------------
@@ -913,7 +949,7 @@ def analyse(table_path=TABLE, limits=LIMITS):
         limit, peak = current_limit(table, one, rth)
         limit_tempco, peak_tempco = current_limit(table, one, rth, with_tempco=True)
         rows["limit"].append({"corner": one.name, "limit": limit, "peak": peak, "limit_tempco": limit_tempco,
-                              "peak_tempco": peak_tempco})
+                              "peak_tempco": peak_tempco, "diode": mirror_diode(table, one)})
         light, heavy = amplifier(table, one, bias, LOADS[0]), amplifier(table, one, bias, LOADS[-1])
         rows["gain"].append({"corner": one.name, "gm1": light["gm1"], "r_x": light["r_x"],
                              "first_db": min(light["first_db"], heavy["first_db"]),
@@ -969,6 +1005,7 @@ def verdicts(analysis):
     light, heavy = worst(rows["noise"], "light"), worst(rows["noise"], "heavy")
     noise, load = (heavy, "heavy") if heavy["heavy"] > light["light"] else (light, "light")
     error = worst(rows["noise"], "error")
+    diode = worst(rows["limit"], "diode")
     early = worst(rows["startup"], "release", largest=False)
     late = worst(rows["startup"], "release")
     detector = worst(rows["startup"], "detector", largest=False)
@@ -983,6 +1020,8 @@ def verdicts(analysis):
                                                                                 *ILIM_WINDOW)),
         ("short-circuit peak with the coefficient", f"{peak['peak_tempco'] * 1e3:.1f} mA at {peak['corner']}",
          "40 mA", holds_max(peak["peak_tempco"], ILIM_WINDOW[1])),
+        ("sample mirror's diode at 40 mA", f"{diode['diode']:.3f} V at {diode['corner']}", "0.5 V",
+         holds_max(diode["diode"], DIODE_LIMIT)),
         ("first stage's gain", f"{first['first_db']:.1f} dB at {first['corner']}", "54 dB",
          holds_min(first["first_db"], FIRST_STAGE)),
         ("error amplifier's gain", f"{total['total']:.1f} dB at {total['corner']}", "60 dB",
@@ -1374,6 +1413,16 @@ def report_text(analysis, study):
                     [[row["corner"], f"{row['limit'] * 1e3:.1f}", f"{row['peak'] * 1e3:.1f}",
                       f"{row['limit_tempco'] * 1e3:.1f}", f"{row['peak_tempco'] * 1e3:.1f}"]
                      for row in rows["limit"]])[2:]
+    lines += ["The sample mirror's diode M31 takes 16 / 3000 of the load, 213 uA at the 40 mA top of the",
+              "window, and the equaliser can pull DS no lower than that diode and M29's drop above it. Its",
+              f"units of W {device('M31').w:g} um and L {device('M31').l:g} um in {device('M31').nf} fingers "
+              f"keep it near {DIODE_LIMIT:g} V. M28 takes a copy of the sample, M71 at",
+              f"{device('M71').units} units or Is / 8, and is one finger of M29, so both run at one current "
+              "density at every load. M30",
+              "adds a floor of a twentieth of I0, which keeps M28 on before the pass device carries any current.",
+              "The table below gives the diode's VGS at 40 mA from the table's rows at 0.6 V of drain.", ""]
+    lines += _table("", ["Corner", "diode at 40 mA"],
+                    [[row["corner"], f"{row['diode']:.3f} V"] for row in rows["limit"]])[2:]
 
     lines += _section(7, "Error amplifier")
     lines += _table("The table below gives Gm1, the resistance at X, the first stage's gain, the second "
