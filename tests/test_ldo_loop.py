@@ -76,6 +76,12 @@ def test_two_poles_give_the_closed_form_margin():
     assert 30 < expected < 60
 
 
+def test_r18_is_the_channel_over_the_load_plus_its_floor():
+    p = bare(rc_constant=388.0, rc_floor=150e3, load_current=10e-3)
+    assert p.r18 == pytest.approx(38.8e3 + 150e3, rel=1e-12)
+    assert replace(p, rc_floor=0.0).r18 == pytest.approx(38.8e3, rel=1e-12)
+
+
 @pytest.mark.parametrize("target, verdict", [(44.9, False), (45.1, True)])
 def test_stable_judges_45_deg_by_the_second_pole(target, verdict):
     p = bare()
@@ -287,6 +293,8 @@ def test_a_loop_gain_that_never_falls_is_refused():
     ({"c1": math.nan}, "NaN"),
     ({"gm_pass": math.nan}, "NaN"),
     ({"c2": -1e-12}, "negative"),
+    ({"rc_floor": -1e3}, "negative"),
+    ({"rc_floor": math.inf}, "finite"),
     ({"cgg_pass": -1e-12}, "negative"),
     ({"x_resistance": 0.0}, "positive"),
     ({"beta": 1.5}, "at most 1"),

@@ -170,7 +170,17 @@ def test_dynamic_compensation(text):
     assert _element(text, "XM31_M34_M19")[1:4] == ["ISAMP", "CLC", "RC"]
     comp = [words for words in _subcircuits(text)["sample_mirror"]["lines"] if words[0].startswith("XMCOMP")]
     assert len(comp) == 1 and _kit_model(comp[0]) == NFET
-    _check(text, "XC2_1", PFET, ("RC", "X", "RC", "RC"))
+    _check(text, "XC2_1", PFET, ("RC", "NC2", "RC", "RC"))
+
+
+def test_r8_runs_from_x_to_c2s_gate(text):
+    units = sizes.entry(sizes.load(), "resistor", "R8", ("units",))["units"]
+    assert units > 1
+    chain = [_element(text, f"XR8_{unit}") for unit in range(1, units + 1)]
+    assert all(_kit_model(words) == RESISTOR and words[3] == "VSS" for words in chain)
+    ends = [words[1:3] for words in chain]
+    assert ends[0][0] == "X" and ends[-1][1] == "NC2"
+    assert all(upper[1] == lower[0] for upper, lower in zip(ends, ends[1:]))
 
 
 def test_second_stage(text):

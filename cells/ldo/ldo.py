@@ -101,13 +101,18 @@ def build():
     # Miller capacitor into the source of M35
     ldo.add_instance("C1", cell["ldo_c1"], ("SENSE", "C5"))
 
-    # dynamic compensation: M19's channel at zero drain voltage is R18, which
-    # goes as 1 / IL, in series with C2 from X to ground
+    # dynamic compensation: R18, M19's channel at zero drain voltage and R8,
+    # in series with C2 from X to ground. The channel goes as 1 / IL in weak
+    # inversion, so R8 keeps R18 from falling below its floor at full load.
+    # R8 sits on C2's gate side, since between C2's well and M19 it let a
+    # start-up at ss_cold and 0.1 mA fall into the models' false state with
+    # DRIVER near 4.8 V.
     c2 = sizes.entry(table, "capacitor", "C2", ("model", "gate_area_um2", "l"))
     units = math.ceil(c2["gate_area_um2"] / c2["l"] / C2_UNIT_WIDTH)
     width = round(c2["gate_area_um2"] / c2["l"] / units, 2)
+    resistor(ldo, table, "R8", "X", "NC2")
     for unit in range(1, units + 1):
-        ldo.add_device(f"C2_{unit}", KIT + c2["model"], ("RC", "X", "RC", "RC"), w=width, l=c2["l"],
+        ldo.add_device(f"C2_{unit}", KIT + c2["model"], ("RC", "NC2", "RC", "RC"), w=width, l=c2["l"],
                        nf=max(1, round(width / 4)))
 
     # second stage, R6 for the leakage and M62 a diode that follows the pass current
@@ -140,7 +145,7 @@ def build():
     transistor(ldo, table, "M30", "NE", "N12", "VSS", "VSS")
     transistor(ldo, table, "M29", "ISAMP", "NE", "DS", "VIN")
 
-    # sample mirror M31 with M34 into the clamp and M19 under C2
+    # sample mirror M31 with M34 into the clamp and M19 under C2 and R8
     ldo.add_instance("M31_M34_M19", cell["sample_mirror"], ("ISAMP", "CLC", "RC", "VSS"))
 
     # clamp threshold, VREF across RTH

@@ -44,6 +44,8 @@ class LoopParameters:
     and its output resistance at DRIVER, which returns to tracking x VIN.
     feedforward adds its gain of VIN through that same resistance, and
     feedforward_capacitance injects s x C x VIN into DRIVER beside it.
+    rc_floor is a fixed resistance in series with the channel whose
+    resistance is rc_constant over the load current, both R18.
     load_resistance is math.inf for the benches' current sink, and
     divider_resistance math.inf leaves the divider's load out.
     """
@@ -62,6 +64,7 @@ class LoopParameters:
     c1:                 float = 12e-12
     c2:                 float = 100e-12
     rc_constant:        float = 1e3
+    rc_floor:           float = 0.0
     second_gm:          float = 5 / 300e3
     second_resistance:  float = 300e3
     load_resistance:    float = math.inf
@@ -96,7 +99,7 @@ class LoopParameters:
 
     @property
     def r18(self):
-        return self.rc_constant / self.load_current
+        return self.rc_constant / self.load_current + self.rc_floor
 
     @property
     def second_gain(self):

@@ -168,7 +168,7 @@ FIRST_CUT = [
 
     # dynamic compensation
     Device("M19", "dynamic compensation", NFET, 16.0, 2.0, nf=4,
-           note="COMP copy of the sample mirror at zero drain voltage, the resistor in series with C2"),
+           note="COMP copy of the sample mirror at zero drain voltage, in series with C2 and R8"),
 
     # second stage
     Device("M20", "second stage", NFET, 32.0, 1.0, nf=4, note="inverting driver, gate at X, R6 and M62 its pull-up"),
@@ -250,6 +250,7 @@ RELEASE_TARGET  = (0.85, 1.1)   # V of SENSE at which the start-up lets go
 DETECTOR_SCALE  = 4             # M20 over M58 by width
 C2              = 50e-12        # F, MOS capacitance at X
 K18             = 388.0         # ohm A, M19 at IL / 15000 in weak inversion gives kT/q over that
+FLOOR_OHM       = 150e3         # R8, in series with M19, R18's floor at full load
 FRACTION        = 5             # COMP is Is / FRACTION
 
 
@@ -854,7 +855,8 @@ def loop_parameters(table, corner, bias, load, esr, c1):
         gm_pass=passing("gm"), gds_pass=passing("gds"), cgg_pass=amp["c_gate"], cgd_pass=passing("cgd"),
         load_current=amp["pass_current"], beta=BETA, gm1=amp["gm1"], x_resistance=amp["r_x"], x_capacitance=X_CAPACITANCE,
         mirror_gain=1.0, mirror_conductance=node, mirror_capacitance=node_capacitance, c1=c1, c2=C2,
-        rc_constant=K18 * (corner.temp + 273.15) / 300.15, second_gm=amp["gm2"],
+        rc_constant=K18 * (corner.temp + 273.15) / 300.15,
+        rc_floor=FLOOR_OHM * table.resistor_factor(corner, RESISTOR_W), second_gm=amp["gm2"],
         second_resistance=amp["r_driver"], tracking=amp["tracking"], esr=esr, divider_resistance=DIVIDER_OHM)
 
 
@@ -1098,7 +1100,8 @@ def sizes_text(analysis, table):
                  ("RTH", THRESHOLD_SCALE * analysis.rth, "clamp threshold, VREF across it, copied four times by M44"),
                  ("R6", PULLUP_OHM, "second stage's pull-up from VIN"),
                  ("R5", RELEASE_OHM, "sets the start-up's release near SENSE of 1 V"),
-                 ("R7", FILTER_OHM, "low-pass of the sample copies' gates from ISAMP, into C4")]
+                 ("R7", FILTER_OHM, "low-pass of the sample copies' gates from ISAMP, into C4"),
+                 ("R8", FLOOR_OHM, "from X to C2's gate, R18's floor at full load")]
     for name, ohm, note in resistors:
         count, length, drawn = resistor_units(ohm)
         lines += [f"[resistor.{name}]",
@@ -1132,7 +1135,7 @@ def sizes_text(analysis, table):
               f'model          = "{PFET}"',
               f"gate_area_um2  = {_toml_value(area)}",
               f"l              = {_toml_value(10.0)}",
-              'note           = "accumulation MOS capacitance, gate at X and well at M19\'s drain"',
+              'note           = "accumulation MOS capacitance, gate at R8 and well at M19\'s drain"',
               "",
               "[capacitor.C3]",
               f"farad          = {_toml_value(C3)}",
@@ -1461,10 +1464,16 @@ def report_text(analysis, study):
     lines += _section(8, "Loop")
     lines += [f"C1 of {C1 * 1e12:g} pF injects SENSE's current into the source of M35, the cascode over M5, whose",
               "current reaches X through M9 and M10 with a gain of one. That node is stiffer than the pair's",
-              f"diode. C2 is {C2 * 1e12:g} pF of accumulation MOS capacitance from X to the drain of M19, the",
-              f"sample mirror's COMP copy, whose channel at zero drain voltage is the resistor R18 of {K18:g} ohm A",
-              "over IL at 27 C, following absolute temperature. The table below gives the phase margin and",
-              "crossover.", ""]
+              f"diode. C2 is {C2 * 1e12:g} pF of accumulation MOS capacitance, and R18 in series with it from X to",
+              f"ground is R8 of {FLOOR_OHM / 1e3:g} kohm at C2's gate and the channel of M19, the sample mirror's "
+              "COMP copy,",
+              f"at C2's well. That channel at zero drain voltage has {K18:g} ohm A over IL at 27 C, following",
+              "absolute temperature. The mirror's unit works in weak inversion up to 10 mA, where the channel",
+              f"alone would put the zero of C2 and R18 near the crossover. R8 holds R18 at "
+              f"{(K18 / LOADS[-1] + FLOOR_OHM) / 1e3:.0f} kohm there and",
+              f"adds {FLOOR_OHM / (K18 / LOADS[0]) * 100:.0f} % at 0.1 mA, where a larger R18 raises the crossover "
+              "into the gate pole. The table",
+              "below gives the phase margin and crossover.", ""]
     header = ["Corner"] + [f"{load * 1e3:g} mA, ESR {0 if esr < 1e-3 else esr:g}" for load in LOADS for esr in ESRS]
     body = []
     for name in names:
