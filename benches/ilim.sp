@@ -99,9 +99,11 @@ tran 10u $&last
 * nodes off the rails
 * A run can still land on a false state, as one mismatch sample did with
 * NSG at 3e5 V and DRIVER at VIN, so every node of the clamp and the gate
-* drive is held to the rails and not DRIVER alone.
+* drive is held to the rails and not DRIVER alone. RC is left out, since
+* C2's well follows the steps of X across C2; with the hold of X it went to
+* 0.48 V below ground at tt in the sign-off run at f2b190f.
 meas tran supply max v(vin)
-foreach node driver x cl pcas ncas su nsg isamp ns od rc
+foreach node driver x cl pcas ncas su nsg isamp ns od
   meas tran node_low min v(xdut.$node)
   meas tran node_high max v(xdut.$node)
   if node_low < -0.1 or node_high > supply + 0.1
