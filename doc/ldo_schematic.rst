@@ -40,8 +40,8 @@ underscore, such as M1_M2, is an instance of a drawn cell.
      - C1 (ldo_c1), 12 units of cap_mim_m3_1, 8.0 pF
      - from SENSE into the source of M35
    * - dynamic compensation
-     - M19 in M31_M34_M19, C2
-     - series RC from X to ground, R18 the channel of M19
+     - R8, C2, M19 in M31_M34_M19
+     - series RC from X to ground, its resistance R8 of 150 kohm plus R18, the channel of M19
    * - second stage
      - M20, R6, M62
      - inverting driver of DRIVER, pulled up by R6 and by M62, two pass fingers wired as a diode
@@ -54,18 +54,24 @@ underscore, such as M1_M2, is an instance of a drawn cell.
      - the sample through a low-pass near 14 kHz into the tail, M39 and M42, each copy capped by a
        limiter at twice the bias of the device it feeds
    * - drain equaliser
-     - M28, M29, M30
-     - holds DS at DSENSE and passes the sense current to M31
+     - M28, M29, M30, M71
+     - holds DS at DSENSE and passes the sense current to M31, M28 one finger of M29 fed Is / 8
+       by M71, ten units of the sample mirror, with M30 a floor of about I0 / 20
    * - sample mirror
      - M31_M34_M19 (sample_mirror)
-     - diode of 80 units, CLAMP of 5 and COMP of 1
+     - diode of 80 units, CLAMP of 5 and COMP of 1, each unit nfet_01v8_lvt W 16 um L 2 um
    * - over-current clamp
-     - M32, M33, M43 to M49, RTH, C3 (6 pF in six units)
-     - threshold current VREF / RTH compared with the sample at CL
+     - M32, M33, M43 to M49, M72 to M75, RTH, C3 (6 pF in six units)
+     - threshold current VREF / RTH compared with the sample at CL, the CLAMP copy under the
+       cascode M75, whose gate M72 to M74 bias
+   * - hold of X
+     - M77 to M80
+     - while the clamp pulls DRIVER up, a copy of M33's drive pulls X down towards its level at
+       the limit, off in regulation
    * - start-up
-     - M23 to M26, M55 to M57, R5
-     - pulls DRIVER low from power-up until SENSE reaches about 0.9 V, then stays off until
-       SENSE falls near 0.6 V
+     - M23 to M26, M55 to M57, M81, M82, R5
+     - pulls DRIVER low from power-up until SENSE reaches about 1.0 V, then stays off until
+       SENSE falls near 0.6 V, M24 and M61 driven by the second inverter M81 and M82
    * - overshoot discharge
      - M58 to M61
      - pulls OUT down while X holds the pass device off after the start-up has let go
@@ -97,27 +103,46 @@ mirror's COMP copy, held at zero drain voltage, so that its channel conductance 
 weak inversion. C2 is an accumulation pfet with its gate at X and its well on M19's drain. An
 earlier form biased M18 from X through M17 and took M17's current back out of X through M19,
 and the mismatch of the two currents closed a loop through the pass current that held the
-error amplifier's gain near 20 dB. M16 to M18 are therefore not in the netlist.
+error amplifier's gain near 20 dB. M16 to M18 are therefore not in the netlist. R8, 150 kohm
+of res_xhigh_po from X to C2's gate, puts a floor under the series resistance. The shorter
+sample-mirror unit keeps M19 in weak inversion at 10 mA, where R18 alone fell to about 39 kohm
+and left 23 deg to 41 deg of margin, and M19 units in series, which raise R18 at every load,
+made 0.1 mA unstable (design/ldo/sense_attempts.txt).
 
 The clamp's threshold is VREF across RTH, held there by an amplifier of M45 to M48 and the
 native follower M49, with the threshold current copied four times by M44 against the CLAMP
-copy M34. M32 is that amplifier's tail.
+copy M34. M32 is that amplifier's tail. M34 now sits under the cascode M75, since with its
+drain at CL, near 1.5 V, it carried 27 % more than the diode's units in weak inversion and put
+the sense ratio at 2342 at tt and 10 mA.
+
+The drain equaliser runs M28 and M29 at one current density. M28 is one finger of M29, fed
+Is / 8 by M71, ten units of the sample mirror, with M30 left as a floor of about I0 / 20 so that
+M28 is on before the pass device carries current. The sample mirror's unit is W 16 um at L 2 um,
+so that its diode stays near 0.5 V at 40 mA of load and DS can fall to 0.74 V in a short.
 
 The start-up has no M22 and R4. The first cut's M25, with its gate at SENSE and its source at
 ground, let go at 0.65 V to 0.80 V of SENSE, where the first stage cannot yet drive X, and the
-regulator hung at 0.64 V at ss_cold. M23 over R5 now sets the release, 0.87 V to 1.00 V in a DC
-sweep of OUT, and M25 sits in series with M57, which the inverter M55 and M56 turns on once SU
-has fallen. SU then stays low until SENSE falls to 0.55 V to 0.64 V, so a load step cannot
-wake the start-up, while a short still does.
+regulator hung at 0.64 V at ss_cold. M23 over R5 of 2.3 Mohm now sets the release, 0.94 V to
+1.04 V of SENSE in the sizing, which takes M23's body effect, and 0.998 V and 1.011 V in DC
+sweeps of the start-up circuit at tt and ss_hot (tests/test_start_release.py). M25 sits in
+series with M57, which the inverter M55 and M56 turns on once SU has fallen. SU then stays low
+until SENSE falls to 0.55 V to 0.64 V, so a load step cannot wake the start-up, while a short
+still does. M24 and M61 take their gates from a second inverter, M81 and M82, driven by SUB,
+since on SU itself M24's gate of 64 um2 slowed SU near the release and M24 still pulled DRIVER
+low with OUT at 1.2 V.
 
 After the start-up lets go, X has slewed to its rail and returns across C2 on the first
 stage's few microamperes while the pass device still gives the limit current, so OUT
 overshoots, and 0.1 mA of load discharges 1 uF by only 0.1 V a millisecond. The overshoot
 discharge M60 pulls OUT down while M58, a sixteenth of M20 at X, carries less than M59's
 0.021 I0, which happens only when the error amplifier has turned the pass device off. M61
-holds it off while the start-up drives. A hold of X at a replica of M20 during start-up and
-current limit was tried instead and took OUT to 1.38 V to 1.42 V at 10 mA at the ff corners,
-so it was not kept. The overshoot itself is not mended, and the overload rows record it.
+holds it off while the start-up drives. The hold of X, M77 to M80, mends the overshoot itself.
+M77 copies M33's drive from CL into the diode M78, and M79, four times M78, pulls X down while
+the clamp pulls DRIVER up, so X waits near its level at the limit instead of at its rail. M80
+sinks M77's leakage, which reaches 0.15 uA at ff_hot with CL at VIN. A hold of X at a replica of
+M20 during start-up and current limit was tried on the first cut and took OUT to 1.38 V to
+1.42 V at 10 mA at the ff corners. design/ldo/start_attempts.txt records the seven attempts of
+the hold and the release.
 
 The pair takes FB on M1, the input whose path through M5, M9 and M10 pulls X up, so that the
 first stage inverts from FB to X, as the loop needs with an inverting second stage and a pfet

@@ -18,8 +18,9 @@ DECK   = ROOT / "benches" / "ilim.sp"
 SWEEP  = CASES / "ilim_sweep.sp"
 FIGURE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
-# The sweep converges at ff_hot_low. The stairs read 21.8134 mA and
-# 27.1305 mA there, as the sweep does; 1 % catches an edge that overshoots.
+# The sweep down to 0.9 V converges at tt, where the stairs read a limit of
+# 22.082 mA as the sweep does; 1 % catches an edge that overshoots. The peak
+# lies below 0.9 V there, and the full sweep lands on false states.
 AGREEMENT = 0.01
 
 
@@ -68,13 +69,28 @@ def test_the_figure_reader_refuses_a_garbled_figure():
 
 
 def test_the_stairs_against_the_sweep(tmp_path):
-    stairs = _run(DECK, "ff_hot_low", tmp_path / "stairs")
-    sweep = _run(SWEEP, "ff_hot_low", tmp_path / "sweep")
+    stairs = _run(DECK, "tt", tmp_path / "stairs")
+    sweep = _run(SWEEP, "tt", tmp_path / "sweep")
     assert stairs.returncode == 0, stairs.stderr
     assert sweep.returncode == 0, sweep.stderr
     new, old = _figures(stairs.stdout), _figures(sweep.stdout)
-    for name in ("limit_ma", "peak_ma"):
-        assert abs(new[name] / old[name] - 1) <= AGREEMENT, (name, new[name], old[name])
+    assert abs(new["limit_ma"] / old["limit_ma"] - 1) <= AGREEMENT, (new["limit_ma"], old["limit_ma"])
+    assert new["peak_ma"] >= old["peak_ma"] * (1 - AGREEMENT)
+
+
+@pytest.mark.xfail(strict=True, reason="the DC sweep down to 0 V lands on false states with DRIVER off the rails "
+                                       "at every corner of the second cut, so the peak has no second simulation")
+def test_the_peak_against_the_full_sweep(tmp_path):
+    full = tmp_path / "ilim_full.sp"
+    text = SWEEP.read_text()
+    assert "dc Vhold 1.2 0.9 -20m" in text
+    full.write_text(text.replace("dc Vhold 1.2 0.9 -20m", "dc Vhold 1.2 0 -20m"))
+    stairs = _run(DECK, "tt", tmp_path / "stairs")
+    sweep = _run(full, "tt", tmp_path / "sweep")
+    assert stairs.returncode == 0, stairs.stderr
+    assert sweep.returncode == 0, sweep.stderr
+    new, old = _figures(stairs.stdout), _figures(sweep.stdout)
+    assert abs(new["peak_ma"] / old["peak_ma"] - 1) <= AGREEMENT, (new["peak_ma"], old["peak_ma"])
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_cold"])

@@ -2,7 +2,6 @@
 # test_ldo_protection.py   start-up time against its charging estimate
 # ============================================================================
 
-import os
 import subprocess
 import sys
 
@@ -27,8 +26,8 @@ def runs(tmp_path_factory):
         pytest.fail("build/spice/ldo.spice is missing; make cells writes it")
     folder = tmp_path_factory.mktemp("protection")
     corner = characterise.read_corners(ROOT / "signoff" / "ldo.limits.toml")["tt"]
-    header = folder / "header.spice"
-    header.write_text("\n".join(characterise.header(corner)) + "\n")
+    environment = characterise.bench_environment(corner, folder, netlist)
+    header = environment["SIGNOFF_HEADER"]
 
     # start-up deck with the corner's supply and load
     body = (ROOT / "benches" / "startup.sp").read_text().splitlines()[1:]
@@ -36,14 +35,12 @@ def runs(tmp_path_factory):
     deck.write_text("\n".join(["* start-up at tt", f".include {header}", f".include {netlist}",
                                f".param vdd={corner.vdd:g}"] + body).replace(".param iload=100u", ".param iload=10m")
                     + "\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, capture_output=True, text=True,
+                          timeout=300)
     assert done.returncode == 0, done.stdout[-2000:]
     time, (out,) = waveform.read(folder / "startup.txt", 1)
 
-    # current limit with OUT held at 1.08 V
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    environment.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_VDD=f"{corner.vdd:g}", SIGNOFF_CORNER="tt")
+    # current limit with OUT held at 1.08 V, in signoff's hsa mode like the start-up run
     done = subprocess.run(["bash", str(ROOT / "benches" / "settle.sh"), str(ROOT / "benches" / "ilim.sp"), "1.2"],
                           env=environment, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr

@@ -225,17 +225,17 @@ def test_start_up(text):
         _check(text, name, NFET)
     _check(text, "XM25", NFET, ("SU", "SENSE", "N25"))
     _check(text, "XM57", NFET, ("N25", "SUB", "VSS"))
-    _check(text, "XM75", PFET, ("SUD", "SUB", "VIN"))
-    _check(text, "XM76", NFET, ("SUD", "SUB", "VSS"))
+    _check(text, "XM81", PFET, ("SUD", "SUB", "VIN"))
+    _check(text, "XM82", NFET, ("SUD", "SUB", "VSS"))
     _check(text, "XM24", NFET, ("DRIVER", "SUD"))
     _check(text, "XR5_1", RESISTOR)
 
 
 def test_hold_of_x(text):
-    _check(text, "XM71", PFET, ("NH", "CL", "VIN"))
-    _check(text, "XM72", NFET, ("NH", "NH", "VSS"))
-    _check(text, "XM73", NFET, ("X", "NH", "VSS"))
-    _check(text, "XM74", NFET, ("NH", "N12", "VSS"))
+    _check(text, "XM77", PFET, ("NH", "CL", "VIN"))
+    _check(text, "XM78", NFET, ("NH", "NH", "VSS"))
+    _check(text, "XM79", NFET, ("X", "NH", "VSS"))
+    _check(text, "XM80", NFET, ("NH", "N12", "VSS"))
 
 
 def test_overshoot_discharge(text):

@@ -24,11 +24,8 @@ def setting(tmp_path_factory):
         pytest.fail("build/spice/ldo.spice is missing; make cells writes it")
     folder = tmp_path_factory.mktemp("settle")
     corner = characterise.read_corners(ROOT / "signoff" / "ldo.limits.toml")["tt"]
-    header = folder / "header.spice"
-    lines = characterise.header(corner)
-    header.write_text((lines if isinstance(lines, str) else "\n".join(lines)) + "\n")
-    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-            "SIGNOFF_VDD": "1.6", "SIGNOFF_ILOAD": "1m", "SIGNOFF_CORNER": "tt"}
+    environment = characterise.bench_environment(corner, folder, netlist, {"iload": "1m"})
+    return {key: value for key, value in environment.items() if key.startswith("SIGNOFF_") or key == "HOME"}
 
 
 def _run(deck, setting, *held, **change):
