@@ -277,9 +277,10 @@ each in the columns of section 2, with what the schematic's benches now show.
        enough, and OUT hung at 0.64 V at ss_cold.
      - high
      - Release near 1.0 V at every corner, reported by the sizing script.
-     - startup_regulates of ``signoff/ldo.toml`` at six corners and both loads, met on the
-       schematic with a release at 0.87 V to 1.00 V in a DC sweep of OUT and 0.85 V to 0.91 V
-       in the sizing (doc/ldo_sizing.rst, section 13); the start-up fault fails the row.
+     - startup_regulates of ``signoff/ldo.toml`` at six corners and both loads, met in the signoff
+       run at 24c113a. M23 over R5 of 2.3 Mohm releases at 0.94 V to 1.04 V in the sizing, which
+       takes M23's body effect, and at 0.998 V and 1.011 V in DC sweeps at tt and ss_hot
+       (tests/test_start_release.py, within 50 mV of the sizing). The start-up fault fails the row.
      - met on the schematic
    * - R17 Overshoot after start-up and overload
      - OUT ended 1.24 V to 1.31 V after start-up at 0.1 mA, and 1.27 V to 1.37 V after an
@@ -287,19 +288,24 @@ each in the columns of section 2, with what the schematic's benches now show.
      - high
      - Hold X and C2 while the start-up or the clamp is active, or an overshoot discharge of OUT
        that draws nothing in regulation.
-     - startup_regulates, overload_overshoot and overload_recovery. The discharge M58 to M61
-       brings OUT back within 148 us after an overload, and start-up regulates, but the
-       overshoot of 62 mV to 133 mV at five corners misses its 60 mV row. A hold of X at a
-       replica of M20 was tried and not kept (doc/ldo_sizing.rst, section 14).
-     - open
+     - The hold of X, M77 to M80, pulls X towards its level at the limit while the clamp pulls,
+       and the second inverter M81 and M82 lets M24 go at the release. overload_overshoot is at
+       most 0.6 mV and overload_recovery at most 79.6 us at six corners in the signoff run at
+       24c113a, and design/ldo/start_attempts.txt records seven attempts, with the overshoot
+       after start-up under 1 mV at every corner.
+     - met on the schematic
    * - R18 Equaliser cannot hold DS near the limit
      - At ss_hot the sample mirror's diode sits at 0.86 V to 1.0 V at the limit, DS cannot fall
        below about 1.1 V and the peak reached 38.1 mA, 42.2 mA with the coefficient.
      - high
      - M28 biased by a copy of the sample, and a shorter, wider sample mirror.
-     - ilim_peak, 38.6 mA at ss_hot on the schematic, sense_ratio and peak_tempco, 42.1 mA at
-       ss_hot on the schematic with res_xhigh_po scaled.
-     - open
+     - M28 is one finger of M29 fed Is / 8 by M71, the mirror's unit is W 16 um at L 2 um, whose
+       diode the sizing puts at 0.38 V to 0.54 V at 40 mA (tests/test_mirror_diode.py), and the
+       clamp copy runs under the cascode M75. In the signoff run at 24c113a sense_ratio holds at
+       2773 to 3087 at six corners and both loads, ilim_peak at 28.3 mA and peak_tempco at
+       37.1 mA at most. sense_ratio_mc misses at 2660 to 3544 in 30 samples, the diode misses
+       0.5 V at ss_cold by 39 mV, and the mirror's own mismatch row misses at 1.20 % sigma.
+     - met on the schematic but for sense_ratio_mc and the mirror's mismatch, which stay open
    * - R19 Load-scaled tail alone leaves regulation
      - A copy of the sample into the tail alone took OUT to 0.71 V to 1.10 V at 10 mA.
      - high
