@@ -316,8 +316,10 @@ each in the columns of section 2, with what the schematic's benches now show.
      - pm, pm_mc, pm_mc_10ma, clamp_pm, clamp_engaged, startup_regulates, overload, noise, iq
        and psrr in the signoff run of signoff/ldo.toml at 01a85df. psrr holds at 42.4 dB or more,
        the margins at 58.9 deg, 52.9 deg in 30 samples at 0.1 mA and 59.8 deg at 10 mA, iq at
-       42.6 uA at most, and start-up and the clamp rows at six corners. overload_overshoot misses
-       (finding R17), and ea_gain misses at ff_hot and ff_hot_low, since pass_wide's leakage leaves
-       the second stage almost no gain at 0.1 mA there.
-     - met on the schematic for its own rows, the overload and ea_gain misses stay open
+       42.6 uA at most, and start-up and the clamp rows at six corners. overload_overshoot missed
+       there and is met after finding R17's fix. ea_gain misses at ff_hot and ff_hot_low, since
+       pass_wide's leakage leaves the second stage almost no gain at 0.1 mA there, and in the run at
+       24c113a also at 10 mA at ss_hot, ff_hot and ff_hot_low, where the equaliser's bias from the
+       sample closes a loop through the pass current.
+     - met on the schematic for its own rows, the ea_gain misses stay open
 
