@@ -87,9 +87,9 @@ devices and the areas that ``signoff run signoff/primitives.toml`` reported.
      - 28796 um2
    * - sample_mirror
      - nfet_01v8_lvt
-     - 0.84 um / 10 um / 2, 80 diode, 5 clamp and 1 compensation sub-units
+     - 16 um / 2 um / 4, 80 diode, 5 clamp and 1 compensation sub-units
      - IN CLAMP COMP VSS
-     - 8860 um2
+     - 82.8 um by 93.6 um
 
 A tile is one diffusion row. Sources strap down on li to a met1 rail, drains strap up to a
 met1 rail of their own, and the gates join in a poly strap under the gate rail. The body tap
@@ -353,6 +353,14 @@ from the sense device through the drain equaliser. CLAMP gives one sixteenth of 
 Every ratio is set by unit count. The mirror is drawn in sub-units, 16 F in the diode, F in
 CLAMP and one in COMP, where F is ``FRACTION`` in ``cells/sample_mirror.py``. F is 5 until the
 regulator's sizing step sets it.
+
+The regulator's protection round made the sub-unit four fingers of 4 um at L 2 um, so that the
+diode stays near 0.5 V at 40 mA of load and the drain equaliser can pull DS down in a short
+(design review finding R18). The sizing puts that diode at 0.38 V to 0.54 V over the corners,
+0.539 V at ss_cold the one miss. The new sub-unit works in weak inversion, and a run of
+``signoff run signoff/primitives.toml`` on it gave the sample_mirror_ratio_mc row -2.58 % to
+2.03 % in 30 samples, sigma 1.20 %, two outside, which signoff/pending lists. Sections 10.1 and
+10.2 below describe the first cut's sub-unit of 0.84 um at L 10 um and the study that chose it.
 
 10.1 Structure
 --------------
