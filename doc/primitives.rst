@@ -89,7 +89,7 @@ devices and the areas that ``signoff run signoff/primitives.toml`` reported.
      - nfet_01v8_lvt
      - 16 um / 2 um / 4, 80 diode, 5 clamp and 1 compensation sub-units
      - IN CLAMP COMP VSS
-     - 82.8 um by 93.6 um
+     - 7750 um2
 
 A tile is one diffusion row. Sources strap down on li to a met1 rail, drains strap up to a
 met1 rail of their own, and the gates join in a poly strap under the gate rail. The body tap
