@@ -155,18 +155,24 @@ A direct operating point of the regulator lands in the start-up state at some co
 loads, because ngspice's search from a guess leaves the high-gain loop. Each bench therefore
 runs through benches/settle.sh, which lets the circuit settle for 500 us from
 benches/ldo_start.ic in a first ngspice run, writes the node voltages, and runs the deck with
-them as .nodeset lines. A run whose OUT settles outside 5% of 1.2 V, or whose bench run falls
+them as .nodeset lines. A run whose OUT settles outside 5 % of 1.2 V, or whose bench run falls
 back to ngspice's transient operating point, meets an error or fails a measure, exits
 non-zero, and signoff counts it as a run with no value. A bench that holds OUT by a source,
 ilim or clamp, gives settle.sh the held voltage, and the settled OUT must then equal it within
-2 mV. The startup bench runs without settle.sh, from a zero state.
-The LC break of the ea bench is shorted while the circuit settles.
+2 mV. The startup bench runs without settle.sh, from a zero state. The LC break of the ea bench
+is shorted while the circuit settles.
+
+In the signoff run of signoff/ldo.toml at 24c113a, whose values tests/cases/ldo_values.csv
+keeps, two settling runs ended outside the window, both under mismatch at tt. Sample 14 of the
+loop bench at 10 mA ended with OUT at 0.16 mV, a state that the start-up had not left within
+the 500 us, and sample 11 of the op bench at 1 mA ended with OUT at 0.874 V. Every settling run
+at the six corners held, on the schematic and on both copies of section 10.
 
 5 Figures on the schematic
 ==========================
 
 The table below gives each row of the specification that the schematic's benches measure,
-from the signoff run of signoff/ldo.toml at 01a85df, whose values tests/cases/ldo_values.csv
+from the signoff run of signoff/ldo.toml at 24c113a, whose values tests/cases/ldo_values.csv
 keeps. Binding rows are judged on the schematic until the layout exists.
 
 .. list-table::
@@ -179,37 +185,37 @@ keeps. Binding rows are judged on the schematic until the layout exists.
      - Holds
    * - ea_gain
      - at least 60 dB
-     - 49.2 dB
+     - 48.7 dB
      - ff_hot, 0.1 mA
      - no
    * - pm
      - at least 45 deg
-     - 58.9 deg
+     - 59.4 deg
      - ss_hot, 10 mA, no ESR
      - yes
    * - pm_mc, 30 samples
      - at least 45 deg
-     - 52.9 deg
-     - tt, 0.1 mA, sample 10
-     - yes
+     - 44.5 deg
+     - tt, 0.1 mA, sample 29
+     - no
    * - pm_mc_10ma, 30 samples, own row
      - at least 45 deg
-     - 59.8 deg
-     - tt, 10 mA, no ESR, sample 25
-     - yes
+     - no value
+     - tt, 10 mA, no ESR, sample 14 gave none
+     - not judged
    * - pm_agreement
      - at most 5 deg
-     - 0.055 deg
+     - 0.062 deg
      - ff_hot, 0.1 mA, ESR 0.1 ohm
      - yes
    * - psrr
      - at least 40 dB
-     - 42.4 dB
-     - ss_cold, 10 mA
+     - 40.9 dB
+     - ff_hot_low, 10 mA
      - yes
    * - iq
      - at most 50 uA
-     - 42.6 uA
+     - 42.0 uA
      - ss_cold, 1.4 V
      - yes
    * - regulates
@@ -219,13 +225,13 @@ keeps. Binding rows are judged on the schematic until the layout exists.
      - yes
    * - sense_ratio
      - 2700 to 3300
-     - 2415
-     - ff_cold, 1 mA
-     - no
+     - 2773
+     - ff_hot_low, 1 mA
+     - yes
    * - sense_ratio_mc, 30 samples
      - 2700 to 3300
-     - 2652 and 3307
-     - tt, 10 mA, samples 1 and 18
+     - 2660 and 3544
+     - tt, 10 mA, samples 7 and 29
      - no
    * - startup_regulates
      - 1
@@ -234,63 +240,65 @@ keeps. Binding rows are judged on the schematic until the layout exists.
      - yes
    * - dropout
      - at most 200 mV
-     - 20.3 mV
-     - ss_hot, 10 mA
+     - 45.9 mV
+     - ff_hot_low, 10 mA
      - yes
    * - ilim
      - 15 mA to 40 mA
-     - no value
-     - five of six corners gave none
-     - not judged
+     - 18.0 mA
+     - ff_hot_low
+     - yes
    * - ilim_mc, 30 samples
      - 15 mA to 40 mA
      - no value
-     - 26 of 30 samples gave none
+     - tt, 3 of 30 samples gave none
      - not judged
    * - ilim_peak
      - at most 40 mA
-     - no value
-     - five of six corners gave none
-     - not judged
+     - 28.3 mA
+     - ss_hot
+     - yes
    * - cmrr (stretch)
      - at least 60 dB
-     - 38.5 dB
+     - 38.4 dB
      - ff_hot, 10 mA
      - no
    * - vout_3sigma (stretch)
      - at most 1 %
-     - -1.20 % to 1.14 %
-     - tt, 1 mA, mean and three sigma of 30 samples
-     - no
+     - no value
+     - tt, 1 mA, sample 11 gave none
+     - not judged
    * - vout_error (stretch)
      - within 1 %
-     - -0.095 %
+     - -0.101 %
      - ss_hot, 10 mA, 1.8 V
      - yes
    * - startup_time (stretch)
      - at most 50 us
-     - 147.1 us
-     - ff_cold, 10 mA
+     - 196.5 us
+     - ss_cold, 10 mA
      - no
    * - load_undershoot (stretch)
      - at most 50 mV
-     - 33.3 mV
+     - 36.5 mV
      - ff_hot_low, no ESR
      - yes
    * - noise (stretch)
      - at most 100 uV
-     - 105.2 uV
-     - ff_hot_low, 10 mA
+     - 103.1 uV
+     - ss_hot, 10 mA
      - no
 
-The run gave no value for ilim, ilim_mc and ilim_peak, since signoff keeps no value for a row
-while any of its runs gives none. Section 8 gives the cause.
+signoff keeps no value for a row while any of its runs gives none, so the csv holds no row for
+pm_mc_10ma, ilim_mc and vout_3sigma. The bench logs of the same run give the other samples.
+The 29 settled samples of pm_mc_10ma read 57.0 deg at sample 25 to 64.5 deg, and the 29 of
+vout_3sigma read -0.69 % to 0.97 %, a mean of 0.00 % and a three sigma near 1.2 %, which would
+miss the stretch row. Section 8 gives the samples of ilim_mc.
 
-The loop bench now brings each margin into -180 deg to 180 deg. The csv was written before that
-change, and seven of pm_mc's samples read a turn high in it, 412.6 deg to 425.4 deg, which are
-52.6 deg to 65.4 deg once brought into one turn. The least of them, 52.6 deg at sample 25, lies
-0.3 deg under the 52.9 deg that the run reports and still holds the row. Two samples of
-pm_mc_10ma read a turn high in the same way, 64.0 deg and 65.4 deg once brought into one turn.
+pm_mc misses in sample 29 alone, at 44.5 deg against a nominal 68.7 deg at tt and 0.1 mA, and
+the next least is 54.4 deg in sample 2. The same sample puts the sense ratio at 3544, so its
+mismatch moves the sample and with it R18 and the copies. The sample mirror's unit of 32 um2
+spreads 1.20 % in the primitive library's run (primitives:spec:sample_mirror_ratio_mc).
 
 The next table gives the error amplifier's gain and the PSRR at each corner from the same run.
 
@@ -302,70 +310,81 @@ The next table gives the error amplifier's gain and the PSRR at each corner from
      - ea gain, 10 mA
      - PSRR, 10 mA
    * - tt
-     - 79.8 dB
      - 79.6 dB
-     - 53.6 dB
+     - 73.7 dB
+     - 53.8 dB
    * - ss_hot
      - 73.4 dB
-     - 70.4 dB
-     - 43.3 dB
+     - 56.6 dB
+     - 43.1 dB
    * - ss_cold
-     - 94.2 dB
-     - 85.6 dB
-     - 42.4 dB
+     - 90.7 dB
+     - 83.3 dB
+     - 43.1 dB
    * - ff_cold
-     - 81.8 dB
      - 81.6 dB
-     - 53.9 dB
+     - 78.8 dB
+     - 54.4 dB
    * - ff_hot
-     - 49.2 dB
-     - 57.3 dB
-     - 58.9 dB
+     - 48.7 dB
+     - 56.2 dB
+     - 58.6 dB
    * - ff_hot_low
-     - 54.7 dB
-     - 67.6 dB
-     - 42.7 dB
+     - 54.5 dB
+     - 57.1 dB
+     - 40.9 dB
 
-The error amplifier's gain misses 60 dB at ff_hot at both loads and at ff_hot_low at 0.1 mA.
-pass_wide leaks 80 uA at ff and 125 C, so at 0.1 mA DRIVER sits within a few tens of millivolts
-of VIN and the second stage gives about VSG over n Ut whatever R6's value (doc/ldo_sizing.rst,
-section 12). PSRR holds at every corner and is least at the
-three corners at 1.4 V, where 200 mV across pass_wide leave it near the edge of saturation. The
-first cut's pass_array sat in triode there and missed the row.
+The error amplifier's gain misses 60 dB at five points, at ff_hot and ff_hot_low at both loads
+and at ss_hot at 10 mA. pass_wide leaks 80 uA at ff and 125 C, so at 0.1 mA its VSG sits near
+19 mV and the second stage gives about VSG over n Ut whatever R6's value. The row needs about
+11 dB more gain ahead of DRIVER there, or a pass device that leaks less (doc/ldo_sizing.rst,
+section 12). At 10 mA the equaliser's bias from the sample closes a loop through the pass
+current, which the ea bench keeps closed. An ea run at ss_hot with M28 fed from I0 again gave
+63.9 dB against 56.6 dB and lowered the sense ratio at 1 mA (signoff/pending,
+ldo:spec:ea_gain/schematic). PSRR holds at every corner and is least at the three corners at
+1.4 V, where 200 mV across pass_wide leave it near the edge of saturation. The first cut's
+pass_array sat in triode there and missed the row.
 
-The sense ratio misses at 1 mA at every corner, 2415 at ff_cold to 2567 at ss_cold, because the
-equaliser's M29 runs at a lower current density than M28 there and DS falls below DSENSE. At
-10 mA it holds at every corner, 2831 to 3121, and under mismatch 2 of the 30 samples fall
-outside. The sense bench, benches/ldo_sense.sp, reads Is as the current of the five CLAMP units
-by their names in the schematic, which an extracted netlist renames.
+The sense ratio holds at every corner and both loads, 2773 at ff_hot_low and 1 mA to 3087 at
+ss_cold and 10 mA, with M28 at M29's current density and M34 under the cascode M75. Under
+mismatch 5 of the 30 samples fall outside, 2660 in sample 7 and 3307 to 3544 in samples 2, 13,
+27 and 29. M28 is a single finger of M29, W 5 um at L 0.5 um, whose threshold spread of about
+7 mV moves DS against DSENSE, and the sample mirror adds its own 1.20 %
+(design/ldo/sense_attempts.txt). The sense bench, benches/ldo_sense.sp, reads Is as the
+current of the five CLAMP units by their names in the schematic, which an extracted netlist
+renames.
 
 6 Sizing against the schematic
 ==============================
 
 ``make agreement`` holds the sizing's predictions of the quiescent current and of the error
 amplifier's gain (design/ldo/sizes.toml, sections prediction) to a sign-off run, within 30 % as
-linear quantities. Held to the signoff run of signoff/ldo.toml at 01a85df, whose values
+linear quantities. Held to the signoff run of signoff/ldo.toml at 24c113a, whose values
 tests/cases/ldo_values.csv keeps, through ``design/ldo/agreement.py --values
-tests/cases/ldo_values.csv``, it finds 13 of the 24 figures within 30 %. All 12
-quiescent-current figures agree, at ratios of 0.98 to 1.18, and of the gains only that at
-ff_hot and 10 mA does.
+tests/cases/ldo_values.csv``, it finds 14 of the 24 figures within 30 %. All 12
+quiescent-current figures agree, at ratios of 0.97 to 1.19, and of the gains those at ss_hot
+and ff_hot at 10 mA agree, at 0.88 and 0.79.
 
-The model predicts the other gains 1.4 to 4.6 times low as linear ratios. It puts the tail copy
-too high at 10 mA, so that M6's drain lands near 0.1 V, it takes the pfet cascodes' body effect
-at an n of 1.50 against about 1.25, and it puts M62's current 8 % to 26 % above the
-schematic's. signoff/pending lists the misses at the six corners, so the command passes with them
-listed.
+Of the other ten gains the model predicts nine 1.33 to 3.07 times low as linear ratios, and
+the gain at ff_hot_low and 10 mA 1.73 times high. It puts the tail copy too high at 10 mA, so
+that M6's drain lands near 0.1 V, where its gds moves fourfold in 35 mV. It takes the pfet
+cascodes' body effect at an n of 1.50 against about 1.25 from the thresholds, puts M62's
+current 8 % to 26 % above the schematic's, and leaves out the loop through the equaliser's
+sample bias that lowers the gain at 10 mA. signoff/pending lists the misses at the six corners
+as miss:ldo:agreement rows, so the command passes with them listed.
 
 7 Over-current clamp loop
 =========================
 
 In current limit the clamp closes a loop of its own, from DRIVER through the pass and sense
-array, the drain equaliser and the sample mirror's CLAMP copy M34 to CL, and through M33
-back to DRIVER. It passes neither OUT nor SENSE, so the loop bench leaves it closed. The
-clamp bench, benches/clamp.sh, holds OUT by a source at 15 mV, a short, and at 1.08 V, and
-places a Tian probe at the drain of M34. That drain lies inside the cell, so the bench runs
-on a copy of the netlist written by ``python -m arctiler.netcopy split``, whose subcircuit
-ldo_clm brings M34's drain out as CLM beside the rest of CL. The cell itself is not changed.
+array, the drain equaliser and the sample mirror's CLAMP copy M34 under its cascode M75 to CL,
+and through M33 back to DRIVER. CL also reaches X through the hold, M77 to M79. The loop passes
+neither OUT nor SENSE, so the loop bench leaves it closed. The clamp bench, benches/clamp.sh,
+holds OUT by a source at 15 mV, a short, and at 1.08 V, and places a Tian probe at the drain
+of M75, so that both paths from CL lie inside the broken loop. That drain lies inside the cell,
+so the bench runs on a copy of the netlist written by ``python -m arctiler.netcopy split``,
+whose subcircuit ldo_clm brings M75's drain out as CLM beside the rest of CL. The cell itself is
+not changed.
 
 The deck, benches/clamp.sp, prints the phase margin, the crossover, the loop gain at 1 Hz, the
 output current, and engaged, which is 1 when that gain exceeds 0 dB. Where the loop gain stays
@@ -376,7 +395,7 @@ attempt 6 of the second cut took with R6 at 15 kohm for this bench's margin in a
 loop's margin at light load (design/ldo/second_cut_a.txt, section 8).
 
 The table below gives the figures at each corner from the signoff run of signoff/ldo.toml at
-01a85df, whose values tests/cases/ldo_values.csv keeps. The csv holds the margin and engaged,
+24c113a, whose values tests/cases/ldo_values.csv keeps. The csv holds the margin and engaged,
 and the loop gain, crossover and output current are the clamp bench's prints in the same run.
 
 .. list-table::
@@ -390,59 +409,73 @@ and the loop gain, crossover and output current are the clamp bench's prints in 
      - Output current
    * - tt
      - 15 mV / 1.08 V
-     - 56.7 / 50.6 dB
-     - 1179 / 1213 kHz
-     - 75.4 / 78.1 deg
-     - 24.1 / 22.3 mA
+     - 62.8 / 75.2 dB
+     - 1188 / 1411 kHz
+     - 75.3 / 79.0 deg
+     - 24.4 / 22.1 mA
    * - ss_hot
      - 15 mV / 1.08 V
-     - 49.0 / 38.7 dB
-     - 944 / 470 kHz
-     - 69.9 / 81.8 deg
-     - 29.6 / 36.3 mA
+     - 55.6 / 53.6 dB
+     - 1140 / 1378 kHz
+     - 66.4 / 74.2 deg
+     - 28.3 / 26.0 mA
    * - ss_cold
      - 15 mV / 1.08 V
-     - 52.8 / 41.4 dB
-     - 1088 / 1000 kHz
-     - 77.9 / 82.6 deg
-     - 22.2 / 21.4 mA
+     - 59.7 / 74.6 dB
+     - 1109 / 1375 kHz
+     - 77.9 / 80.8 deg
+     - 22.5 / 19.5 mA
    * - ff_cold
      - 15 mV / 1.08 V
-     - 58.9 / 53.6 dB
-     - 1147 / 1174 kHz
-     - 80.9 / 81.9 deg
-     - 20.9 / 19.0 mA
+     - 65.5 / 64.6 dB
+     - 1140 / 1302 kHz
+     - 80.4 / 80.9 deg
+     - 21.6 / 19.2 mA
    * - ff_hot
      - 15 mV / 1.08 V
-     - 50.9 / 40.7 dB
-     - 1116 / 1138 kHz
-     - 73.0 / 72.3 deg
-     - 27.8 / 26.0 mA
+     - 55.4 / 31.6 dB
+     - 1120 / 1299 kHz
+     - 72.9 / 74.1 deg
+     - 28.1 / 24.1 mA
    * - ff_hot_low
      - 15 mV / 1.08 V
-     - 49.8 / 42.9 dB
-     - 734 / 474 kHz
-     - 75.0 / 83.1 deg
-     - 20.7 / 21.8 mA
+     - 53.4 / 48.1 dB
+     - 747 / 827 kHz
+     - 74.4 / 80.0 deg
+     - 20.7 / 18.0 mA
 
 The clamp engages in a short at all six corners, and the row clamp_engaged holds. The row
-clamp_pm asks for 45 deg and holds, least 69.9 deg at ss_hot with OUT at 15 mV. The first cut's
-clamp stayed off at ss_hot at both holds, where the sample of the pass device's current lay below
-the clamp's threshold, and the second cut's loop gain there is 49.0 dB and 38.7 dB. The output
-current with OUT at 1.08 V is the condition of the ilim row, but that row's figure comes from
-the ilim bench, which gave none (section 8).
+clamp_pm asks for 45 deg and holds, least 66.4 deg at ss_hot with OUT at 15 mV. The broken
+loop's margin lies within 0.001 deg of the Tian probe's at every point of the run. The output
+current with OUT at 1.08 V equals the ilim bench's limit at every corner to the printed
+digits, and with OUT at 15 mV it lies within 0.2 % below the ilim bench's peak (section 8).
 
 8 Start-up, current limit and overload
 ======================================
 
-The startup bench, benches/startup.sp, ramps VIN from 0 V in 10 us and runs 300 us from a
-zero state, with the load sink of the other benches. ``python -m arctiler.waveform startup``
-reads OUT from the run and prints regulated, 1 when OUT ends within 2 % of 1.2 V, and
-time_us, from the ramp's start until OUT stays within 2 %. The ilim bench, benches/ilim.sp,
-holds OUT by a source and sweeps it from 1.2 V to 0 V in 20 mV steps, and prints limit_ma at
-1.08 V and peak_ma over the sweep. A sweep point can land on a false solution with DRIVER near
--10 V, so a sweep that holds one is run again at another gmin, three sweeps at most, and a run
-whose last sweep still holds one has no value.
+From power-up the start-up pulls DRIVER low until SENSE reaches about 1.0 V, and the pass
+device charges the output at the clamp's limit while the hold of X keeps X near its level at
+the limit. When SU falls, the second inverter M81 and M82 turns M24 and M61 off, and X returns
+to its level in regulation from near its level at the limit rather than from its rail. After an
+overload the same hold acts while the clamp pulls DRIVER up.
+
+The startup bench, benches/startup.sp, ramps VIN from 0 V in 10 us and runs 300 us from a zero
+state, with the load sink of the other benches. ``python -m arctiler.waveform startup`` reads
+OUT from the run and prints regulated, 1 when OUT ends within 2 % of 1.2 V, and time_us, from
+the ramp's start until OUT stays within 2 %.
+
+The ilim bench, benches/ilim.sp, holds OUT by a source at 1.2 V while the circuit settles and
+then lowers it by a transient staircase of 60 stairs of 20 mV down to 0 V, each an edge of
+10 us and a hold of 200 us, the first hold 500 us. It reads the output current at the end of
+each hold and prints limit_ma at 1.08 V and peak_ma, the largest reading. The staircase
+replaces a DC sweep, whose points ngspice in signoff's hsa mode solves only by gmin stepping
+and which landed on false states with DRIVER beyond the rails. A run is refused when any node
+of the clamp or the gate drive, DRIVER, X, CL, PCAS, NCAS, SU, NSG, ISAMP, NS or OD, leaves the
+rails by more than 0.1 V, or when the last quarter of a hold moves the current by more than
+0.5 % or 20 uA. At tt the staircase's limit agrees within 1 % with a DC sweep of the held OUT
+down to 0.9 V (tests/test_ilim_bench.py). The peak lies below 0.9 V, and the DC sweep down to
+0 V lands on false states at every corner, so the peak has no second simulation. signoff/pending
+lists this as miss:ldo:ilim_peak_reference.
 
 The overload bench, benches/overload.sh, settles the regulator at 1 mA, shorts OUT through
 0.5 ohm from 20 us to 220 us and releases it to 0.1 mA, and runs to 820 us.
@@ -453,68 +486,84 @@ has not come back by the end, recovery_us is the whole 600 us after the release,
 the 500 us row.
 
 The table below gives the figures at each corner from the signoff run of signoff/ldo.toml at
-01a85df, whose values tests/cases/ldo_values.csv keeps, the start-up time at 0.1 mA and 10 mA.
+24c113a, whose values tests/cases/ldo_values.csv keeps, the start-up time at 0.1 mA and 10 mA.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - start-up time
+     - limit
+     - peak
      - overshoot
      - recovery
      - ringing
    * - tt
-     - 91.7 / 109.5 us
-     - 88.4 mV
-     - 93.3 us
-     - 0.019 %
+     - 58.7 / 95.0 us
+     - 22.1 mA
+     - 24.4 mA
+     - 0.0 mV
+     - 53.1 us
+     - 0.022 %
    * - ss_hot
-     - 72.6 / 68.4 us
-     - 55.1 mV
-     - 73.8 us
+     - 53.1 / 77.4 us
+     - 26.0 mA
+     - 28.3 mA
+     - 0.0 mV
+     - 46.6 us
      - 0.015 %
    * - ss_cold
-     - 73.4 / 120.5 us
+     - 88.6 / 196.5 us
+     - 19.5 mA
+     - 22.5 mA
      - 0.0 mV
-     - 62.4 us
-     - 0.025 %
+     - 79.6 us
+     - 0.026 %
    * - ff_cold
-     - 91.9 / 147.1 us
-     - 108.1 mV
-     - 98.2 us
-     - 0.019 %
+     - 65.4 / 119.8 us
+     - 19.2 mA
+     - 21.6 mA
+     - 0.0 mV
+     - 60.8 us
+     - 0.173 %
    * - ff_hot
-     - 76.6 / 81.4 us
-     - 64.3 mV
-     - 72.5 us
-     - 0.012 %
+     - 50.5 / 79.4 us
+     - 24.1 mA
+     - 28.1 mA
+     - 0.5 mV
+     - 45.5 us
+     - 0.014 %
    * - ff_hot_low
-     - 127.0 / 127.5 us
-     - 89.2 mV
-     - 122.3 us
-     - 0.012 %
+     - 67.7 / 130.7 us
+     - 18.0 mA
+     - 20.7 mA
+     - 0.6 mV
+     - 62.1 us
+     - 0.011 %
 
-The start-up regulates at every corner and load, in 68.4 us to 147.1 us, so the stretch row
-startup_time misses everywhere. The overshoot after an overload misses its 60 mV row at tt,
-ff_cold, ff_hot and ff_hot_low, because X slews to its rail while OUT charges and returns across
-C2 on the first stage's current while the pass device still gives the limit current. At ss_cold
-OUT does not rise above 1.2 V. The discharge brings OUT back within 122.3 us, and the ringing of
-the OUT pin's current late in the short is at most 0.025 %.
+The start-up regulates at every corner and load, in 50.5 us to 196.5 us, so the stretch row
+startup_time misses everywhere, at ff_hot and 0.1 mA by 0.5 us. The pass device charges 1 uF
+to 1.2 V at its limit less the load, and 50 us at 10 mA would need a limit above 34 mA, near
+the top of the 15 mA to 40 mA row. ilim holds at every corner, 18.0 mA at ff_hot_low to
+26.0 mA at ss_hot, and ilim_peak holds, at most 28.3 mA at ss_hot. With the hold of X the
+overshoot after an overload is at most 0.6 mV, at ff_hot_low, and nothing at four corners,
+against the 60 mV row. OUT is back within 79.6 us, and the ringing of the OUT pin's current
+late in the short is at most 0.173 %, at ff_cold.
 
-The run gave no value for ilim, ilim_mc and ilim_peak. The DC sweep of benches/ilim.sp found
-states with DRIVER beyond the rails in all three of its sweeps at five of the six corners. Of the
-30 samples 26 gave no value, 21 with DRIVER beyond the rails and 5 stopped by an ngspice error on
-a number out of range. ngspice warned of a singular matrix at RC, the node of C2 and M19's
-drain, in six of the runs and at the strips of R7 in others. The protection round mends the
-bench.
+ilim_mc has no value. Of its 30 samples at tt the staircase refused three. Sample 6 took
+DRIVER 3.2 V below ground, sample 16 took DRIVER to 5.0 V against VIN at 1.6 V, and sample 21
+took X to 2.36 V. The other 27 samples read 19.3 mA to 24.2 mA in the bench logs of the same
+run, inside the row.
 
-Two planted faults test these rows. tests/faults/startup_removed.patch removes M24, and
-startup_regulates must fail on that copy. tests/faults/sense_array_cut.patch keeps 4 of
-pass_wide's 16 sense fingers, a quarter of the sample, and ilim must fail on that copy. Both
-are [[fault]] entries of signoff/ldo.toml, and the run judged neither. The start-up patch did
-not apply to cells/ldo/ldo.py, whose M24 line now carries its junction, and the patch follows
-that line from 4ddf4c5. The ilim row had no value without the fault, so sense_array_cut could
-catch nothing.
+Two planted faults test these rows, both [[fault]] entries of signoff/ldo.toml.
+tests/faults/startup_removed.patch removes M24, and startup_regulates must fail on that copy.
+On the copy it reads 0 at every corner and load, and the run counts the fault as caught.
+tests/faults/sense_array_cut.patch keeps 4 of pass_wide's 16 sense fingers, a quarter of the
+sample, and ilim must fail on that copy. On the faulty copy the staircase gave no value at two
+corners, at tt, where DRIVER rose to 5.2 V, and at ss_cold, where the holds at 0.64 V to 0.68 V
+had not settled. signoff therefore counts the row as giving no value rather than failing, and
+cannot judge the fault (signoff/pending, ldo:faults:sense_array_cut). The other four corners of
+the faulty copy read 70.6 mA to 103.8 mA, above the row.
 
 9 Dropout, noise, load and line
 ===============================
@@ -523,7 +572,7 @@ The dropout bench, benches/dropout.sp, holds VIN at 1.8 V while the circuit sett
 lowers it to 1.0 V at 0.1 mV/us with a 10 mA load. It prints dropout_mv, VIN less OUT where OUT
 has fallen 1 % below its value at 1.8 V. The ramp stands in for a DC sweep, whose points
 ngspice solves by its transient fallback in signoff's hsa mode. The slope draws 0.1 mA through
-the 1 uF. On the first cut, an operating point at tt with VIN at 1.265 V, the ramp's crossing,
+the 1 uF. On the first cut an operating point at tt with VIN at 1.265 V, the ramp's crossing,
 put OUT at 1.18762 V against the ramp's 1.18750 V (benches/op.sp through benches/settle.sh), so
 the ramp read the dropout within 0.2 mV of a DC solution.
 
@@ -545,7 +594,7 @@ of the project's own. They take the undershoot's 50 mV, the start-up's 50 us and
 of regulation, since the specification sets no bar for them.
 
 The table below gives the figures at each corner from the signoff run of signoff/ldo.toml at
-01a85df, whose values tests/cases/ldo_values.csv keeps. The load figures are at no ESR, and the
+24c113a, whose values tests/cases/ldo_values.csv keeps. The load figures are at no ESR, and the
 noise and line figures at 0.1 mA and 10 mA.
 
 .. list-table::
@@ -559,63 +608,63 @@ noise and line figures at 0.1 mA and 10 mA.
      - settling
      - line
    * - tt
-     - 15.4 mV
-     - 92.5 / 88.6 uV
-     - 18.3 mV
-     - 7.5 mV
-     - 7.8 us
-     - 0.27 / 1.00 mV
-   * - ss_hot
-     - 20.3 mV
-     - 90.5 / 101.0 uV
+     - 15.6 mV
+     - 90.8 / 87.6 uV
      - 19.9 mV
-     - 9.0 mV
-     - 8.4 us
-     - 0.19 / 1.61 mV
+     - 8.3 mV
+     - 7.4 us
+     - 0.28 / 0.97 mV
+   * - ss_hot
+     - 21.4 mV
+     - 86.0 / 103.1 uV
+     - 25.7 mV
+     - 11.5 mV
+     - 9.1 us
+     - 0.19 / 1.77 mV
    * - ss_cold
-     - 15.9 mV
-     - 88.7 / 80.0 uV
-     - 19.8 mV
-     - 6.6 mV
-     - 10.4 us
-     - 0.66 / 1.99 mV
-   * - ff_cold
-     - 12.1 mV
-     - 80.3 / 75.8 uV
-     - 17.9 mV
-     - 7.2 mV
-     - 7.5 us
-     - 0.30 / 1.20 mV
-   * - ff_hot
+     - 15.7 mV
+     - 88.8 / 78.3 uV
      - 18.7 mV
-     - 36.5 / 100.0 uV
-     - 30.1 mV
-     - 11.6 mV
-     - 12.2 us
-     - 0.25 / 0.63 mV
+     - 6.7 mV
+     - 9.3 us
+     - 0.69 / 1.75 mV
+   * - ff_cold
+     - 12.0 mV
+     - 80.4 / 72.7 uV
+     - 16.0 mV
+     - 6.8 mV
+     - 5.9 us
+     - 0.34 / 0.99 mV
+   * - ff_hot
+     - 24.0 mV
+     - 35.1 / 101.9 uV
+     - 34.6 mV
+     - 13.8 mV
+     - 25.1 us
+     - 0.28 / 0.73 mV
    * - ff_hot_low
-     - 17.2 mV
-     - 43.0 / 105.2 uV
-     - 33.3 mV
-     - 13.7 mV
-     - 28.9 us
-     - 0.37 / 1.53 mV
+     - 45.9 mV
+     - 41.6 / 101.6 uV
+     - 36.5 mV
+     - 14.8 mV
+     - 30.9 us
+     - 0.42 / 1.73 mV
 
-The dropout is 12.1 mV to 20.3 mV, a fifth or less of the first cut's, since pass_wide gives six
-times pass_array's drive at ss_hot (doc/pass_array.rst, section 7). The noise misses its stretch
-row at 10 mA at ss_hot and ff_hot_low, and at ff_hot and 10 mA it lies just under the bar at
-99.998 uV. An ESR of 0.1 ohm lowers the undershoot by 0.2 mV to 0.4 mV and the overshoot by
-0.4 mV to 0.5 mV, and moves the settling by at most 0.2 us. The line excursion is largest at
-1.4 V and 10 mA, at ss_cold, ss_hot and ff_hot_low, where pass_wide is near the edge of
-saturation.
+The dropout is 12.0 mV at ff_cold to 45.9 mV at ff_hot_low, under the 200 mV row at every
+corner, since pass_wide gives six times the first cut's pass_array drive at ss_hot
+(doc/pass_array.rst, section 7). The noise misses its stretch row at 10 mA at ss_hot, ff_hot
+and ff_hot_low, at most 103.1 uV at ss_hot, and holds at 0.1 mA. An ESR of 0.1 ohm lowers the
+undershoot by 0.2 mV to 0.4 mV and the overshoot by 0.3 mV to 0.5 mV, and moves the settling by
+at most 0.9 us, at ff_hot. The line excursion is largest at 10 mA at the three corners at
+1.4 V, at most 1.77 mV at ss_hot, where pass_wide is near the edge of saturation.
 
-The whole ldo sign-off at 01a85df took 31 min 57 s of wall time on 8 cores shared with other
-runs, 136.5 core minutes of user time, against 6 min 14 s for the first cut run alone on
-8 cores. The two-core CI time of the second cut is not measured yet. For the first cut, the
-shortening that brought the CI run within budget ran the current-limit sweep in 20 mV steps and
-the transient benches at coarser time steps. It moved the peak current by at most 1 %, the
-settling time by at most 0.2 us, the overload's ringing from 0.052 % to 0.049 % at ss_hot, and
-the other figures by less than 0.5 %.
+The whole ldo sign-off at 24c113a took 10 min 25 s of wall time on 8 cores with little else
+running, 56.6 core minutes of user time. The clean-clone CI run, .ci/run, took 3059 s at
+018ab05, the second cut, with other runs on the machine beside it. The two-core CI time is not
+measured. The transient benches keep the coarser time steps that brought the first cut's CI
+run within budget. On the first cut they moved the settling time by at most 0.2 us, the
+overload's ringing at ss_hot from 0.052 % to 0.049 %, and the other figures by less than
+0.5 %.
 
 10 Temperature and rail copies
 ==============================
@@ -634,44 +683,71 @@ sense_rails and ilim_rails, are the project's own and hold the limits of iq, ili
 dropout and sense_ratio.
 
 The table below gives the figures at each corner from the signoff run of signoff/ldo.toml at
-01a85df, whose values tests/cases/ldo_values.csv keeps, iq at 1.4 V and 1.8 V and the sense
-ratio at 1 mA and 10 mA.
+24c113a, whose values tests/cases/ldo_values.csv keeps, on the tempco copy iq at 1.4 V and
+1.8 V, the limit and the peak, and on the rails copy the dropout, the sense ratio at 1 mA and
+10 mA and the limit. The csv holds no row for ilim_rails, so its limits are the bench's prints
+in the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - iq, tempco
+     - limit / peak, tempco
+     - dropout, rails
      - sense ratio, rails
+     - limit, rails
    * - tt
-     - 36.3 / 36.0 uA
-     - 2535 / 2917
+     - 35.4 / 35.2 uA
+     - 22.1 / 24.4 mA
+     - 17.2 mV
+     - 2871 / 3054
+     - 22.2 mA
    * - ss_hot
-     - 45.9 / 45.5 uA
-     - 2550 / 3057
+     - 44.5 / 44.1 uA
+     - 34.1 / 37.1 mA
+     - 23.1 mV
+     - 2800 / 2964
+     - 26.1 mA
    * - ss_cold
-     - 36.6 / 36.3 uA
-     - 2568 / 3138
+     - 36.1 / 35.9 uA
+     - 16.7 / 19.4 mA
+     - 17.4 mV
+     - 2916 / 3101
+     - 19.7 mA
    * - ff_cold
-     - 29.6 / 29.4 uA
-     - 2417 / 2842
+     - 29.1 / 28.8 uA
+     - 16.4 / 18.6 mA
+     - 13.7 mV
+     - 2894 / 3073
+     - no value
    * - ff_hot
-     - 32.5 / 31.9 uA
-     - 2497 / 2876
+     - 31.0 / 30.4 uA
+     - 30.6 / 36.8 mA
+     - 25.2 mV
+     - 2809 / 3019
+     - 24.2 mA
    * - ff_hot_low
-     - 25.0 / 24.6 uA
-     - 2508 / 3019
+     - 24.0 / 23.5 uA
+     - 23.6 / 27.2 mA
+     - 46.2 mV
+     - 2774 / 2910
+     - 18.1 mA
 
-iq_tempco holds, at most 45.9 uA at ss_hot and 1.4 V. The scaled resistors raise iq by 5.1 uA to
-10.4 uA at the three hot corners against the schematic alone and lower it by 4.7 uA to 6.0 uA at
-the two cold ones. The rails move the sense ratio by at most 17, so sense_rails misses where
-sense_ratio does.
+iq_tempco holds, at most 44.5 uA at ss_hot and 1.4 V. The scaled resistors raise iq by 4.8 uA
+to 10.1 uA at the three hot corners against the schematic alone and lower it by 4.6 uA to
+5.9 uA at the two cold ones. The limit follows the clamp's threshold VREF / RTH, so the tempco
+copy's limit is 1.27 to 1.31 times the schematic's at the hot corners and 0.85 times at the
+cold ones. ilim_tempco holds, 16.4 mA at ff_cold to 34.1 mA at ss_hot, and peak_tempco holds, at
+most 37.1 mA at ss_hot. On the rails copy dropout_rails holds, 13.7 mV at ff_cold to 46.2 mV at
+ff_hot_low, 0.3 mV to 1.7 mV above the schematic's. The rails move the sense ratio by at most
+14, and sense_rails holds, 2774 at ff_hot_low and 1 mA to 3101 at ss_cold and 10 mA.
 
-The run gave no value for ilim_tempco, peak_tempco, dropout_rails and ilim_rails, since signoff
-keeps no value for a row while any of its runs gives none. The DC sweep of benches/ilim.sp found
-states with DRIVER beyond the rails at four of the six corners on the tempco copy and on the
-rails copy, as on the schematic (section 8), and stopped on an ngspice error at a fifth corner on
-the rails copy. The rails copy's settling run at ss_cold and 10 mA ended with OUT at 0.16 mV.
+ilim_rails has no value, since at ff_cold the staircase on the rails copy took DRIVER 2.9 V
+below ground, with CL and OD below ground too, and the bench refused the run. At the other five
+corners the rails copy's limit is 18.1 mA to 26.1 mA, 0.4 % to 0.7 % above the schematic's.
 
-The rails carry no temperature coefficient, and scaling a resistor's length also scales its
-capacitance to the substrate, which the DC benches on the tempco copy do not see.
+The rails carry no temperature coefficient. Scaling a resistor's length also scales its
+capacitance to the substrate, which the op bench on the tempco copy does not see and the
+staircase sees only on its edges, since each reading is taken at the end of a hold that the
+bench checks for settling.
