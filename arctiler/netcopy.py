@@ -8,6 +8,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .devices.resistor import resistance
+from .tech import RES_XHIGH
+
 
 class NetcopyError(Exception):
     pass
@@ -229,24 +232,18 @@ TEMPERATURE_FACTORS = {
     27.0:  1.00,
 }
 
-# The kit's model takes l into its body alone: two heads of 188.2 / (weff
-# + 1.41) ohm stay, and the body counts l less 0.0592 um. Scaling l itself
-# left a 25 kohm strip of l 3.42 um at 0.758 of its resistance for a factor
-# of 0.76, so the copy solves for the l whose whole resistor, heads and
-# offset included, takes the factor at the nominal sheet resistance. The
-# sheet's spread over the res corners moves the result by under 0.05 %.
-XHIGH_SHEET    = 2000.0     # ohm a square, nominal
-XHIGH_OFFSET   = 0.0592     # um of l outside the body
-XHIGH_HEAD     = 188.2      # ohm um, each head over (weff + 1.41 um)
-
+# The kit's model takes l into its body alone: the heads stay, and the body
+# counts l less the model's offset. Scaling l itself left a 25 kohm strip of
+# l 3.42 um at 0.758 of its resistance for a factor of 0.76, so the copy
+# solves for the l whose whole resistor, heads and offset included, takes the
+# factor at the nominal sheet resistance. The sheet's spread over the res
+# corners moves the result by under 0.05 %.
 
 def _scaled_length(length, width, factor):
     """l of a res_xhigh_po strip of width whose whole resistance is factor times that at length, um."""
-    weff = width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
-    heads = 2 * XHIGH_HEAD / (weff + 1.41)
-    body = XHIGH_SHEET * (length - XHIGH_OFFSET) / weff
-    scaled = (factor * (body + heads) - heads) * weff / XHIGH_SHEET + XHIGH_OFFSET
-    if not scaled > XHIGH_OFFSET:
+    per_um = resistance(width, length + 1.0) - resistance(width, length)
+    scaled = length + (factor - 1.0) * resistance(width, length) / per_um
+    if not scaled > RES_XHIGH["dl"]:
         raise NetcopyError(f"a factor of {factor} leaves no body of a strip of l {length:g} um and w {width:g} um")
     return scaled
 

@@ -309,6 +309,20 @@ def check_drawn(name, w, l, fingers=1):
     return spec
 
 
+# Diffusion beside each finger of a MOSFET, the width that its drain and
+# source junction figures take. A netlist names these only where it needs
+# the junctions' diodes.
+DIFFUSION = 0.29    # um
+
+
+def junctions(w, fingers):
+    """Drain and source areas in um2 and perimeters in um of a MOSFET of W w in fingers."""
+    finger = w / fingers
+    drains, sources = (fingers + 1) // 2, fingers // 2 + 1
+    return {"ad": round(drains * finger * DIFFUSION, 4), "as": round(sources * finger * DIFFUSION, 4),
+            "pd": round(2 * drains * (finger + DIFFUSION), 4), "ps": round(2 * sources * (finger + DIFFUSION), 4)}
+
+
 def check_grid(name, label, value, note=""):
     """Raise TechError unless value (um) lies on the manufacturing grid, where it is drawn unchanged."""
     steps = value / DBU / GRID

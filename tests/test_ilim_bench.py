@@ -68,28 +68,34 @@ def test_the_figure_reader_refuses_a_garbled_figure():
         _figures("limit_ma = 21.8\nlimit_ma = 22.0\n")
 
 
-def test_the_stairs_against_the_sweep(tmp_path):
-    stairs = _run(DECK, "tt", tmp_path / "stairs")
-    sweep = _run(SWEEP, "tt", tmp_path / "sweep")
-    assert stairs.returncode == 0, stairs.stderr
-    assert sweep.returncode == 0, sweep.stderr
-    new, old = _figures(stairs.stdout), _figures(sweep.stdout)
+@pytest.fixture(scope="module")
+def stairs(tmp_path_factory):
+    """The staircase's figures at tt, which both comparisons take."""
+    done = _run(DECK, "tt", tmp_path_factory.mktemp("stairs"))
+    assert done.returncode == 0, done.stderr
+    return _figures(done.stdout)
+
+
+def _swept(deck, folder):
+    done = _run(deck, "tt", folder)
+    assert done.returncode == 0, done.stderr
+    return _figures(done.stdout)
+
+
+def test_the_stairs_against_the_sweep(tmp_path, stairs):
+    new, old = stairs, _swept(SWEEP, tmp_path)
     assert abs(new["limit_ma"] / old["limit_ma"] - 1) <= AGREEMENT, (new["limit_ma"], old["limit_ma"])
     assert new["peak_ma"] >= old["peak_ma"] * (1 - AGREEMENT)
 
 
 @pytest.mark.xfail(strict=True, reason="the DC sweep down to 0 V lands on false states with DRIVER off the rails "
                                        "at every corner of the second cut, so the peak has no second simulation")
-def test_the_peak_against_the_full_sweep(tmp_path):
+def test_the_peak_against_the_full_sweep(tmp_path, stairs):
     full = tmp_path / "ilim_full.sp"
     text = SWEEP.read_text()
     assert "dc Vhold 1.2 0.9 -20m" in text
     full.write_text(text.replace("dc Vhold 1.2 0.9 -20m", "dc Vhold 1.2 0 -20m"))
-    stairs = _run(DECK, "tt", tmp_path / "stairs")
-    sweep = _run(full, "tt", tmp_path / "sweep")
-    assert stairs.returncode == 0, stairs.stderr
-    assert sweep.returncode == 0, sweep.stderr
-    new, old = _figures(stairs.stdout), _figures(sweep.stdout)
+    new, old = stairs, _swept(full, tmp_path / "sweep")
     assert abs(new["peak_ma"] / old["peak_ma"] - 1) <= AGREEMENT, (new["peak_ma"], old["peak_ma"])
 
 

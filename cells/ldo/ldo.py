@@ -8,7 +8,7 @@ from pathlib import Path
 from arctiler import sizes
 from arctiler.cli import load
 from arctiler.schematic import Schematic
-from arctiler.tech import CAP_MIM
+from arctiler.tech import CAP_MIM, junctions
 
 KIND = "schematic"
 
@@ -22,24 +22,13 @@ RESISTOR = KIT + "res_xhigh_po"
 # so it works in accumulation.
 C2_UNIT_WIDTH = 256.0
 
-# The devices on DRIVER carry their diffusions' junctions, with 0.29 um of
-# diffusion beside each finger, since without them a DC sweep of the current
-# limit found states with DRIVER 4.5 V below ground.
-DIFFUSION = 0.29
-
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-def junctions(w, nf):
-    """Drain and source diffusion areas and perimeters of a device drawn in nf fingers."""
-    finger = w / nf
-    drains, sources = (nf + 1) // 2, nf // 2 + 1
-    return {"ad": round(drains * finger * DIFFUSION, 4), "as": round(sources * finger * DIFFUSION, 4),
-            "pd": round(2 * drains * (finger + DIFFUSION), 4), "ps": round(2 * sources * (finger + DIFFUSION), 4)}
-
-
+# The devices on DRIVER carry their diffusions' junctions, since without them
+# a DC sweep of the current limit found states with DRIVER 4.5 V below ground.
 def transistor(ldo, table, name, drain, gate, source, body, junction=False):
     one = sizes.device(table, name)
     nets = (drain, gate, source, body)

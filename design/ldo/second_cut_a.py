@@ -11,9 +11,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import characterise
-
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+import characterise  # noqa: E402
+from arctiler.tech import junctions as diffusions  # noqa: E402
+
 NETLIST = ROOT / "design" / "ldo" / "first_cut.spice"
 PASS_WIDE = ROOT / "build" / "spice" / "pass_wide.spice"
 LIMITS = ROOT / "signoff" / "ldo.limits.toml"
@@ -148,9 +151,8 @@ def compensation_limit(strips, length):
 
 
 # The schematic's devices on DRIVER carry their drain and source junctions in
-# these attempts, 0.29 um of diffusion beside each finger, since without them
-# the current-limit sweep found states with DRIVER 4.5 V below ground.
-DIFFUSION = 0.29
+# these attempts, since without them the current-limit sweep found states
+# with DRIVER 4.5 V below ground.
 JUNCTIONED = set()
 
 
@@ -162,11 +164,8 @@ def junctions(body):
         width, fingers = re.search(r" w=([\d.]+)", line), re.search(r" nf=(\d+)", line)
         if not width or not fingers:
             sys.exit(f"no w= and nf= on the DRIVER device {line.split()[0]}")
-        width, fingers = float(width[1]), int(fingers[1])
-        finger = width / fingers
-        drains, sources = (fingers + 1) // 2, fingers // 2 + 1
-        return (f"{line} ad={drains * finger * DIFFUSION:.4g} as={sources * finger * DIFFUSION:.4g} "
-                f"pd={2 * drains * (finger + DIFFUSION):.4g} ps={2 * sources * (finger + DIFFUSION):.4g}")
+        figures = diffusions(float(width[1]), int(fingers[1]))
+        return line + "".join(f" {key}={value:g}" for key, value in figures.items())
     return re.sub(r"^X\S+ DRIVER .*$", added, body, flags=re.M)
 
 
@@ -372,12 +371,17 @@ def plain_deck(folder, header, netlist, corner, deck, parameters):
                            str(folder / "startup.txt")], cwd=ROOT, capture_output=True, text=True)
 
 
-def run_one(name, corner, bench, deck, parameters):
+def bench_folder(runs, name, corner, bench, parameters):
+    """Run folder, netlist and environment of one bench of an attempt at a corner."""
     label = "_".join([bench] + [f"{key}{value}" for key, value in parameters.items()])
-    folder = RUNS / name / corner.name / label
+    folder = runs / name / corner.name / label
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = RUNS / name / "ldo.spice"
-    environment = characterise.bench_environment(corner, folder, netlist, parameters)
+    netlist = runs / name / "ldo.spice"
+    return folder, netlist, characterise.bench_environment(corner, folder, netlist, parameters)
+
+
+def run_one(name, corner, bench, deck, parameters):
+    folder, netlist, environment = bench_folder(RUNS, name, corner, bench, parameters)
     if bench == "startup":
         done = plain_deck(folder, environment["SIGNOFF_HEADER"], netlist, corner, deck, parameters)
         return collect(corner, bench, parameters, done)

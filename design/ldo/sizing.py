@@ -505,8 +505,9 @@ def gate_capacitance(table, corner, current):
 
     The pass fingers' cgg is scaled to every finger on DRIVER, the sense
     fingers and M62's two, and C3 is added: its far plate is M33's gate,
-    which M44 holds near VIN while the clamp is off. The schematic netlist
-    carries no junction areas, so no drain capacitance is added.
+    which M44 holds near VIN while the clamp is off. The drain junctions that
+    the schematic gives the devices on DRIVER, some tens of fF against the
+    gate's tens of pF, are left out.
     """
     fingers = PASS_DRAWN[2] + SENSE_FINGERS + device("M62").units
     return table.passing(corner, "cgg", load=current) * fingers / PASS_DRAWN[2] + C3

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 import characterise  # noqa: E402
 from arctiler import waveform  # noqa: E402
-from second_cut_a import plain_deck  # noqa: E402
+from second_cut_a import bench_folder, plain_deck  # noqa: E402
 
 NETLIST = ROOT / "build" / "spice" / "ldo.spice"
 LIMITS  = ROOT / "signoff" / "ldo.limits.toml"
@@ -218,11 +218,7 @@ def startup_figures(folder):
 
 
 def run_one(name, corner, bench, deck, parameters):
-    label = "_".join([bench] + [f"{key}{value}" for key, value in parameters.items()])
-    folder = RUNS / name / corner.name / label
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = RUNS / name / "ldo.spice"
-    environment = characterise.bench_environment(corner, folder, netlist, parameters)
+    folder, netlist, environment = bench_folder(RUNS, name, corner, bench, parameters)
     row = dict(corner=corner.name, bench=bench, **parameters)
 
     if bench == "startup":
