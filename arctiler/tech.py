@@ -350,6 +350,23 @@ RES_XHIGH = {
     "l_min":      0.66,       # um, body drawn at least 0.5 um
 }
 
+# res_high_po has one head and a body of constant resistance, so ngspice
+# applies its temperature coefficient and it has no voltage coefficient.
+RES_HIGH = {
+    "model":      "sky130_fd_pr__res_high_po",
+    "widths":     (0.35, 0.69, 1.41, 2.85, 5.73),
+    "sheet":      325.0,      # ohm/sq, sw_sky130_fd_pr__res_high_po_rs
+    "dl":         -0.247,     # um, leff = l - dl
+    "dw":         0.001,      # um, weff = w - dw
+    "crowding":   0.0672,     # um per um of width under 0.69 um
+    "head":       345.8312,   # ohm um, rhead = head / (weff + 0.1558), one head
+    "head_width": 0.1558,     # um
+    "tnom":       30.0,       # C
+    "tc1":        0.514e-3,   # 1/K, tc1sky130_fd_pr__res_generic_pobody
+    "tc2":        0.122e-5,   # 1/K2
+    "corners":    {"high": 370.0, "low": 277.0},  # ohm/sq at the res corners
+}
+
 CAP_MIM = {
     "model":      "sky130_fd_pr__cap_mim_m3_1",
     "area":       2.0e-15,    # F/um2, sw_cap_mim_ca

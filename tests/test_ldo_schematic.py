@@ -14,6 +14,7 @@ from conftest import ROOT
 KIT = "sky130_fd_pr__"
 NFET, PFET, NATIVE = KIT + "nfet_01v8_lvt", KIT + "pfet_01v8_lvt", KIT + "nfet_03v3_nvt"
 RESISTOR, MIM = KIT + "res_xhigh_po", KIT + "cap_mim_m3_1"
+LINEAR = KIT + "res_high_po"
 
 
 @pytest.fixture(scope="module")
@@ -177,7 +178,7 @@ def test_r8_runs_from_x_to_c2s_gate(text):
     units = sizes.entry(sizes.load(), "resistor", "R8", ("units",))["units"]
     assert units > 1
     chain = [_element(text, f"XR8_{unit}") for unit in range(1, units + 1)]
-    assert all(_kit_model(words) == RESISTOR and words[3] == "VSS" for words in chain)
+    assert all(_kit_model(words) == LINEAR and words[3] == "VSS" for words in chain)
     ends = [words[1:3] for words in chain]
     assert ends[0][0] == "X" and ends[-1][1] == "NC2"
     assert all(upper[1] == lower[0] for upper, lower in zip(ends, ends[1:]))
@@ -185,7 +186,7 @@ def test_r8_runs_from_x_to_c2s_gate(text):
 
 def test_second_stage(text):
     _check(text, "XM20", NFET, ("DRIVER", "X", "VSS"))
-    _check(text, "XR6", RESISTOR, ("VIN", "DRIVER"))
+    _check(text, "XR6", LINEAR, ("VIN", "DRIVER"))
     fingers = sizes.device(sizes.load(), "M62")
     for unit in range(1, fingers["units"] + 1):
         _check(text, f"XM62_{unit}", PFET, ("DRIVER", "DRIVER", "VIN", "VIN"))
@@ -229,6 +230,11 @@ def test_start_up(text):
     _check(text, "XM82", NFET, ("SUD", "SUB", "VSS"))
     _check(text, "XM24", NFET, ("DRIVER", "SUD"))
     _check(text, "XR5_1", RESISTOR)
+    _check(text, "XM84", NFET, ("N84", "A2", "VSS", "VSS"))
+    units = sizes.entry(sizes.load(), "resistor", "R5", ("units",))["units"]
+    assert _element(text, f"XR5_{units}")[2] == "N84"
+    one, load = sizes.device(sizes.load(), "M84"), sizes.device(sizes.load(), "M4")
+    assert abs(one["w"] / one["l"] - load["w"] / load["l"]) < 1e-9
 
 
 def test_hold_of_x(text):

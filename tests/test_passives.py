@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 from arctiler.devices.capacitor import capacitance
-from arctiler.devices.resistor import resistance
+from arctiler.devices.resistor import high_resistance, resistance
 from arctiler.figures import FigureError, agree, relative_error
 from conftest import ROOT
 
@@ -26,6 +26,11 @@ def hand_resistance(w, l):
     return 2000 * l / w + 2 * 188.2 / (w + 1.41)
 
 
+def hand_high_resistance(w, l):
+    """325 ohm/sq over the drawn body and 345.8 ohm um of head at one end."""
+    return 325 * l / w + 345.8 / w
+
+
 def hand_capacitance(w, l):
     """2 fF/um2 over the drawn plate."""
     return 2e-15 * w * l
@@ -33,6 +38,17 @@ def hand_capacitance(w, l):
 
 def test_resistance_against_hand_calculation():
     assert agree(resistance(2.85, 69.785), hand_resistance(2.85, 69.785), 0.05)
+
+
+def test_high_resistance_against_hand_calculation():
+    assert agree(high_resistance(1.41, 40.0), hand_high_resistance(1.41, 40.0), 0.05)
+
+
+def test_high_resistance_is_not_twice_nor_half_of_the_hand_figure():
+    reference = hand_high_resistance(0.35, 14.0)
+    assert agree(high_resistance(0.35, 14.0), reference, 0.10)
+    assert not agree(2 * high_resistance(0.35, 14.0), reference, 0.10)
+    assert not agree(0.5 * high_resistance(0.35, 14.0), reference, 0.10)
 
 
 def test_capacitance_against_hand_calculation():
@@ -88,6 +104,25 @@ def run_extracted(tmp_path, cell, bench, figure):
 def test_extracted_resistor_agrees(tmp_path):
     ohms = run_extracted(tmp_path, "res_xhigh_unit", "resistor", "ohms")
     assert agree(ohms, resistance(2.85, 69.785), 0.05), ohms
+
+
+def test_high_resistance_against_ngspice(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set")
+    library = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* res_high_po strip at its nominal temperature\n"
+                    f".lib {library} tt\n"
+                    ".temp 30\n"
+                    "XR top 0 0 sky130_fd_pr__res_high_po w=0.35 l=14.09\n"
+                    "V1 top 0 1\n"
+                    ".control\nop\nprint 1 / (-i(v1))\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    found = re.findall(r"^1 / \(-i\(v1\)\) = (\S+)$", result.stdout, re.M)
+    assert len(found) == 1, result.stdout + result.stderr
+    assert agree(float(found[0]), high_resistance(0.35, 14.09), 0.01), found
 
 
 def test_extracted_capacitor_agrees(tmp_path):

@@ -1,10 +1,10 @@
 # ============================================================================
-# resistor.py   res_xhigh_po strips, unit tile and resistance figure
+# resistor.py   poly resistor strips, unit tile and resistance
 # ============================================================================
 
 from .. import tech
 from ..cell import Cell, checked, need
-from ..tech import RES_XHIGH, dbu, rule
+from ..tech import RES_HIGH, RES_XHIGH, dbu, rule
 from .tap import tap_strip
 
 
@@ -18,6 +18,13 @@ def resistance(w, l):
     body = RES_XHIGH["sheet"] * (l - RES_XHIGH["dl"]) / weff
     head = RES_XHIGH["head"] / (weff + RES_XHIGH["head_width"])
     return body + 2 * head
+
+
+def high_resistance(w, l):
+    """Nominal resistance in ohm of one res_high_po strip, body and its one head, at 30 C."""
+    weff = w - RES_HIGH["dw"] - RES_HIGH["crowding"] * max(0.69 - w, 0.0)
+    body = RES_HIGH["sheet"] * (l - RES_HIGH["dl"]) / weff
+    return body + RES_HIGH["head"] / (weff + RES_HIGH["head_width"])
 
 
 # ----------------------------------------------------------------------------

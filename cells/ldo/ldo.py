@@ -15,8 +15,6 @@ KIND = "schematic"
 CELLS = Path(__file__).resolve().parents[1]
 KIT = "sky130_fd_pr__"
 
-RESISTOR = KIT + "res_xhigh_po"
-
 # C2 is split into gates of at most 256 um, since the kit's models stop at
 # 1010 um of total width per device. Its well sits at 0 V, under a gate at X,
 # so it works in accumulation.
@@ -41,13 +39,13 @@ def transistor(ldo, table, name, drain, gate, source, body, junction=False):
 
 
 def resistor(ldo, table, name, top, bottom):
-    """Series units of res_xhigh_po from top to bottom, bodies on VSS."""
-    one = sizes.entry(table, "resistor", name, ("w", "l", "units"))
+    """Series units of the entry's poly resistor from top to bottom, bodies on VSS."""
+    one = sizes.entry(table, "resistor", name, ("model", "w", "l", "units"))
     count = one["units"]
     nets = [top] + [f"{name}_{index}" for index in range(1, count)] + [bottom]
     for index in range(count):
         label = name if count == 1 else f"{name}_{index + 1}"
-        ldo.add_device(label, RESISTOR, (nets[index], nets[index + 1], "VSS"), w=one["w"], l=one["l"])
+        ldo.add_device(label, KIT + one["model"], (nets[index], nets[index + 1], "VSS"), w=one["w"], l=one["l"])
 
 
 # ----------------------------------------------------------------------------
@@ -161,10 +159,14 @@ def build():
 
     # start-up, released by M23 over R5 and latched by M25 and M57 until SENSE
     # falls; the second inverter M81, M82 keeps M24's gate off SU, so that SU
-    # swings fast and M24 lets go within a few tens of mV of the release
+    # swings fast and M24 lets go within a few tens of mV of the release. M84,
+    # a copy of M4 under R5, holds the release back until the first stage
+    # carries its tail and nears balance, since below that SENSE X cannot keep
+    # the pass device on and a full load pulls OUT back down.
     transistor(ldo, table, "M26", "SU", "N14", "VIN", "VIN")
     transistor(ldo, table, "M23", "SU", "SENSE", "NR5", "VSS")
-    resistor(ldo, table, "R5", "NR5", "VSS")
+    resistor(ldo, table, "R5", "NR5", "N84")
+    transistor(ldo, table, "M84", "N84", "A2", "VSS", "VSS")
     transistor(ldo, table, "M55", "SUB", "SU", "VIN", "VIN")
     transistor(ldo, table, "M56", "SUB", "SU", "VSS", "VSS")
     transistor(ldo, table, "M25", "SU", "SENSE", "N25", "VSS")

@@ -20,7 +20,8 @@ try:
     import loop  # noqa: E402
 except ModuleNotFoundError:
     loop = None
-from arctiler.devices.resistor import resistance  # noqa: E402
+from arctiler.devices.resistor import high_resistance, resistance  # noqa: E402
+from arctiler.tech import RES_HIGH  # noqa: E402
 
 
 class SizingError(Exception):
@@ -73,6 +74,20 @@ def tempco(corner):
         return TEMPCO[int(corner.temp)]
     except KeyError:
         raise SizingError(f"corner {corner.name}: no resistor temperature factor for {corner.temp} C") from None
+
+
+def high_factor(corner):
+    """res_high_po at the corner's sheet and temperature over its value at tt and 27 C.
+
+    ngspice applies this resistor's temperature coefficient itself, so the
+    factor holds with and without the tempco copy of res_xhigh_po.
+    """
+    def drift(temperature):
+        rise = temperature - RES_HIGH["tnom"]
+        return 1 + RES_HIGH["tc1"] * rise + RES_HIGH["tc2"] * rise ** 2
+
+    sheet = RES_HIGH["corners"].get(corner.res, RES_HIGH["sheet"]) if corner.res else RES_HIGH["sheet"]
+    return sheet / RES_HIGH["sheet"] * drift(corner.temp) / drift(27.0)
 
 
 def corners(path=LIMITS):
@@ -196,6 +211,8 @@ FIRST_CUT = [
     Device("M57", "start-up", NFET, 0.42, 1.0, note="switch under M25, on once the start-up has let go"),
     Device("M81", "start-up", PFET, 0.42, 1.0, note="second inverter from SUB to M24's gate, pull-up"),
     Device("M82", "start-up", NFET, 0.42, 1.0, note="second inverter from SUB to M24's gate, pull-down"),
+    Device("M84", "start-up", NFET, 3.2, 4.0,
+           note="M4's W/L at the foot of R5, lets the start-up go only once the pair nears balance"),
 
     # hold of X
     Device("M77", "hold of X", PFET, 0.84, 0.5, note="copy of M33's drive from CL, on only while the clamp pulls"),
@@ -238,7 +255,7 @@ FIRST_CUT = [
 
 SIZED = {one.name: one for one in FIRST_CUT}
 
-# res_xhigh_po units of W 0.35 um, and the MIM and MOS capacitors
+# resistor units of W 0.35 um, and the MIM and MOS capacitors
 RESISTOR_W      = 0.35
 DIVIDER_OHM     = 600e3         # divider_1to2, 12 units of 50 kohm
 ILIM_NOMINAL    = 21.5e-3       # A, the nominal limit of finding R14
@@ -259,6 +276,14 @@ DETECTOR_SCALE  = 4             # M20 over M58 by width
 C2              = 50e-12        # F, MOS capacitance at X
 K18             = 388.0         # ohm A, M19 at IL / 15000 in weak inversion gives kT/q over that
 FLOOR_OHM       = 150e3         # R8, in series with M19, R18's floor at full load
+HIGH_UNIT_OHM   = 15e3          # one res_high_po strip of R6 and R8
+
+# R6 and R8 sit on DRIVER and X, whose edges at the start-up's release and in
+# a short are the fastest of the circuit. res_xhigh_po's voltage coefficient
+# turns its body's resistance negative past a few tens of volts across a short
+# strip, and a Newton step there left R6's inner nodes at -16 V and +23 V and
+# DRIVER at 4.6 V. res_high_po has no voltage coefficient.
+HIGH_RESISTORS  = {"R6": "res_high_po", "R8": "res_high_po"}
 FRACTION        = 5             # COMP is Is / FRACTION
 
 
@@ -532,7 +557,7 @@ def second_stage(table, corner, bias, load, with_tempco=False):
     """M20's current and gm, M62's, and DRIVER's resistance and tracking of VIN at the load."""
     flow = pass_current(table, corner, bias, load, with_tempco)
     vsg = table.passing(corner, "vsg", load=flow)
-    pullup = PULLUP_OHM * table.resistor_factor(corner, RESISTOR_W) * (tempco(corner) if with_tempco else 1.0)
+    pullup = PULLUP_OHM * high_factor(corner)
     diode_current, diode_gm = diode(table, corner, vsg)
     current = vsg / pullup + diode_current
     driver = device("M20")
@@ -816,6 +841,7 @@ def choose(table, known, r3):
         _set(name, w=pair_w, l=pair_l)
     for name in ("M3", "M4", "M5", "M6"):
         _set(name, w=width)
+    _set("M84", w=round(width * device("M84").l / device("M4").l, 2))
     reasons["M1"] = (f"the pair and load that leave the most headroom, {least * 1e3:.0f} mV at the worst corner, "
                      f"over the tail at {SENSE_LOW:g} V and the pair at {VOUT:g} V")
 
@@ -846,6 +872,38 @@ def release(table, corner, bias):
     current = BRANCHES["start-up after release"] * bias
     drop = current * RELEASE_OHM * table.resistor_factor(corner, RESISTOR_W)
     return _vgs(table, device("M23"), corner, current) + body_shift(drop) + drop
+
+
+def pair_share(table, corner, bias):
+    """M4's current at which M84, at M4's gate voltage and its own length, takes M26's 0.2 I0, A."""
+    target = BRANCHES["start-up after release"] * bias
+    low, high = target / 100, target * 100
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        gate = _vgs(table, device("M4"), corner, middle)
+        if table.density(NFET, corner, device("M84").l, gate) * device("M84").square < target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def pair_release(table, corner, bias):
+    """SENSE at which M84's copy of M4 takes M26's 0.2 I0, V, at the limit.
+
+    The higher of two: FB near enough to VREF for the pair in weak inversion
+    to give M2 that share of the tail, and SENSE high enough over VREF for
+    M2 to carry it with the tail in saturation.
+    """
+    tail = first_stage_currents(table, corner, bias, ILIM_NOMINAL)["tail"]
+    need = pair_share(table, corner, bias)
+    if tail <= 2 * need:
+        raise SizingError(f"the tail's {tail * 1e6:.2f} uA cannot give M84 its {need * 1e6:.2f} uA "
+                          f"before the pair balances at {corner.name}")
+    slope = _quantity(table, device("M1"), corner, tail / 2, "gm_over_id")
+    balance = (VREF - math.log(tail / need - 1) / slope) / BETA
+    alive = VREF + _vgs(table, device("M2"), corner, need) + _quantity(table, device("M7"), corner, tail, "vdsat")
+    return max(balance, alive)
 
 
 def detector_margin(table, corner, bias, load):
@@ -880,7 +938,7 @@ def loop_parameters(table, corner, bias, load, esr, c1):
         load_current=amp["pass_current"], beta=BETA, gm1=amp["gm1"], x_resistance=amp["r_x"], x_capacitance=X_CAPACITANCE,
         mirror_gain=1.0, mirror_conductance=node, mirror_capacitance=node_capacitance, c1=c1, c2=C2,
         rc_constant=K18 * (corner.temp + 273.15) / 300.15,
-        rc_floor=FLOOR_OHM * table.resistor_factor(corner, RESISTOR_W), second_gm=amp["gm2"],
+        rc_floor=FLOOR_OHM * high_factor(corner), second_gm=amp["gm2"],
         second_resistance=amp["r_driver"], tracking=amp["tracking"], esr=esr, divider_resistance=DIVIDER_OHM)
 
 
@@ -904,19 +962,19 @@ RIPPLE = 10e3   # Hz
 # Passive sizes
 # ----------------------------------------------------------------------------
 
-def resistor_units(ohm, per_unit=60e3):
-    """Units of W 0.35 um res_xhigh_po and each unit's L on the grid, for ohm in series."""
+def resistor_units(ohm, per_unit=60e3, figure=resistance):
+    """Units of W 0.35 um strips and each unit's L on the grid, for ohm in series."""
     count = max(1, math.ceil(ohm / per_unit))
     target = ohm / count
     low, high = 1.0, 200.0
     for _ in range(60):
         middle = (low + high) / 2
-        if resistance(RESISTOR_W, middle) < target:
+        if figure(RESISTOR_W, middle) < target:
             low = middle
         else:
             high = middle
     length = round(high / 0.005) * 0.005
-    return count, round(length, 3), count * resistance(RESISTOR_W, length)
+    return count, round(length, 3), count * figure(RESISTOR_W, length)
 
 
 def mim_units(farad, columns=4, rows=3):
@@ -997,7 +1055,9 @@ def analyse(table_path=TABLE, limits=LIMITS):
                                   "r_driver": amp["r_driver"], "c_gate": amp["c_gate"], "pole": amp["gate_pole"],
                                   "pm": least.phase_margin, "crossover": least.crossover})
         rows["psrr"].append({"corner": one.name, "vin": one.vdd, "psrr": psrr_figure(table, one, bias)})
-        rows["startup"].append({"corner": one.name, "release": release(table, one, bias),
+        threshold, pair = release(table, one, bias), pair_release(table, one, bias)
+        rows["startup"].append({"corner": one.name, "threshold": threshold, "pair": pair,
+                                "release": max(threshold, pair),
                                 "detector": detector_margin(table, one, bias, LOADS[0])})
         offset = offset_sigma(table, one, bias)
         rows["noise"].append({"corner": one.name, "density": math.sqrt(input_noise(table, one, bias)),
@@ -1127,8 +1187,11 @@ def sizes_text(analysis, table):
                  ("R7", FILTER_OHM, "low-pass of the sample copies' gates from ISAMP, into C4"),
                  ("R8", FLOOR_OHM, "from X to C2's gate, R18's floor at full load")]
     for name, ohm, note in resistors:
-        count, length, drawn = resistor_units(ohm)
+        model = HIGH_RESISTORS.get(name, "res_xhigh_po")
+        figure = high_resistance if model == "res_high_po" else resistance
+        count, length, drawn = resistor_units(ohm, HIGH_UNIT_OHM if model == "res_high_po" else 60e3, figure)
         lines += [f"[resistor.{name}]",
+                  f"model          = {_toml_value(model)}",
                   f"ohm            = {_toml_value(ohm)}",
                   f"w              = {_toml_value(RESISTOR_W)}",
                   f"l              = {_toml_value(length)}",
@@ -1589,7 +1652,9 @@ def report_text(analysis, study):
 
     lines += _section(11, "Sizes")
     lines += ["Each device's size, with the reason of those that the script chooses, is in sizes.toml. The",
-              "script chooses the widths below, and the first cut holds the rest.", ""]
+              "script chooses the widths below, and the first cut holds the rest. R6 and R8 are res_high_po,",
+              "whose resistance has no voltage coefficient and whose temperature coefficient ngspice applies,",
+              "and the other resistors res_xhigh_po.", ""]
     lines += _table("", ["Device", "Size", "Reason"],
                     [[name, f"W {device(name).w:g} um, L {device(name).l:g} um", reason]
                      for name, reason in sorted(analysis.reasons.items())])[2:]
@@ -1598,17 +1663,22 @@ def report_text(analysis, study):
 
     lines += _section(13, "Start-up and overshoot discharge")
     lines += ["The start-up node SU is pulled up by M26 at 0.2 I0 and pulls DRIVER down through M24. M23 over",
-              "R5 takes that current once SENSE reaches the release voltage below, and the inverter M55, M56",
-              "then turns on M57, so that M25 holds SU low until SENSE falls near one threshold again. Since",
-              "I0 is VREF less VGS15 over R3, the drop across R5 follows the ratio of two res_xhigh_po and",
-              f"not their corner. The overshoot discharge M60 pulls OUT down while M58, {SHARES[DETECTOR_SCALE]} of M20 at",
+              "R5 and M84 in series take that current once both let it pass, and the inverter M55, M56 then",
+              "turns on M57, so that M25 holds SU low until SENSE falls near one threshold again. Since I0 is",
+              "VREF less VGS15 over R3, the drop across R5 follows the ratio of two res_xhigh_po and not their",
+              "corner. M84 copies M4, the diode of the pair's VREF side, so it passes 0.2 I0 only once the",
+              "first stage carries its tail and FB has come within a few n Ut of VREF, with the pass device at",
+              "the limit. Below that SENSE the first stage cannot hold X where M20 keeps the pass device on,",
+              "and a release there leaves OUT to fall under a full load. The release is the higher of the two.",
+              f"The overshoot discharge M60 pulls OUT down while M58, {SHARES[DETECTOR_SCALE]} of M20 at",
               "X, carries less than M59's 0.021 I0, which happens only when the error amplifier has turned",
               "the pass device off. The detector column gives M58's current over M59's at 0.1 mA of load,",
               "which must stay above 1 so that the discharge draws nothing in regulation.", ""]
-    lines += _table("The table below gives the release voltage of SENSE, with M23's body effect, and the "
-                    "detector's margin at each corner.",
-                    ["Corner", "release", "detector"],
-                    [[row["corner"], f"{row['release']:.3f} V", f"{row['detector']:.1f}"]
+    lines += _table("The table below gives SENSE at which M23 over R5 lets go, with M23's body effect, the "
+                    "SENSE at which M84 lets go, the release, and the detector's margin at each corner.",
+                    ["Corner", "M23", "M84", "release", "detector"],
+                    [[row["corner"], f"{row['threshold']:.3f} V", f"{row['pair']:.3f} V", f"{row['release']:.3f} V",
+                      f"{row['detector']:.1f}"]
                      for row in rows["startup"]])
 
     lines += _section(14, "Schematic")
