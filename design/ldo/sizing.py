@@ -279,11 +279,12 @@ FLOOR_OHM       = 150e3         # R8, in series with M19, R18's floor at full lo
 HIGH_UNIT_OHM   = 15e3          # one res_high_po strip of R6 and R8
 
 # R6 and R8 sit on DRIVER and X, whose edges at the start-up's release and in
-# a short are the fastest of the circuit. res_xhigh_po's voltage coefficient
-# turns its body's resistance negative past a few tens of volts across a short
-# strip, and a Newton step there left R6's inner nodes at -16 V and +23 V and
-# DRIVER at 4.6 V. res_high_po has no voltage coefficient.
-HIGH_RESISTORS  = {"R6": "res_high_po", "R8": "res_high_po"}
+# a short are the fastest of the circuit, and RTH under the clamp's native
+# follower. res_xhigh_po's voltage coefficient turns its body's resistance
+# negative past a few tens of volts across a short strip, and a Newton step
+# there left R6's inner nodes at -16 V and +23 V and DRIVER at 4.6 V, and
+# RTH's node at 36 kV. res_high_po has no voltage coefficient.
+HIGH_RESISTORS  = {"R6": "res_high_po", "R8": "res_high_po", "RTH": "res_high_po"}
 FRACTION        = 5             # COMP is Is / FRACTION
 
 
@@ -454,8 +455,7 @@ def quiescent(table, corner, r3, with_tempco=False, load=1e-4):
     branches["first stage"] = 4 * copies["tail"]
     branches["second stage"] = second_stage(table, corner, bias, load, with_tempco)["current"]
     branches["divider"] = VOUT / divider_ohm
-    branches["clamp threshold"] = VREF / (THRESHOLD_SCALE * threshold_ohm() * table.resistor_factor(corner, RESISTOR_W)
-                                          * (tempco(corner) if with_tempco else 1.0))
+    branches["clamp threshold"] = VREF / (THRESHOLD_SCALE * threshold_ohm() * high_factor(corner))
     units = device("M34").units + device("M19").units + device("M63").units + device("M71").units
     branches["sense branch and its copies"] = sample(load) * (device("M31").units + units)
     return bias, branches, sum(branches.values())
@@ -631,7 +631,7 @@ def current_limit(table, corner, rth, with_tempco=False):
     keep VIN less the floor, so the pass current runs above the limit by the
     pass device's own ratio of the two currents at one gate voltage.
     """
-    ohm = rth * table.resistor_factor(corner, RESISTOR_W) * (tempco(corner) if with_tempco else 1.0)
+    ohm = rth * high_factor(corner)
     limit = SAMPLE * VREF / ohm
     return limit, limit * table.short_ratio(corner, limit, option=PASS_OPTION)
 
@@ -1652,9 +1652,9 @@ def report_text(analysis, study):
 
     lines += _section(11, "Sizes")
     lines += ["Each device's size, with the reason of those that the script chooses, is in sizes.toml. The",
-              "script chooses the widths below, and the first cut holds the rest. R6 and R8 are res_high_po,",
-              "whose resistance has no voltage coefficient and whose temperature coefficient ngspice applies,",
-              "and the other resistors res_xhigh_po.", ""]
+              "script chooses the widths below, and the first cut holds the rest. R6, R8 and RTH are",
+              "res_high_po, whose resistance has no voltage coefficient and whose temperature coefficient",
+              "ngspice applies, and the other resistors res_xhigh_po.", ""]
     lines += _table("", ["Device", "Size", "Reason"],
                     [[name, f"W {device(name).w:g} um, L {device(name).l:g} um", reason]
                      for name, reason in sorted(analysis.reasons.items())])[2:]
