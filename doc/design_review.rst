@@ -13,7 +13,8 @@ This is the project's record of the findings of the design review of the plan, w
 run that covers each finding and which findings are still open. Section 2 holds the eleven
 findings of the first round, R1 to R11. Section 3 holds the second round, which is the four
 cases of a second review of the plan and the four findings R12 to R15 on the plan's changes that
-followed them. Section 4 holds the third round, R16 to R19, on the regulator's schematic.
+followed them. Section 4 holds the third round, R16 to R19, on the regulator's schematic, and
+the later finding R20.
 
 2 Findings R1 to R11
 ====================
@@ -278,9 +279,9 @@ each in the columns of section 2, with what the schematic's benches now show.
      - high
      - Release near 1.0 V at every corner, reported by the sizing script.
      - startup_regulates of ``signoff/ldo.toml`` at six corners and both loads, met in the signoff
-       run at 24c113a. M23 over R5 of 2.3 Mohm releases at 0.94 V to 1.04 V in the sizing, which
-       takes M23's body effect, and at 0.998 V and 1.011 V in DC sweeps at tt and ss_hot
-       (tests/test_start_release.py, within 50 mV of the sizing). The start-up fault fails the row.
+       run at a88eea6. M23 over R5 of 2.3 Mohm and M84 under R5 release at 0.97 V to 1.05 V in the
+       sizing, which takes M23's body effect, and a DC sweep at tt lies within 50 mV of the sizing
+       (tests/test_start_release.py). The start-up fault fails the row.
      - met on the schematic
    * - R17 Overshoot after start-up and overload
      - OUT ended 1.24 V to 1.31 V after start-up at 0.1 mA, and 1.27 V to 1.37 V after an
@@ -290,8 +291,8 @@ each in the columns of section 2, with what the schematic's benches now show.
        that draws nothing in regulation.
      - The hold of X, M77 to M80, pulls X towards its level at the limit while the clamp pulls,
        and the second inverter M81 and M82 lets M24 go at the release. overload_overshoot is at
-       most 0.6 mV and overload_recovery at most 79.6 us at six corners in the signoff run at
-       24c113a, and design/ldo/start_attempts.txt records seven attempts, with the overshoot
+       most 0.5 mV and overload_recovery at most 66.7 us at six corners in the signoff run at
+       a88eea6, and design/ldo/start_attempts.txt records seven attempts, with the overshoot
        after start-up under 1 mV at every corner.
      - met on the schematic
    * - R18 Equaliser cannot hold DS near the limit
@@ -301,9 +302,9 @@ each in the columns of section 2, with what the schematic's benches now show.
      - M28 biased by a copy of the sample, and a shorter, wider sample mirror.
      - M28 is one finger of M29 fed Is / 8 by M71, the mirror's unit is W 16 um at L 2 um, whose
        diode the sizing puts at 0.38 V to 0.54 V at 40 mA (tests/test_mirror_diode.py), and the
-       clamp copy runs under the cascode M75. In the signoff run at 24c113a sense_ratio holds at
-       2773 to 3087 at six corners and both loads, ilim_peak at 28.3 mA and peak_tempco at
-       37.1 mA at most. sense_ratio_mc misses at 2660 to 3544 in 30 samples, the diode misses
+       clamp copy runs under the cascode M75. In the signoff run at a88eea6 sense_ratio holds at
+       2773 to 3087 at six corners and both loads, ilim_peak at 27.5 mA and peak_tempco at
+       27.4 mA at most. sense_ratio_mc misses at 2766 to 3520 in 30 samples, the diode misses
        0.5 V at ss_cold by 39 mV, and the mirror's own mismatch row misses at 1.20 % sigma.
      - met on the schematic but for sense_ratio_mc and the mirror's mismatch, which stay open
    * - R19 Load-scaled tail alone leaves regulation
@@ -319,7 +320,13 @@ each in the columns of section 2, with what the schematic's benches now show.
        42.6 uA at most, and start-up and the clamp rows at six corners. overload_overshoot missed
        there and is met after finding R17's fix. ea_gain misses at ff_hot and ff_hot_low, since
        pass_wide's leakage leaves the second stage almost no gain at 0.1 mA there, and in the run at
-       24c113a also at 10 mA at ss_hot, ff_hot and ff_hot_low, where the equaliser's bias from the
+       a88eea6 also at 10 mA at ss_hot, ff_hot and ff_hot_low, where the equaliser's bias from the
        sample closes a loop through the pass current.
      - met on the schematic for its own rows, the ea_gain misses stay open
+   * - R20 Start-up hand-over at ss_cold
+     - 11 of 30 samples never regulated at 10 mA.
+     - high
+     - M84 holds the release until the pair conducts, and R6, R8 and RTH are res_high_po.
+     - startup_mc_cold, 30 of 30 at a88eea6.
+     - met on the schematic
 

@@ -88,8 +88,6 @@ def test_the_stairs_against_the_sweep(tmp_path, stairs):
     assert new["peak_ma"] >= old["peak_ma"] * (1 - AGREEMENT)
 
 
-@pytest.mark.xfail(strict=True, reason="the DC sweep down to 0 V lands on false states with DRIVER off the rails "
-                                       "at every corner of the second cut, so the peak has no second simulation")
 def test_the_peak_against_the_full_sweep(tmp_path, stairs):
     full = tmp_path / "ilim_full.sp"
     text = SWEEP.read_text()

@@ -297,7 +297,7 @@ def test_clamp(text):
     _check(text, "XM32", PFET)
     _check(text, "XM44", PFET, ("CL",))
     _check(text, "XM49", NATIVE, ("PD", "TG", "NT"))
-    _check(text, "XRTH_1", RESISTOR)
+    _check(text, "XRTH_1", LINEAR)
     units = sizes.entry(sizes.load(), "capacitor", "C3", ("units",))["units"]
     for unit in range(1, units + 1):
         _check(text, f"XC3_{unit}", MIM, ("CL", "DRIVER"))
