@@ -347,6 +347,7 @@ RES_XHIGH = {
     "crowding":   0.0672,     # um per um of width under 0.69 um
     "head":       188.2,      # ohm um, rhead = head / (weff + 1.41)
     "head_width": 1.41,       # um
+    "heads":      2,
     "l_min":      0.66,       # um, body drawn at least 0.5 um
 }
 
@@ -361,6 +362,7 @@ RES_HIGH = {
     "crowding":   0.0672,     # um per um of width under 0.69 um
     "head":       345.8312,   # ohm um, rhead = head / (weff + 0.1558), one head
     "head_width": 0.1558,     # um
+    "heads":      1,
     "tnom":       30.0,       # C
     "tc1":        0.514e-3,   # 1/K, tc1sky130_fd_pr__res_generic_pobody
     "tc2":        0.122e-5,   # 1/K2

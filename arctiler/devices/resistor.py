@@ -12,19 +12,21 @@ from .tap import tap_strip
 # Resistance
 # ----------------------------------------------------------------------------
 
+def strip_resistance(figures, w, l):
+    """Nominal resistance in ohm of one strip of a poly resistor, body and heads, at low bias."""
+    weff = w - figures["dw"] - figures["crowding"] * max(0.69 - w, 0.0)
+    body = figures["sheet"] * (l - figures["dl"]) / weff
+    return body + figures["heads"] * figures["head"] / (weff + figures["head_width"])
+
+
 def resistance(w, l):
-    """Nominal resistance in ohm of one strip, body and both heads, at low bias."""
-    weff = w - RES_XHIGH["dw"] - RES_XHIGH["crowding"] * max(0.69 - w, 0.0)
-    body = RES_XHIGH["sheet"] * (l - RES_XHIGH["dl"]) / weff
-    head = RES_XHIGH["head"] / (weff + RES_XHIGH["head_width"])
-    return body + 2 * head
+    """One res_xhigh_po strip."""
+    return strip_resistance(RES_XHIGH, w, l)
 
 
 def high_resistance(w, l):
-    """Nominal resistance in ohm of one res_high_po strip, body and its one head, at 30 C."""
-    weff = w - RES_HIGH["dw"] - RES_HIGH["crowding"] * max(0.69 - w, 0.0)
-    body = RES_HIGH["sheet"] * (l - RES_HIGH["dl"]) / weff
-    return body + RES_HIGH["head"] / (weff + RES_HIGH["head_width"])
+    """One res_high_po strip, at its nominal 30 C."""
+    return strip_resistance(RES_HIGH, w, l)
 
 
 # ----------------------------------------------------------------------------

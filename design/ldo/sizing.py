@@ -86,7 +86,7 @@ def high_factor(corner):
         rise = temperature - RES_HIGH["tnom"]
         return 1 + RES_HIGH["tc1"] * rise + RES_HIGH["tc2"] * rise ** 2
 
-    sheet = RES_HIGH["corners"].get(corner.res, RES_HIGH["sheet"]) if corner.res else RES_HIGH["sheet"]
+    sheet = RES_HIGH["corners"].get(corner.res, RES_HIGH["sheet"])
     return sheet / RES_HIGH["sheet"] * drift(corner.temp) / drift(27.0)
 
 
