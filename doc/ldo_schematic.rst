@@ -182,7 +182,17 @@ sample, on the schematic or on either copy of section 10.
 
 The table below gives each row of the specification that the schematic's benches measure,
 from the signoff run of signoff/ldo.toml at a88eea6, whose values tests/cases/ldo_values.csv
-keeps. Binding rows are judged on the schematic until the layout exists.
+keeps. Binding rows are judged on the schematic until the layout exists, and the schematic's
+figures do not all carry over to the cells as drawn. With the drawn sub-cells' extracted
+netlists in place of their schematics the phase margin fails 45 deg at ss_cold, 0.1 mA and no
+ESR, mostly through the drawn capacitance of the sample mirror's COMP node, C2's well, so pm is
+not met by the cells as drawn. A run of the loop bench at 49a361a with all six drawn sub-cells,
+sample_mirror, pass_wide, ldo_c1, ldo_pair, ldo_mirror and divider_1to2, gave under 45 deg
+there against 63.8 deg on the schematic. Probe runs of the loop bench at 6bdd107 with the three
+whose extraction the project makes take the margin there from 64.7 deg to 51.1 deg with
+sample_mirror alone and to 48.8 deg with pass_wide and divider_1to2 as well, and at tt and
+0.1 mA from 66.9 deg to 57.7 deg. ldo_c1, ldo_pair and ldo_mirror have no extraction of their
+own in the project yet.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +211,7 @@ keeps. Binding rows are judged on the schematic until the layout exists.
      - at least 45 deg
      - 58.6 deg
      - ss_hot, 10 mA, no ESR
-     - yes
+     - on the schematic, not with the drawn cells' extraction at ss_cold and 0.1 mA
    * - pm_mc, 30 samples
      - at least 45 deg
      - 47.5 deg
@@ -593,7 +603,8 @@ the ramp read the dropout within 0.2 mV of a DC solution.
 The noise bench, benches/noise.sp, integrates the output noise of the closed loop from 10 Hz to
 100 kHz with VREF as the input source, and quits with a failing status when OUT lies outside
 2 % of 1.2 V. The kit draws the body of res_xhigh_po as a resistor whose value follows its
-voltage, which ngspice turns into a source without noise, so the figure leaves out the divider.
+voltage, which ngspice turns into a source without noise, so the figure leaves out the thermal
+noise of the divider, R3, R5 and R7. R6, R8 and RTH are res_high_po, whose noise it counts.
 tests/test_ldo_noise.py holds the input pair's share of the noise at tt and 0.1 mA to a hand
 estimate of its channel noise within a factor of 1.5.
 
@@ -667,7 +678,11 @@ noise and line figures at 0.1 mA and 10 mA.
 The dropout is 12.0 mV at ff_cold to 54.7 mV at ff_hot_low, under the 200 mV row at every
 corner, since pass_wide gives six times the first cut's pass_array drive at ss_hot
 (doc/pass_array.rst, section 7). The noise misses its stretch row at 10 mA at ss_hot, ff_hot
-and ff_hot_low, at most 103.4 uV at ss_hot, and holds at 0.1 mA. An ESR of 0.1 ohm lowers the
+and ff_hot_low, at most 103.4 uV at ss_hot. At 0.1 mA the table's figures, at most 92.0 uV at
+tt, leave out the thermal noise of the res_xhigh_po bodies, and once it is counted the row fails
+at 0.1 mA too at tt. Probe runs of the noise bench at 6bdd107 with a plain copy of the model
+card's body in each res_xhigh_po gave 100.6 uV at tt and 96.4 uV at ss_cold at 0.1 mA, against
+91.96 uV and 89.33 uV with the kit's body. An ESR of 0.1 ohm lowers the
 undershoot by 0.2 mV to 0.4 mV and the overshoot by 0.3 mV to 0.5 mV, and moves the settling by
 at most 2.3 us, at ff_hot. The line excursion is largest at 10 mA at the three corners at
 1.4 V, at most 1.80 mV at ss_cold, where pass_wide is near the edge of saturation.
