@@ -40,7 +40,7 @@ def passing_rows(psrr=45.0, margin=55.0):
     return {
         "iq": [{"corner": "tt", "total_tempco": 30e-6}],
         "headroom": [{"corner": "ss_cold", "tail_vdsat": 0.05}],
-        "limit": [{"corner": "tt", "limit_tempco": 21.5e-3, "peak_tempco": 25e-3, "diode": 0.45}],
+        "limit": [{"corner": "tt", "limit": 21.5e-3, "peak": 25e-3, "diode": 0.45}],
         "gain": [{"corner": "tt", "first_db": 60.0, "total": 70.0}],
         "loop": [{"corner": "tt", "load": 1e-2, "esr": 1e-6, "pm": 60.0},
                  {"corner": "ss_hot", "load": 1e-4, "esr": 0.1, "pm": margin}],

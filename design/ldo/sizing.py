@@ -624,7 +624,7 @@ def threshold_ohm():
     return SAMPLE * VREF / ILIM_NOMINAL
 
 
-def current_limit(table, corner, rth, with_tempco=False):
+def current_limit(table, corner, rth):
     """The limit at OUT of 1.08 V and the short-circuit peak with DS at the equaliser's floor, A.
 
     In a short every pass finger has VIN across it while the sense fingers
@@ -1031,9 +1031,7 @@ def analyse(table_path=TABLE, limits=LIMITS):
                                  "driver_margin": room["margin"]})
         rows["pass"].append({"corner": one.name, "drive": drive(table, one), "leakage": leakage(table, one)})
         limit, peak = current_limit(table, one, rth)
-        limit_tempco, peak_tempco = current_limit(table, one, rth, with_tempco=True)
-        rows["limit"].append({"corner": one.name, "limit": limit, "peak": peak, "limit_tempco": limit_tempco,
-                              "peak_tempco": peak_tempco, "diode": mirror_diode(table, one)})
+        rows["limit"].append({"corner": one.name, "limit": limit, "peak": peak, "diode": mirror_diode(table, one)})
         light, heavy = amplifier(table, one, bias, LOADS[0]), amplifier(table, one, bias, LOADS[-1])
         rows["gain"].append({"corner": one.name, "gm1": light["gm1"], "r_x": light["r_x"],
                              "first_db": min(light["first_db"], heavy["first_db"]),
@@ -1081,9 +1079,9 @@ def verdicts(analysis):
     rows = analysis.rows
     iq = worst(rows["iq"], "total_tempco")
     cold = next(row for row in rows["headroom"] if row["corner"] == "ss_cold")
-    low_limit = worst(rows["limit"], "limit_tempco", largest=False)
-    high_limit = worst(rows["limit"], "limit_tempco")
-    peak = worst(rows["limit"], "peak_tempco")
+    low_limit = worst(rows["limit"], "limit", largest=False)
+    high_limit = worst(rows["limit"], "limit")
+    peak = worst(rows["limit"], "peak")
     first = worst(rows["gain"], "first_db", largest=False)
     total = worst(rows["gain"], "total", largest=False)
     margin = worst(rows["loop"], "pm", largest=False)
@@ -1100,12 +1098,12 @@ def verdicts(analysis):
          holds_max(iq["total_tempco"], IQ_LIMIT)),
         ("tail VDSAT at ss_cold", f"{cold['tail_vdsat'] * 1e3:.1f} mV", "70 mV",
          holds_max(cold["tail_vdsat"], TAIL_VDSAT)),
-        ("current limit with the coefficient", f"{low_limit['limit_tempco'] * 1e3:.1f} mA at {low_limit['corner']} "
-         f"to {high_limit['limit_tempco'] * 1e3:.1f} mA at {high_limit['corner']}", "15 mA to 40 mA",
-         holds_window(low_limit["limit_tempco"], *ILIM_WINDOW) and holds_window(high_limit["limit_tempco"],
+        ("current limit", f"{low_limit['limit'] * 1e3:.1f} mA at {low_limit['corner']} "
+         f"to {high_limit['limit'] * 1e3:.1f} mA at {high_limit['corner']}", "15 mA to 40 mA",
+         holds_window(low_limit["limit"], *ILIM_WINDOW) and holds_window(high_limit["limit"],
                                                                                 *ILIM_WINDOW)),
-        ("short-circuit peak with the coefficient", f"{peak['peak_tempco'] * 1e3:.1f} mA at {peak['corner']}",
-         "40 mA", holds_max(peak["peak_tempco"], ILIM_WINDOW[1])),
+        ("short-circuit peak", f"{peak['peak'] * 1e3:.1f} mA at {peak['corner']}",
+         "40 mA", holds_max(peak["peak"], ILIM_WINDOW[1])),
         ("sample mirror's diode at 40 mA", f"{diode['diode']:.3f} V at {diode['corner']}", "0.5 V",
          holds_max(diode["diode"], DIODE_LIMIT)),
         ("first stage's gain", f"{first['first_db']:.1f} dB at {first['corner']}", "54 dB",
@@ -1528,11 +1526,11 @@ def report_text(analysis, study):
     lines += _section(6, "Current limit")
     lines += [f"RTH is {analysis.rth / 1e3:.2f} kohm, so the sample IL / 3000 meets VREF / RTH at",
               f"{ILIM_NOMINAL * 1e3:g} mA with nominal resistors. In a short the equaliser holds DS at its floor",
-              "of 0.6 V, and the pass device's own current ratio from the device table lifts the peak. The",
+              "of 0.6 V, and the pass device's own current ratio from the device table lifts the peak. RTH is",
+              "res_high_po, whose temperature coefficient ngspice applies, so both figures carry it. The",
               "table below gives both in mA.", ""]
-    lines += _table("", ["Corner", "limit", "peak", "limit with the coefficient", "peak with the coefficient"],
-                    [[row["corner"], f"{row['limit'] * 1e3:.1f}", f"{row['peak'] * 1e3:.1f}",
-                      f"{row['limit_tempco'] * 1e3:.1f}", f"{row['peak_tempco'] * 1e3:.1f}"]
+    lines += _table("", ["Corner", "limit", "peak"],
+                    [[row["corner"], f"{row['limit'] * 1e3:.1f}", f"{row['peak'] * 1e3:.1f}"]
                      for row in rows["limit"]])[2:]
     lines += ["The sample mirror's diode M31 takes 16 / 3000 of the load, 213 uA at the 40 mA top of the",
               "window, and the equaliser can pull DS no lower than that diode and M29's drop above it. Its",
