@@ -151,7 +151,7 @@ def read_release(text):
         value = float(found[0])
     except ValueError:
         raise AttemptError(f"release_v {found[0]!r} is not a number") from None
-    if not 0.4 < value < 1.2:
+    if not 0.8 < value < 1.2:
         raise AttemptError(f"release_v {value:g} V lies outside the sweep")
     return value
 
