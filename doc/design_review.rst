@@ -14,7 +14,7 @@ run that covers each finding and which findings are still open. Section 2 holds 
 findings of the first round, R1 to R11. Section 3 holds the second round, which is the four
 cases of a second review of the plan and the four findings R12 to R15 on the plan's changes that
 followed them. Section 4 holds the third round, R16 to R19, on the regulator's schematic, and
-the later finding R20.
+the later findings R20 and R21.
 
 2 Findings R1 to R11
 ====================
@@ -329,4 +329,10 @@ each in the columns of section 2, with what the schematic's benches now show.
      - M84 holds the release until the pair conducts, and R6, R8 and RTH are res_high_po.
      - startup_mc_cold, 30 of 30 at a88eea6.
      - met on the schematic
+   * - R21 Margin under mismatch with the drawn cells
+     - With the six drawn sub-cells extracted, some of 30 samples fall under 45 deg at tt, 0.1 mA.
+     - high
+     - none yet
+     - pm_mc, on the schematic only.
+     - open for the cells as drawn
 
