@@ -82,23 +82,32 @@ def test_tolerance_out_of_range():
 # ngspice on Magic's extraction
 # ----------------------------------------------------------------------------
 
-def run_extracted(tmp_path, cell, bench, figure):
-    """One bench on build/extracted/CELL.spice with the kit's typical models."""
+def run_ngspice(tmp_path, deck_text, figure):
+    """One batch run of DECK_TEXT, its line FIGURE = value read back."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
+    deck = tmp_path / "deck.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    found = re.findall(rf"^{re.escape(figure)} = (\S+)$", result.stdout, re.M)
+    assert len(found) == 1, result.stdout + result.stderr
+    return float(found[0])
+
+
+def kit_library():
     if "PDK_ROOT" not in os.environ:
         pytest.fail("PDK_ROOT is not set")
+    return os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+
+
+def run_extracted(tmp_path, cell, bench, figure):
+    """One bench on build/extracted/CELL.spice with the kit's typical models."""
+    library = kit_library()
     netlist = EXTRACTED / f"{cell}.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; make extract writes it")
-    library = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    deck = tmp_path / "deck.sp"
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    deck.write_text(text.replace("\n", f"\n.lib {library} tt\n.include {netlist}\n", 1))
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
-    found = re.findall(rf"^{figure} = (\S+)$", result.stdout, re.M)
-    assert len(found) == 1, result.stdout + result.stderr
-    return float(found[0])
+    return run_ngspice(tmp_path, text.replace("\n", f"\n.lib {library} tt\n.include {netlist}\n", 1), figure)
 
 
 def test_extracted_resistor_agrees(tmp_path):
@@ -107,22 +116,14 @@ def test_extracted_resistor_agrees(tmp_path):
 
 
 def test_high_resistance_against_ngspice(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if "PDK_ROOT" not in os.environ:
-        pytest.fail("PDK_ROOT is not set")
-    library = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    deck = tmp_path / "deck.sp"
-    deck.write_text("* res_high_po strip at its nominal temperature\n"
-                    f".lib {library} tt\n"
-                    ".temp 30\n"
-                    "XR top 0 0 sky130_fd_pr__res_high_po w=0.35 l=14.09\n"
-                    "V1 top 0 1\n"
-                    ".control\nop\nprint 1 / (-i(v1))\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
-    found = re.findall(r"^1 / \(-i\(v1\)\) = (\S+)$", result.stdout, re.M)
-    assert len(found) == 1, result.stdout + result.stderr
-    assert agree(float(found[0]), high_resistance(0.35, 14.09), 0.01), found
+    deck = ("* res_high_po strip at its nominal temperature\n"
+            f".lib {kit_library()} tt\n"
+            ".temp 30\n"
+            "XR top 0 0 sky130_fd_pr__res_high_po w=0.35 l=14.09\n"
+            "V1 top 0 1\n"
+            ".control\nop\nprint 1 / (-i(v1))\n.endc\n.end\n")
+    ohms = run_ngspice(tmp_path, deck, "1 / (-i(v1))")
+    assert agree(ohms, high_resistance(0.35, 14.09), 0.01), ohms
 
 
 def test_extracted_capacitor_agrees(tmp_path):
